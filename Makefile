@@ -9,9 +9,32 @@ export PDK ?= ihp-sg13g2
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all netlists check test signoff loop bringup plots clean
 
-all: netlists
+all: netlists loop plots
+
+# what CI runs
+check: netlists test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/naplo.toml
+
+# typical closed loop on transistors, kept for the plot
+loop: netlists
+	signoff sim signoff/naplo.toml loop --corner tt --out build/loop
+
+plots: doc/plots/lock_transient.png
+
+doc/plots/lock_transient.png: benches/plot_lock.py
+	$(PYTHON) benches/plot_lock.py build/loop/spec/loop $@
+
+# behavioural stand-ins swapped for transistor blocks at typical
+bringup: netlists
+	for stage in behavioural pfd pump oscillator dividers; do \
+	    $(PYTHON) benches/bringup.py $$stage || exit 1; done
 
 netlists: $(NETLISTS)
 

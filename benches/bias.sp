@@ -14,11 +14,12 @@ xdgate dgate dgate 0 0 sg13_lv_nmos w=2u l=0.5u
 vmobuf ib_obuf dobuf 0
 xdobuf dobuf dobuf 0 0 sg13_lv_nmos w=2u l=0.5u
 
-* pmos diodes of the oscillator tail and the pump reference
+* pmos diodes of the oscillator tail and the pump reference (degenerated as in the pump)
 vmtail dtail ib_tail 0
 xdtail dtail dtail vdd_l vdd_l sg13_lv_pmos w=20u l=0.5u
 vmcpref dcpref icp_ref 0
-xdcpref dcpref dcpref vdd_l vdd_l sg13_lv_pmos w=10u l=0.5u
+xdcpref dcpref dcpref scpref vdd_l sg13_lv_pmos w=2u l=0.5u m=10
+xrcpref vdd_l scpref 0 rppd w=0.5u l=38.4u m=10 b=0
 
 .control
 tran 1n 2u
@@ -52,5 +53,14 @@ let start_cpref_ns = (t_cpref - 10e-9)*1e9
 echo "start_cml_ns = $&start_cml_ns"
 echo "start_tail_ns = $&start_tail_ns"
 echo "start_cpref_ns = $&start_cpref_ns"
+* power-down
+alter vpd dc = 1.2
+tran 1n 2u
+let ibias_pd = -i(vbias)*1e9
+let icml_pd = i(vmcml)*1e9
+let itail_pd = i(vmtail)*1e9
+meas tran i_bias_pd_na find ibias_pd at=2u
+meas tran i_cml_pd_na find icml_pd at=2u
+meas tran i_tail_pd_na find itail_pd at=2u
 .endc
 .end

@@ -19,7 +19,10 @@ TARGET = REFERENCE * DIVIDE
 PERIOD = 1 / REFERENCE
 INITIAL_ERROR = 200e-12
 RELEASE = 25e-9  # divider reset released once the oscillator has started
-SETTLE_CYCLES = 200  # reference cycles after the first edge
+SETTLE_CYCLES = 80  # reference cycles after the first edge
+START = 12e-9  # oscillator start-up before a frequency is read
+SEGMENT = 4e-9  # one band code in the stepped oscillator run
+SWEPT_CODES = (0, 8, 16, 24, 31)
 JUDGED_CYCLES = 20
 MAX_STEP = 1 / TARGET / 50
 ICP_CODE = 4
@@ -41,7 +44,7 @@ def corner():
 def deck(setup, *, code, vctrl, hold, release, reference_start, stop, saved):
     """The whole loop with its bench around it."""
     vdd = setup["vdd"]
-    bits = [(code >> bit) & 1 for bit in range(5)]
+    steps = code if isinstance(code, list) else [(0.0, code)]
     icp = [(ICP_CODE >> bit) & 1 for bit in range(3)]
     level = lambda on: f"{vdd * on:g}"
     reference = "0" if reference_start is None else (
@@ -58,13 +61,14 @@ def deck(setup, *, code, vctrl, hold, release, reference_start, stop, saved):
         "rref refsource ref 200",
         "",
         "* controls that the logic drives",
-        *[f"vb{bit} b{bit} 0 {level(value)}" for bit, value in enumerate(bits)],
+        *[f"vb{bit} b{bit} 0 {band_source(steps, bit, vdd)}" for bit in range(5)],
         *[f"vs{bit} s{bit} 0 {level(value)}" for bit, value in enumerate(icp)],
         "vpdbias pdbias 0 0",
         "vpd pdn 0 0",
         f"vhold hold 0 {level(hold)}",
         "vpreset preset 0 0",
-        f"vdivrst divrst 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + 50e-12:.6e} 0)",
+        f"vdivrst divrst 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + 50e-12:.6e} 0)" if release
+        else f"vdivrst divrst 0 {vdd:g}",
         f"voe outen 0 {level(1)}",
         "vpeclr peclr 0 0",
         "",
@@ -90,6 +94,17 @@ def deck(setup, *, code, vctrl, hold, release, reference_start, stop, saved):
     return "\n".join(lines)
 
 
+def band_source(steps, bit, vdd):
+    """A band bit as a constant, or as a staircase with 50 ps edges for a stepped run."""
+    levels = [((code >> bit) & 1) * vdd for _, code in steps]
+    if len(steps) == 1:
+        return f"{levels[0]:g}"
+    points = [f"0 {levels[0]:g}"]
+    for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
+        points.append(f"{time:.6e} {before:g} {time + 50e-12:.6e} {after:g}")
+    return f"pwl({' '.join(points)})"
+
+
 def simulate(setup, name, text):
     folder = setup["folder"]
     (folder / f"{name}.sp").write_text(text)
@@ -112,47 +127,58 @@ def tank_edges(vectors):
     return waveform.crossings(vectors["time"], difference, 0.0)
 
 
-def oscillator(setup, code, vctrl, runs):
-    """Frequency of the oscillator at a band code and tuning voltage, loaded as in the loop, pump on hold."""
-    text = deck(setup, code=code, vctrl=vctrl, hold=1, release=1.0, reference_start=None, stop=20e-9,
+def oscillator(setup, steps, vctrl, runs, stop):
+    """Frequency over the last 2.5 ns before each step ends, oscillator loaded as in the loop, pump on hold."""
+    text = deck(setup, code=steps, vctrl=vctrl, hold=1, release=None, reference_start=None, stop=stop,
                 saved=["v(xpll.tankp)", "v(xpll.tankn)"])
-    vectors, cpu = simulate(setup, f"osc_{code}_{len(runs)}", text)
-    edges = tank_edges(vectors)
-    edges = edges[edges > 12e-9]
-    if len(edges) < 20:
-        raise BenchError(f"the oscillator did not start at code {code}, vctrl {vctrl:.3f} V")
+    vectors, cpu = simulate(setup, f"oscillator_{len(runs)}", text)
     runs.append(cpu)
-    return waveform.frequency(edges)
+    edges = tank_edges(vectors)
+    ends = [time for time, _ in steps[1:]] + [stop]
+    found = []
+    for end in ends:
+        window = edges[(edges > end - 2.5e-9) & (edges < end)]
+        if len(window) < 8:
+            raise BenchError(f"the oscillator is not running before {end * 1e9:.1f} ns at vctrl {vctrl:.3f} V")
+        found.append(waveform.frequency(window))
+    return found
 
 
 def preset(setup, runs):
-    """Band code by the binary search that the logic runs, then the tuning voltage for the target by secants."""
+    """Band code and tuning voltage for the target from short runs of the loaded oscillator.
+
+    The code is the largest whose frequency at vdd/2 is at or above the target, as the logic's search keeps it,
+    interpolated from a stepped run; the tuning voltage then comes from secants at that code.
+    """
     middle = setup["vdd"] / 2
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if oscillator(setup, trial, middle, runs) >= TARGET:
-            code = trial
+    steps = [(0.0 if index == 0 else START + (index - 1) * SEGMENT, code) for index, code in enumerate(SWEPT_CODES)]
+    swept = oscillator(setup, steps, middle, runs, START + (len(SWEPT_CODES) - 1) * SEGMENT)
+    if any(later >= earlier for earlier, later in zip(swept, swept[1:])):
+        raise BenchError(f"frequency does not fall with the band code: {swept}")
+    codes = np.arange(32)
+    estimate = np.interp(codes, SWEPT_CODES, swept)
+    code = int(codes[estimate >= TARGET].max()) if np.any(estimate >= TARGET) else 0
     low, high = 0.3, setup["vdd"] - 0.3
-    points = [(middle, oscillator(setup, code, middle, runs))]
-    points.append((middle + 0.1, oscillator(setup, code, middle + 0.1, runs)))
-    for _ in range(3):
+    points = []
+    for vctrl in (middle, middle + 0.1):
+        points.append((vctrl, oscillator(setup, [(0.0, code)], vctrl, runs, START + 3e-9)[0]))
+    for _ in range(2):
         (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise BenchError(f"no tuning gain at code {code}")
         guess = float(np.clip(v1 + (TARGET - f1) * (v1 - v0) / (f1 - f0), low, high))
-        points.append((guess, oscillator(setup, code, guess, runs)))
-        if abs(points[-1][1] - TARGET) < 1e6:
+        points.append((guess, oscillator(setup, [(0.0, code)], guess, runs, START + 3e-9)[0]))
+        if abs(points[-1][1] - TARGET) < 2e6:
             break
     vctrl, frequency = points[-1]
     gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    return code, vctrl, frequency, gain
+    return code, vctrl, frequency, gain, swept
 
 
 def main():
     setup = corner()
     runs = []
-    code, vctrl, frequency, gain = preset(setup, runs)
+    code, vctrl, frequency, gain, swept = preset(setup, runs)
 
     # first feedback edge after the divider's release, with no reference yet
     saved = ["v(ref)", "v(fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "i(vdd)"]
@@ -185,8 +211,13 @@ def main():
     power = setup["vdd"] * np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])
     tuning = waveform.vector(vectors, "xpll.vctrl")
 
+    sampled = np.interp(times, time, tuning)
+    np.savetxt(setup["folder"] / "vctrl.csv", np.column_stack([times - times[0], sampled]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
     np.savetxt(setup["folder"] / "phase_error.csv", np.column_stack([times - times[0], errors]),
                delimiter=",", header="time_s,phase_error_s", comments="")
+    for swept_code, swept_frequency in zip(SWEPT_CODES, swept):
+        print(f"f_code{swept_code}_mid_ghz = {swept_frequency / 1e9:.4f}")
     print(f"band_code = {code}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"preset_frequency_ghz = {frequency / 1e9:.5f}")

@@ -44,7 +44,7 @@ tran 0.5p 14.5n 0 2p
 let vd = v(outp) - v(outn)
 let tper = 195.3125e-12
 
-* swing and supply current
+* differential peak-to-peak swing, supply currents
 meas tran vd_max max vd from=3n to=3.5n
 meas tran vd_min min vd from=3n to=3.5n
 let out_swing_v = vd_max - vd_min
@@ -53,32 +53,21 @@ meas tran io avg i(vddo) from=2.5n to=3.5n
 let i_gate_ma = -ig * 1e3
 let i_obuf_ma = -io * 1e3
 
-* crossings of the differential output
-let ncross = 0
-let tcross = vector(200)
-let rising = vector(200)
+* crossings of the differential output, counted first so that every measure finds its crossing
+let pos = vd gt 0
+let npt = length(vd)
+let flips = abs(pos[1,npt-1] - pos[0,npt-2])
+let ncross = floor(mean(flips) * (npt - 1) + 0.5)
+let tcross = vector(ncross)
 let k = 1
-while k <= 200
-  let tc = -1
+while k <= ncross
   meas tran tc when vd=0 cross=$&k
-  if tc < 0
-    break
-  end
   let tcross[k-1] = tc
-  let tx = tc + 1p
-  let rising[k-1] = 0
-  meas tran vx find vd at=$&tx
-  if vx > 0
-    let rising[k-1] = 1
-  end
-  let ncross = k
   let k = k + 1
 end
 
 * shortest interval between crossings, high or low
 let shortest = 1
-let hsum = 0
-let psum = 0
 let j = 1
 while j < ncross
   let width = tcross[j] - tcross[j-1]
@@ -89,13 +78,10 @@ while j < ncross
 end
 let shortest_pulse_pct_first = shortest / tper * 100
 
-* duty cycle over the third to seventh cycle of the first enabled span
-meas tran ton1 when v(en)=0.6 rise=1
-meas tran thi1 when vd=0 rise=1 from=$&ton1
-let ta = thi1 + 2 * tper
-let tb = ta + 4 * tper
-meas tran duty_cycle_pct duty vd from=$&ta to=$&tb
-echo "check duty by crossings"
+* duty cycle of the fourth output period
+meas tran thigh trig vd val=0 rise=4 targ vd val=0 fall=4
+meas tran tcyc trig vd val=0 rise=4 targ vd val=0 rise=5
+let duty_cycle_pct = thigh / tcyc * 100
 
 * enable delay in clock cycles, to the first output edge after each enable edge
 let on_min = 100
@@ -144,6 +130,7 @@ end
 
 echo "out_swing_v = $&out_swing_v"
 echo "shortest_pulse_pct_first = $&shortest_pulse_pct_first"
+echo "duty_cycle_pct = $&duty_cycle_pct"
 echo "output_edges = $&ncross"
 echo "en_on_delay_cyc_min = $&on_min"
 echo "en_on_delay_cyc_max = $&on_max"

@@ -42,7 +42,7 @@ C {lab_pin.sym} 1620 270 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 1580 300 0 0 {name=l17 lab=pbias}
 C {lab_pin.sym} 1620 300 0 0 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M7 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* weak pull-up, about 1 uA}
+* weak pull-up}
 C {lab_pin.sym} 2020 330 0 0 {name=l19 lab=su}
 C {lab_pin.sym} 2020 270 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l21 lab=pd_bias}
@@ -167,79 +167,83 @@ C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R4 w=2u l=35.4u model=rppd body=vss sp
 * same kind as the filter resistor}
 C {lab_pin.sym} 800 1170 0 0 {name=l99 lab=xr}
 C {lab_pin.sym} 800 1230 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M26 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M26 l=0.5u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
 * replica of the pump reference diode}
 C {lab_pin.sym} 1220 1230 0 0 {name=l101 lab=dr}
-C {lab_pin.sym} 1220 1170 0 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 1220 1170 0 0 {name=l102 lab=rr}
 C {lab_pin.sym} 1180 1200 0 0 {name=l103 lab=dr}
 C {lab_pin.sym} 1220 1200 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X
+C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R9 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=10
+* replica of the pump degeneration}
+C {lab_pin.sym} 1600 1170 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1600 1230 0 0 {name=l106 lab=rr}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X
 * dominant pole of the loop}
-C {lab_pin.sym} 1600 1170 0 0 {name=l105 lab=ngate}
-C {lab_pin.sym} 1600 1230 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M27 l=1u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2000 1170 0 0 {name=l107 lab=ngate}
+C {lab_pin.sym} 2000 1230 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=M27 l=1u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 * 100 uA, twice m25}
-C {lab_pin.sym} 2020 1170 0 0 {name=l107 lab=ib_tail}
-C {lab_pin.sym} 2020 1230 0 0 {name=l108 lab=xt}
-C {lab_pin.sym} 1980 1200 0 0 {name=l109 lab=ngate}
-C {lab_pin.sym} 2020 1200 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/rppd.sym} 2400 1200 0 0 {name=R5 w=2u l=35.4u model=rppd body=vss spiceprefix=X b=0 m=2
+C {lab_pin.sym} 2420 1170 0 0 {name=l109 lab=ib_tail}
+C {lab_pin.sym} 2420 1230 0 0 {name=l110 lab=xt}
+C {lab_pin.sym} 2380 1200 0 0 {name=l111 lab=ngate}
+C {lab_pin.sym} 2420 1200 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/rppd.sym} 2800 1200 0 0 {name=R5 w=2u l=35.4u model=rppd body=vss spiceprefix=X b=0 m=2
 * half of r4}
-C {lab_pin.sym} 2400 1170 0 0 {name=l111 lab=xt}
-C {lab_pin.sym} 2400 1230 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=M28 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2800 1170 0 0 {name=l113 lab=xt}
+C {lab_pin.sym} 2800 1230 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M28 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * 50 uA, copy of m25}
-C {lab_pin.sym} 2820 1170 0 0 {name=l113 lab=icp_ref}
-C {lab_pin.sym} 2820 1230 0 0 {name=l114 lab=xc}
-C {lab_pin.sym} 2780 1200 0 0 {name=l115 lab=ngate}
-C {lab_pin.sym} 2820 1200 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=R6 w=2u l=35.4u model=rppd body=vss spiceprefix=X b=0 m=1
+C {lab_pin.sym} 20 1470 0 0 {name=l115 lab=icp_ref}
+C {lab_pin.sym} 20 1530 0 0 {name=l116 lab=xc}
+C {lab_pin.sym} -20 1500 0 0 {name=l117 lab=ngate}
+C {lab_pin.sym} 20 1500 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R6 w=2u l=35.4u model=rppd body=vss spiceprefix=X b=0 m=1
 * copy of r4}
-C {lab_pin.sym} 0 1470 0 0 {name=l117 lab=xc}
-C {lab_pin.sym} 0 1530 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M29 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 400 1470 0 0 {name=l119 lab=xc}
+C {lab_pin.sym} 400 1530 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M29 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * wide, 5 mV drop at 50 uA}
-C {lab_pin.sym} 420 1530 0 0 {name=l119 lab=ptop}
-C {lab_pin.sym} 420 1470 0 0 {name=l120 lab=vdd}
-C {lab_pin.sym} 380 1500 0 0 {name=l121 lab=pd_bias}
-C {lab_pin.sym} 420 1500 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=R7 w=1u l=46u model=rppd body=vss spiceprefix=X b=0 m=1
+C {lab_pin.sym} 820 1530 0 0 {name=l121 lab=ptop}
+C {lab_pin.sym} 820 1470 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 780 1500 0 0 {name=l123 lab=pd_bias}
+C {lab_pin.sym} 820 1500 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R7 w=1u l=46u model=rppd body=vss spiceprefix=X b=0 m=1
 * 12 kohm, 50 uA divider}
-C {lab_pin.sym} 800 1470 0 0 {name=l123 lab=ptop}
-C {lab_pin.sym} 800 1530 0 0 {name=l124 lab=vpreset}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R8 w=1u l=46u model=rppd body=vss spiceprefix=X b=0 m=1
+C {lab_pin.sym} 1200 1470 0 0 {name=l125 lab=ptop}
+C {lab_pin.sym} 1200 1530 0 0 {name=l126 lab=vpreset}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=R8 w=1u l=46u model=rppd body=vss spiceprefix=X b=0 m=1
 * 12 kohm}
-C {lab_pin.sym} 1200 1470 0 0 {name=l125 lab=vpreset}
-C {lab_pin.sym} 1200 1530 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X
-* route to the driven block}
-C {lab_pin.sym} 1600 1470 0 0 {name=l127 lab=ib_cml}
+C {lab_pin.sym} 1600 1470 0 0 {name=l127 lab=vpreset}
 C {lab_pin.sym} 1600 1530 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X
 * route to the driven block}
-C {lab_pin.sym} 2000 1470 0 0 {name=l129 lab=ib_gate}
+C {lab_pin.sym} 2000 1470 0 0 {name=l129 lab=ib_cml}
 C {lab_pin.sym} 2000 1530 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X
 * route to the driven block}
-C {lab_pin.sym} 2400 1470 0 0 {name=l131 lab=ib_obuf}
+C {lab_pin.sym} 2400 1470 0 0 {name=l131 lab=ib_gate}
 C {lab_pin.sym} 2400 1530 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X
 * route to the driven block}
-C {lab_pin.sym} 2800 1470 0 0 {name=l133 lab=ib_tail}
+C {lab_pin.sym} 2800 1470 0 0 {name=l133 lab=ib_obuf}
 C {lab_pin.sym} 2800 1530 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X
 * route to the driven block}
-C {lab_pin.sym} 0 1770 0 0 {name=l135 lab=icp_ref}
+C {lab_pin.sym} 0 1770 0 0 {name=l135 lab=ib_tail}
 C {lab_pin.sym} 0 1830 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X
 * route to the driven block}
-C {lab_pin.sym} 400 1770 0 0 {name=l137 lab=vpreset}
+C {lab_pin.sym} 400 1770 0 0 {name=l137 lab=icp_ref}
 C {lab_pin.sym} 400 1830 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1800 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X
-* gate line of the pmos mirrors}
-C {lab_pin.sym} 800 1770 0 0 {name=l139 lab=pbias}
+C {sg13g2_pr/cap_cpara.sym} 800 1800 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X
+* route to the driven block}
+C {lab_pin.sym} 800 1770 0 0 {name=l139 lab=vpreset}
 C {lab_pin.sym} 800 1830 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X
-* gate line of the nmos outputs}
-C {lab_pin.sym} 1200 1770 0 0 {name=l141 lab=ngate}
+C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X
+* gate line of the pmos mirrors}
+C {lab_pin.sym} 1200 1770 0 0 {name=l141 lab=pbias}
 C {lab_pin.sym} 1200 1830 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1800 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X
+* gate line of the nmos outputs}
+C {lab_pin.sym} 1600 1770 0 0 {name=l143 lab=ngate}
+C {lab_pin.sym} 1600 1830 0 0 {name=l144 lab=vss}

@@ -13,7 +13,7 @@ C {opin.sym} -600 -200 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=ib}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* diode, 50 uA at about 0.2 v of overdrive}
+* diode, 50 ua}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
@@ -24,8 +24,8 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X
-* 3 ma, 60 times the diode}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=68 model=sg13_lv_nmos spiceprefix=X
+* 3 ma, 68 times the diode after channel-length loss}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=4u l=2.03u model=rppd body=vss spiceprefix=X b=0 m=1
-* 0.4 v swing at 3 ma, wide for the current}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R1 w=4u l=2.29u model=rppd body=vss spiceprefix=X b=0 m=1
+* 0.45 v swing at 3 ma, wide for the current}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=outp}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=4u l=2.03u model=rppd body=vss spiceprefix=X b=0 m=1
-* 0.4 v swing at 3 ma, wide for the current}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=4u l=2.29u model=rppd body=vss spiceprefix=X b=0 m=1
+* 0.45 v swing at 3 ma, wide for the current}
 C {lab_pin.sym} 1200 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1200 30 0 0 {name=l24 lab=outn}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X

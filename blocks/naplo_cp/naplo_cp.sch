@@ -1,0 +1,291 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 80 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=up}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=upb}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=dn}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=dnb}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=icp_ref}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=icp_sel0}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=icp_sel1}
+C {ipin.sym} -400 400 0 0 {name=p10 lab=icp_sel2}
+C {ipin.sym} -400 440 0 0 {name=p11 lab=hold}
+C {ipin.sym} -400 480 0 0 {name=p12 lab=preset}
+C {iopin.sym} -400 520 0 0 {name=p13 lab=vpreset}
+C {iopin.sym} -400 560 0 0 {name=p14 lab=vctrl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M1 l=0.5u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X
+* ten units of 5 uA}
+C {lab_pin.sym} 20 330 0 0 {name=l1 lab=icp_ref}
+C {lab_pin.sym} 20 270 0 0 {name=l2 lab=sr}
+C {lab_pin.sym} -20 300 0 0 {name=l3 lab=icp_ref}
+C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R1 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=10
+* about 0.1 V of degeneration}
+C {lab_pin.sym} 400 270 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 400 330 0 0 {name=l6 lab=sr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M2 l=0.5u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+* three units always on}
+C {lab_pin.sym} 820 330 0 0 {name=l7 lab=s3}
+C {lab_pin.sym} 820 270 0 0 {name=l8 lab=t3}
+C {lab_pin.sym} 780 300 0 0 {name=l9 lab=icp_ref}
+C {lab_pin.sym} 820 300 0 0 {name=l10 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R2 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=3
+* unit degeneration}
+C {lab_pin.sym} 1200 270 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 1200 330 0 0 {name=l12 lab=t3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=M3 l=0.13u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+* dummy of the code switches}
+C {lab_pin.sym} 1620 330 0 0 {name=l13 lab=iscale}
+C {lab_pin.sym} 1620 270 0 0 {name=l14 lab=s3}
+C {lab_pin.sym} 1580 300 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1620 300 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* code bit 0}
+C {lab_pin.sym} 2020 330 0 0 {name=l17 lab=s0}
+C {lab_pin.sym} 2020 270 0 0 {name=l18 lab=t0}
+C {lab_pin.sym} 1980 300 0 0 {name=l19 lab=icp_ref}
+C {lab_pin.sym} 2020 300 0 0 {name=l20 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2400 300 0 0 {name=R3 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1
+* unit degeneration}
+C {lab_pin.sym} 2400 270 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 2400 330 0 0 {name=l22 lab=t0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* code switch}
+C {lab_pin.sym} 2820 330 0 0 {name=l23 lab=iscale}
+C {lab_pin.sym} 2820 270 0 0 {name=l24 lab=s0}
+C {lab_pin.sym} 2780 300 0 0 {name=l25 lab=selb0}
+C {lab_pin.sym} 2820 300 0 0 {name=l26 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 600 0 0 {name=l27 lab=icp_sel0}
+C {lab_pin.sym} 40 600 0 0 {name=l28 lab=selb0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M7 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+* code bit 1}
+C {lab_pin.sym} 420 630 0 0 {name=l29 lab=s1}
+C {lab_pin.sym} 420 570 0 0 {name=l30 lab=t1}
+C {lab_pin.sym} 380 600 0 0 {name=l31 lab=icp_ref}
+C {lab_pin.sym} 420 600 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R4 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=2
+* unit degeneration}
+C {lab_pin.sym} 800 570 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 800 630 0 0 {name=l34 lab=t1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.13u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
+* code switch}
+C {lab_pin.sym} 1220 630 0 0 {name=l35 lab=iscale}
+C {lab_pin.sym} 1220 570 0 0 {name=l36 lab=s1}
+C {lab_pin.sym} 1180 600 0 0 {name=l37 lab=selb1}
+C {lab_pin.sym} 1220 600 0 0 {name=l38 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 600 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 600 0 0 {name=l39 lab=icp_sel1}
+C {lab_pin.sym} 1640 600 0 0 {name=l40 lab=selb1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=M10 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+* code bit 2}
+C {lab_pin.sym} 2020 630 0 0 {name=l41 lab=s2}
+C {lab_pin.sym} 2020 570 0 0 {name=l42 lab=t2}
+C {lab_pin.sym} 1980 600 0 0 {name=l43 lab=icp_ref}
+C {lab_pin.sym} 2020 600 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=R5 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=4
+* unit degeneration}
+C {lab_pin.sym} 2400 570 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 2400 630 0 0 {name=l46 lab=t2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=M11 l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+* code switch}
+C {lab_pin.sym} 2820 630 0 0 {name=l47 lab=iscale}
+C {lab_pin.sym} 2820 570 0 0 {name=l48 lab=s2}
+C {lab_pin.sym} 2780 600 0 0 {name=l49 lab=selb2}
+C {lab_pin.sym} 2820 600 0 0 {name=l50 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 900 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 900 0 0 {name=l51 lab=icp_sel2}
+C {lab_pin.sym} 40 900 0 0 {name=l52 lab=selb2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M13 l=2u w=32.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* one eighteenth of the up sink}
+C {lab_pin.sym} 420 870 0 0 {name=l53 lab=iscale}
+C {lab_pin.sym} 420 930 0 0 {name=l54 lab=sn}
+C {lab_pin.sym} 380 900 0 0 {name=l55 lab=iscale}
+C {lab_pin.sym} 420 900 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R6 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1
+* about 60 mV at 35 uA}
+C {lab_pin.sym} 800 870 0 0 {name=l57 lab=sn}
+C {lab_pin.sym} 800 930 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M14 l=2u w=32u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X
+* up sink, 630 uA at code 4}
+C {lab_pin.sym} 1220 870 0 0 {name=l59 lab=ns}
+C {lab_pin.sym} 1220 930 0 0 {name=l60 lab=sno}
+C {lab_pin.sym} 1180 900 0 0 {name=l61 lab=iscale}
+C {lab_pin.sym} 1220 900 0 0 {name=l62 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=R7 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=18
+* about 60 mV of degeneration}
+C {lab_pin.sym} 1600 870 0 0 {name=l63 lab=sno}
+C {lab_pin.sym} 1600 930 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M15 l=2u w=33.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* copy of m13}
+C {lab_pin.sym} 2020 870 0 0 {name=l65 lab=pscale}
+C {lab_pin.sym} 2020 930 0 0 {name=l66 lab=sn2}
+C {lab_pin.sym} 1980 900 0 0 {name=l67 lab=iscale}
+C {lab_pin.sym} 2020 900 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 900 0 0 {name=R8 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1
+* copy of r6}
+C {lab_pin.sym} 2400 870 0 0 {name=l69 lab=sn2}
+C {lab_pin.sym} 2400 930 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=M16 l=1u w=96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* one eighteenth of the down source}
+C {lab_pin.sym} 2820 930 0 0 {name=l71 lab=pscale}
+C {lab_pin.sym} 2820 870 0 0 {name=l72 lab=sp}
+C {lab_pin.sym} 2780 900 0 0 {name=l73 lab=pscale}
+C {lab_pin.sym} 2820 900 0 0 {name=l74 lab=vdd}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=R9 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1
+* about 60 mV at 35 uA}
+C {lab_pin.sym} 0 1170 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 0 1230 0 0 {name=l76 lab=sp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M17 l=1u w=96u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X
+* down source, 630 uA at code 4}
+C {lab_pin.sym} 420 1230 0 0 {name=l77 lab=ps}
+C {lab_pin.sym} 420 1170 0 0 {name=l78 lab=spo}
+C {lab_pin.sym} 380 1200 0 0 {name=l79 lab=pscale}
+C {lab_pin.sym} 420 1200 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R10 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=18
+* about 60 mV of degeneration}
+C {lab_pin.sym} 800 1170 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 800 1230 0 0 {name=l82 lab=spo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M18 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* up, sinks from vctrl}
+C {lab_pin.sym} 1220 1170 0 0 {name=l83 lab=vctrl}
+C {lab_pin.sym} 1220 1230 0 0 {name=l84 lab=ns}
+C {lab_pin.sym} 1180 1200 0 0 {name=l85 lab=upg}
+C {lab_pin.sym} 1220 1200 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M19 l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* up off, sinks from dump}
+C {lab_pin.sym} 1620 1170 0 0 {name=l87 lab=dump}
+C {lab_pin.sym} 1620 1230 0 0 {name=l88 lab=ns}
+C {lab_pin.sym} 1580 1200 0 0 {name=l89 lab=upbg}
+C {lab_pin.sym} 1620 1200 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M20 l=0.13u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* down, sources into vctrl}
+C {lab_pin.sym} 2020 1230 0 0 {name=l91 lab=vctrl}
+C {lab_pin.sym} 2020 1170 0 0 {name=l92 lab=ps}
+C {lab_pin.sym} 1980 1200 0 0 {name=l93 lab=dnbg}
+C {lab_pin.sym} 2020 1200 0 0 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=M21 l=0.13u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* down off, sources into dump}
+C {lab_pin.sym} 2420 1230 0 0 {name=l95 lab=dump}
+C {lab_pin.sym} 2420 1170 0 0 {name=l96 lab=ps}
+C {lab_pin.sym} 2380 1200 0 0 {name=l97 lab=dng}
+C {lab_pin.sym} 2420 1200 0 0 {name=l98 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 1200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2760 1200 0 0 {name=l99 lab=hold}
+C {lab_pin.sym} 2840 1200 0 0 {name=l100 lab=holdb}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 1500 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_
+* up switch, off in hold}
+C {lab_pin.sym} -60 1480 0 0 {name=l101 lab=up}
+C {lab_pin.sym} -60 1520 0 0 {name=l102 lab=holdb}
+C {lab_pin.sym} 60 1500 0 0 {name=l103 lab=upg}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 400 1500 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_
+* dump switch, on in hold}
+C {lab_pin.sym} 340 1480 0 0 {name=l104 lab=upb}
+C {lab_pin.sym} 340 1520 0 0 {name=l105 lab=hold}
+C {lab_pin.sym} 460 1500 0 0 {name=l106 lab=upbg}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 800 1500 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_
+* down switch, off in hold}
+C {lab_pin.sym} 740 1480 0 0 {name=l107 lab=dnb}
+C {lab_pin.sym} 740 1520 0 0 {name=l108 lab=hold}
+C {lab_pin.sym} 860 1500 0 0 {name=l109 lab=dnbg}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1500 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_
+* dump switch, on in hold}
+C {lab_pin.sym} 1140 1480 0 0 {name=l110 lab=dn}
+C {lab_pin.sym} 1140 1520 0 0 {name=l111 lab=holdb}
+C {lab_pin.sym} 1260 1500 0 0 {name=l112 lab=dng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* pair for the upper half}
+C {lab_pin.sym} 1620 1470 0 0 {name=l113 lab=na}
+C {lab_pin.sym} 1620 1530 0 0 {name=l114 lab=nt}
+C {lab_pin.sym} 1580 1500 0 0 {name=l115 lab=vctrl}
+C {lab_pin.sym} 1620 1500 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M23 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* pair for the upper half}
+C {lab_pin.sym} 2020 1470 0 0 {name=l117 lab=dump}
+C {lab_pin.sym} 2020 1530 0 0 {name=l118 lab=nt}
+C {lab_pin.sym} 1980 1500 0 0 {name=l119 lab=dump}
+C {lab_pin.sym} 2020 1500 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M24 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* load mirror}
+C {lab_pin.sym} 2420 1530 0 0 {name=l121 lab=na}
+C {lab_pin.sym} 2420 1470 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 2380 1500 0 0 {name=l123 lab=na}
+C {lab_pin.sym} 2420 1500 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=M25 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* load mirror}
+C {lab_pin.sym} 2820 1530 0 0 {name=l125 lab=dump}
+C {lab_pin.sym} 2820 1470 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 2780 1500 0 0 {name=l127 lab=na}
+C {lab_pin.sym} 2820 1500 0 0 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* tail}
+C {lab_pin.sym} 20 1770 0 0 {name=l129 lab=nt}
+C {lab_pin.sym} 20 1830 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} -20 1800 0 0 {name=l131 lab=iscale}
+C {lab_pin.sym} 20 1800 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=M27 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* pair for the lower half}
+C {lab_pin.sym} 420 1830 0 0 {name=l133 lab=pa}
+C {lab_pin.sym} 420 1770 0 0 {name=l134 lab=pt}
+C {lab_pin.sym} 380 1800 0 0 {name=l135 lab=vctrl}
+C {lab_pin.sym} 420 1800 0 0 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M28 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* pair for the lower half}
+C {lab_pin.sym} 820 1830 0 0 {name=l137 lab=dump}
+C {lab_pin.sym} 820 1770 0 0 {name=l138 lab=pt}
+C {lab_pin.sym} 780 1800 0 0 {name=l139 lab=dump}
+C {lab_pin.sym} 820 1800 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M29 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* load mirror}
+C {lab_pin.sym} 1220 1770 0 0 {name=l141 lab=pa}
+C {lab_pin.sym} 1220 1830 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1180 1800 0 0 {name=l143 lab=pa}
+C {lab_pin.sym} 1220 1800 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M30 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* load mirror}
+C {lab_pin.sym} 1620 1770 0 0 {name=l145 lab=dump}
+C {lab_pin.sym} 1620 1830 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 1580 1800 0 0 {name=l147 lab=pa}
+C {lab_pin.sym} 1620 1800 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M31 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
+* tail, about 20 uA}
+C {lab_pin.sym} 2020 1830 0 0 {name=l149 lab=pt}
+C {lab_pin.sym} 2020 1770 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l151 lab=icp_ref}
+C {lab_pin.sym} 2020 1800 0 0 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* preset gate, small for leakage}
+C {lab_pin.sym} 2420 1770 0 0 {name=l153 lab=vctrl}
+C {lab_pin.sym} 2420 1830 0 0 {name=l154 lab=vpreset}
+C {lab_pin.sym} 2380 1800 0 0 {name=l155 lab=preset}
+C {lab_pin.sym} 2420 1800 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* preset gate}
+C {lab_pin.sym} 2820 1830 0 0 {name=l157 lab=vctrl}
+C {lab_pin.sym} 2820 1770 0 0 {name=l158 lab=vpreset}
+C {lab_pin.sym} 2780 1800 0 0 {name=l159 lab=presetb}
+C {lab_pin.sym} 2820 1800 0 0 {name=l160 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2100 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 2100 0 0 {name=l161 lab=preset}
+C {lab_pin.sym} 40 2100 0 0 {name=l162 lab=presetb}
+C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X
+* route to the filter}
+C {lab_pin.sym} 400 2070 0 0 {name=l163 lab=vctrl}
+C {lab_pin.sym} 400 2130 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X
+* dump line}
+C {lab_pin.sym} 800 2070 0 0 {name=l165 lab=dump}
+C {lab_pin.sym} 800 2130 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X
+* switch source}
+C {lab_pin.sym} 1200 2070 0 0 {name=l167 lab=ns}
+C {lab_pin.sym} 1200 2130 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X
+* switch source}
+C {lab_pin.sym} 1600 2070 0 0 {name=l169 lab=ps}
+C {lab_pin.sym} 1600 2130 0 0 {name=l170 lab=vss}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -100 60 -100 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -100 -60 100 {}
+L 4 60 -100 60 100 {}
+L 4 -80 -80 -60 -80 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=tankp dir=inout}
+T {tankp} -55 -86 0 0 0.15 0.15 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=tankn dir=inout}
+T {tankn} -55 -66 0 0 0.15 0.15 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vctrl dir=in}
+T {vctrl} -55 -46 0 0 0.15 0.15 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=b0 dir=in}
+T {b0} -55 -26 0 0 0.15 0.15 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=b1 dir=in}
+T {b1} -55 -6 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=b2 dir=in}
+T {b2} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=b3 dir=in}
+T {b3} -55 34 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=b4 dir=in}
+T {b4} -55 54 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+T {vss} -55 74 0 0 0.15 0.15 {}
+T {@symname} -40 -120 0 0 0.2 0.2 {}
+T {@name} -40 105 0 0 0.2 0.2 {}

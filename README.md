@@ -1,0 +1,78 @@
+# NAPLO
+
+NAPLO is a 5.12 GHz integer-N charge-pump PLL for IHP SG13G2, the sampling
+clock of a radiation-tolerant 5.12 GS/s ADC. It multiplies a 160 MHz
+reference by 32 (output band 4.99 to 5.25 GHz for references of 156 to
+164 MHz) at 1.2 V ±5% and -40 to 125 °C. Its LC oscillator keeps every
+varactor junction at ground: each varactor reaches the tank through a
+cap_cmim coupling capacitor and is biased at the tuning voltage through an
+rppd resistor, so a charge deposited in a varactor junction goes to ground
+instead of onto the tuning line.
+
+```
+               ┌─────┐ up/dn ┌─────────┐ vctrl ┌─────────────────────────┐ 5.12G ┌─────────────┐   ┌──────┐
+ref 160M ─────►│ PFD ├──────►│ pump    ├──────►│ oscillator              ├──┬───►│ gate        ├──►│ obuf ├──► clk_out
+             ┌►│     │       │ R1, C1  │       │ tank: bank, varactors   │  │    │ two latches │   └──────┘
+             │ └──┬──┘       └─────────┘       │ core; coil pi, Q 10     │  │    └─────────────┘
+             │    │ pe                         └─────────────────────────┘  │
+             │fb  │      ┌────────┐ 1.28G ┌─────────┐ 2.56G ┌──────────┐    │
+             └────┼──────┤ ÷8 ÷16 │◄──────┤ TSPC ÷2 │◄──────┤ CML ÷2   │◄───┘
+                  │      └───┬────┘       └─────────┘       └──────────┘
+                  ▼          ▼ fb2 80M
+           to the logic (band search, lock, standby), not built yet
+```
+
+## Blocks
+
+Leaf cells are xschem schematics on the kit's devices, netlisted at build
+time. `blocks/naplo_pll.spice` is the hand-written top that connects them with
+estimated wire loads. The coil is a SPICE pi model (`blocks/naplo_coil.spice`)
+because the kit has no inductor model. Junction areas and perimeters of every
+MOS device are the kit model's own pre-layout estimate from w, l and ng.
+
+| cell | contents |
+|---|---|
+| naplo_bias | beta multiplier on rppd with start-up for the CML stages, vdd/rppd reference for the pump and the oscillator tail, vdd/2 preset divider |
+| naplo_pfd | tri-state PFD of kit flip-flops with a reset delay, phase-error flag pe |
+| naplo_cp | current-steering pump with rppd degeneration and a unity-gain buffer on the dump node, hold and preset |
+| naplo_lpf | R1 2.85 kohm rppd and C1 160 pF cmim |
+| naplo_vco_core | NMOS cross-coupled pair, PMOS tail into the coil's centre tap |
+| naplo_tank | 5-bit cmim bank, grounded-junction varactors coupled by cmim and biased through rppd |
+| naplo_div2cml, naplo_div2tspc, naplo_div8 | CML ÷2, TSPC ÷2, static ÷8 and ÷16 |
+| naplo_gate, naplo_obuf | enable retimed by two CML latches, glitch-free CML AND, CML output buffer |
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet) and names
+the run that made it.
+
+RESULTS_TABLE
+
+What is not met or not built is listed, each with its reason, in
+`signoff/pending`, which CI prints.
+
+## Building and checking
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice,
+Python 3 with NumPy (and pytest and Matplotlib for the tests and plots), and
+`signoff`, the project's sign-off tool. `signoff run signoff/naplo.toml`
+judges every row of the specification (`signoff/naplo.limits.toml`, a copy
+of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
+
+| command | what it does |
+|---|---|
+| `make` | netlists every leaf cell, runs the closed loop at typical and draws `doc/plots/lock_transient.png` |
+| `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run signoff/naplo.toml` |
+| `make bringup` | the bring-up sequence of `doc/bringup.md`, behavioural stand-ins swapped for transistor blocks at typical |
+
+The loop bench (`benches/loop.py`) finds the band code by the binary search
+that the logic will run and the tuning voltage for 5.12 GHz from short runs
+of the loaded oscillator, then starts the whole transistor loop there with
+the first feedback edge about 200 ps behind the reference and runs 200
+reference cycles. It is locked when the phase error of the last 20 reference
+cycles stays within 20 ps of its mean and the output's mean frequency is
+within 100 ppm of 5.12 GHz.
+
+CPU_TABLE
