@@ -33,7 +33,7 @@ doc/plots/lock_transient.png: benches/plot_lock.py
 
 # behavioural stand-ins swapped for transistor blocks at typical
 bringup: netlists
-	for stage in behavioural pfd pump oscillator dividers; do \
+	for stage in behavioural pfd pump oscillator; do \
 	    $(PYTHON) benches/bringup.py $$stage || exit 1; done
 
 netlists: $(NETLISTS)

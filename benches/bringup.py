@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bring-up of the loop at typical: behavioural stand-ins swapped for transistor blocks one stage at a time.
 
-The stand-ins live here only. The product's loop bench is benches/loop.py.
+The stand-ins live here only. The last stage, every block on transistors, is the product's loop bench
+(benches/loop.py).
 """
 
 import argparse
@@ -24,7 +25,7 @@ PERIOD = 1 / 160e6
 TARGET = 32 * 160e6
 
 # stages in the order the blocks were swapped in
-STAGES = ["behavioural", "pfd", "pump", "oscillator", "dividers"]
+STAGES = ["behavioural", "pfd", "pump", "oscillator"]
 
 HEADER = f"""naplo bring-up {{stage}}
 .lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -77,7 +78,9 @@ cphase phase 0 1
 bfb fb 0 v=(time>{enable})*0.6*(1+tanh(30*sin(2*pi*(v(phase)+{offset})/32)))
 """
 
-TRANSISTOR_PFD = "xpfd vdd 0 ref fb up upb dn dnb pe 0 naplo_pfd\n"
+TRANSISTOR_PFD = """xpfd vdd 0 ref fb up upb dn dnb pe 0 pfdrst naplo_pfd
+vpfdrst pfdrst 0 pwl(0 1.2 {release} 1.2 {release_end} 0)
+"""
 TRANSISTOR_PUMP = """xbias vdd 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
 xcp vdd 0 up upb dn dnb icp_ref 0 0 vdd 0 0 vpreset vctrl naplo_cp
 """
@@ -94,22 +97,19 @@ adiv dtank dfb32 divide
 .model divide d_fdiv(div_factor=32 high_cycles=16 i_count=0 rise_delay=20p fall_delay=20p)
 afb [dfb32] [fb] toanalog
 """
-TRANSISTOR_DIVIDERS = """xdiv4 vdd 0 d2ip d2in d4 0 naplo_div2tspc
-xdiv8 vdd 0 d4 divrst fb fb2 naplo_div8
-vdivrst divrst 0 pwl(0 1.2 {release} 1.2 {release_end} 0)
-"""
 
 
 def compose(stage, start, vctrl, offset, code):
     chosen = STAGES.index(stage)
     parts = [HEADER.replace("{stage}", stage).replace("{start}", f"{start:.6e}"), DIGITAL]
-    parts.append(TRANSISTOR_PFD if chosen >= 1 else PFD)
+    release = f"{start - 2e-9:.6e}", f"{start - 1.95e-9:.6e}"
+    parts.append(TRANSISTOR_PFD.replace("{release}", release[0]).replace("{release_end}", release[1]) if chosen >= 1 else PFD)
     parts.append(TRANSISTOR_PUMP if chosen >= 2 else PUMP)
     parts.append("xlpf vctrl 0 naplo_lpf\n")
     bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5))
     if chosen >= 3:
         parts.append(TRANSISTOR_VCO.replace("{bits}", bits))
-        parts.append(TRANSISTOR_DIVIDERS.replace("{release}", "25n").replace("{release_end}", "25.05n") if chosen >= 4 else DIVIDER_STANDIN)
+        parts.append(DIVIDER_STANDIN)
     else:
         parts.append(GATE_NODES.replace("vss", "0"))
         parts.append(VCO.replace("{vctrl}", f"{vctrl:g}").replace("{offset}", f"{offset:.6f}").replace("{enable}", f"{start - 1e-9:.6e}"))

@@ -27,6 +27,7 @@ JUDGED_CYCLES = 20
 MAX_STEP = 1 / TARGET / 50
 ICP_CODE = 4
 ROOT = Path(__file__).resolve().parents[1]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 class BenchError(Exception):
@@ -54,6 +55,7 @@ def deck(setup, *, code, vctrl, hold, release, reference_start, stop, saved):
         f'.include "{setup["header"]}"',
         f'.include "{setup["netlist"]}"',
         f'.include "{ROOT / "blocks" / "naplo_pll.spice"}"',
+        f'.include "{STANDARD_CELLS}"',
         "vdd vdd 0 {vdd}",
         "",
         "* reference through 200 ohm with 50 ps edges",

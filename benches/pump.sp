@@ -22,7 +22,9 @@ rref refs ref 200
 rfb fbs fb 200
 vclr pe_clr 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
-xpfd vdd_p 0 ref fb up upb dn dnb pe pe_clr naplo_pfd
+xpfd vdd_p 0 ref fb up upb dn dnb pe pe_clr 0 naplo_pfd
+* both flops start idle, so the first ref edge sets up
+.ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2
 vsel0 sel0 0 0
 vsel1 sel1 0 0
 vsel2 sel2 0 {vdd}

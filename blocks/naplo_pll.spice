@@ -16,7 +16,8 @@ xw_icp_ref icp_ref vss cparasitic c=20f
 xw_vpreset vpreset vss cparasitic c=20f
 
 * phase detector and pump
-xpfd vdd vss ref fb up upb dn dnb pe pe_clr naplo_pfd
+* the divider reset also holds the PFD idle, so a restart never pairs a stale edge
+xpfd vdd vss ref fb up upb dn dnb pe pe_clr div_rst naplo_pfd
 xw_ref ref vss cparasitic c=30f
 xw_up up vss cparasitic c=4f
 xw_upb upb vss cparasitic c=4f

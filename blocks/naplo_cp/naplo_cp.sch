@@ -60,9 +60,6 @@ C {lab_pin.sym} 2820 330 0 0 {name=l23 lab=iscale}
 C {lab_pin.sym} 2820 270 0 0 {name=l24 lab=s0}
 C {lab_pin.sym} 2780 300 0 0 {name=l25 lab=selb0}
 C {lab_pin.sym} 2820 300 0 0 {name=l26 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 600 0 0 {name=l27 lab=icp_sel0}
-C {lab_pin.sym} 40 600 0 0 {name=l28 lab=selb0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M7 l=0.5u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 * code bit 1}
 C {lab_pin.sym} 420 630 0 0 {name=l29 lab=s1}
@@ -79,9 +76,6 @@ C {lab_pin.sym} 1220 630 0 0 {name=l35 lab=iscale}
 C {lab_pin.sym} 1220 570 0 0 {name=l36 lab=s1}
 C {lab_pin.sym} 1180 600 0 0 {name=l37 lab=selb1}
 C {lab_pin.sym} 1220 600 0 0 {name=l38 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 600 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1560 600 0 0 {name=l39 lab=icp_sel1}
-C {lab_pin.sym} 1640 600 0 0 {name=l40 lab=selb1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=M10 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 * code bit 2}
 C {lab_pin.sym} 2020 630 0 0 {name=l41 lab=s2}
@@ -98,9 +92,6 @@ C {lab_pin.sym} 2820 630 0 0 {name=l47 lab=iscale}
 C {lab_pin.sym} 2820 570 0 0 {name=l48 lab=s2}
 C {lab_pin.sym} 2780 600 0 0 {name=l49 lab=selb2}
 C {lab_pin.sym} 2820 600 0 0 {name=l50 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 900 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 900 0 0 {name=l51 lab=icp_sel2}
-C {lab_pin.sym} 40 900 0 0 {name=l52 lab=selb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M13 l=2u w=32.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * one eighteenth of the up sink}
 C {lab_pin.sym} 420 870 0 0 {name=l53 lab=iscale}
@@ -175,29 +166,6 @@ C {lab_pin.sym} 2420 1230 0 0 {name=l95 lab=dump}
 C {lab_pin.sym} 2420 1170 0 0 {name=l96 lab=ps}
 C {lab_pin.sym} 2380 1200 0 0 {name=l97 lab=dng}
 C {lab_pin.sym} 2420 1200 0 0 {name=l98 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 1200 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2760 1200 0 0 {name=l99 lab=hold}
-C {lab_pin.sym} 2840 1200 0 0 {name=l100 lab=holdb}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 0 1500 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_
-* up switch, off in hold}
-C {lab_pin.sym} -60 1480 0 0 {name=l101 lab=up}
-C {lab_pin.sym} -60 1520 0 0 {name=l102 lab=holdb}
-C {lab_pin.sym} 60 1500 0 0 {name=l103 lab=upg}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 400 1500 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_
-* dump switch, on in hold}
-C {lab_pin.sym} 340 1480 0 0 {name=l104 lab=upb}
-C {lab_pin.sym} 340 1520 0 0 {name=l105 lab=hold}
-C {lab_pin.sym} 460 1500 0 0 {name=l106 lab=upbg}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 800 1500 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_
-* down switch, off in hold}
-C {lab_pin.sym} 740 1480 0 0 {name=l107 lab=dnb}
-C {lab_pin.sym} 740 1520 0 0 {name=l108 lab=hold}
-C {lab_pin.sym} 860 1500 0 0 {name=l109 lab=dnbg}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1500 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_
-* dump switch, on in hold}
-C {lab_pin.sym} 1140 1480 0 0 {name=l110 lab=dn}
-C {lab_pin.sym} 1140 1520 0 0 {name=l111 lab=holdb}
-C {lab_pin.sym} 1260 1500 0 0 {name=l112 lab=dng}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * pair for the upper half}
 C {lab_pin.sym} 1620 1470 0 0 {name=l113 lab=na}
@@ -270,9 +238,6 @@ C {lab_pin.sym} 2820 1830 0 0 {name=l157 lab=vctrl}
 C {lab_pin.sym} 2820 1770 0 0 {name=l158 lab=vpreset}
 C {lab_pin.sym} 2780 1800 0 0 {name=l159 lab=presetb}
 C {lab_pin.sym} 2820 1800 0 0 {name=l160 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2100 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 2100 0 0 {name=l161 lab=preset}
-C {lab_pin.sym} 40 2100 0 0 {name=l162 lab=presetb}
 C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X
 * route to the filter}
 C {lab_pin.sym} 400 2070 0 0 {name=l163 lab=vctrl}
@@ -289,3 +254,159 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C4 model=cparasitic C=3f spicepr
 * switch source}
 C {lab_pin.sym} 1600 2070 0 0 {name=l169 lab=ps}
 C {lab_pin.sym} 1600 2130 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPSEL0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* code bit 0, static}
+C {lab_pin.sym} 20 2730 0 0 {name=l171 lab=selb0}
+C {lab_pin.sym} -20 2700 0 0 {name=l172 lab=icp_sel0}
+C {lab_pin.sym} 20 2670 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 20 2700 0 0 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MNSEL0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* code bit 0, static}
+C {lab_pin.sym} 420 2670 0 0 {name=l175 lab=selb0}
+C {lab_pin.sym} 380 2700 0 0 {name=l176 lab=icp_sel0}
+C {lab_pin.sym} 420 2730 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 420 2700 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MPSEL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* code bit 1, static}
+C {lab_pin.sym} 820 2730 0 0 {name=l179 lab=selb1}
+C {lab_pin.sym} 780 2700 0 0 {name=l180 lab=icp_sel1}
+C {lab_pin.sym} 820 2670 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 820 2700 0 0 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MNSEL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* code bit 1, static}
+C {lab_pin.sym} 1220 2670 0 0 {name=l183 lab=selb1}
+C {lab_pin.sym} 1180 2700 0 0 {name=l184 lab=icp_sel1}
+C {lab_pin.sym} 1220 2730 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 1220 2700 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2700 0 0 {name=MPSEL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* code bit 2, static}
+C {lab_pin.sym} 1620 2730 0 0 {name=l187 lab=selb2}
+C {lab_pin.sym} 1580 2700 0 0 {name=l188 lab=icp_sel2}
+C {lab_pin.sym} 1620 2670 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1620 2700 0 0 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2700 0 0 {name=MNSEL2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* code bit 2, static}
+C {lab_pin.sym} 2020 2670 0 0 {name=l191 lab=selb2}
+C {lab_pin.sym} 1980 2700 0 0 {name=l192 lab=icp_sel2}
+C {lab_pin.sym} 2020 2730 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 2020 2700 0 0 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2700 0 0 {name=MPHOLD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* static}
+C {lab_pin.sym} 2420 2730 0 0 {name=l195 lab=holdb}
+C {lab_pin.sym} 2380 2700 0 0 {name=l196 lab=hold}
+C {lab_pin.sym} 2420 2670 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 2420 2700 0 0 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2700 0 0 {name=MNHOLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* static}
+C {lab_pin.sym} 2820 2670 0 0 {name=l199 lab=holdb}
+C {lab_pin.sym} 2780 2700 0 0 {name=l200 lab=hold}
+C {lab_pin.sym} 2820 2730 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 2820 2700 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPPRE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* static}
+C {lab_pin.sym} 20 3030 0 0 {name=l203 lab=presetb}
+C {lab_pin.sym} -20 3000 0 0 {name=l204 lab=preset}
+C {lab_pin.sym} 20 2970 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 20 3000 0 0 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MNPRE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* static}
+C {lab_pin.sym} 420 2970 0 0 {name=l207 lab=presetb}
+C {lab_pin.sym} 380 3000 0 0 {name=l208 lab=preset}
+C {lab_pin.sym} 420 3030 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 420 3000 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* up switch on, matched to the down nand stack}
+C {lab_pin.sym} 820 3030 0 0 {name=l211 lab=nu1}
+C {lab_pin.sym} 780 3000 0 0 {name=l212 lab=hold}
+C {lab_pin.sym} 820 2970 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 820 3000 0 0 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* up switch on, matched to the down nand stack}
+C {lab_pin.sym} 1220 3030 0 0 {name=l215 lab=upg}
+C {lab_pin.sym} 1180 3000 0 0 {name=l216 lab=upb}
+C {lab_pin.sym} 1220 2970 0 0 {name=l217 lab=nu1}
+C {lab_pin.sym} 1220 3000 0 0 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* up switch off}
+C {lab_pin.sym} 1620 2970 0 0 {name=l219 lab=upg}
+C {lab_pin.sym} 1580 3000 0 0 {name=l220 lab=upb}
+C {lab_pin.sym} 1620 3030 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1620 3000 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MNU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* off in hold}
+C {lab_pin.sym} 2020 2970 0 0 {name=l223 lab=upg}
+C {lab_pin.sym} 1980 3000 0 0 {name=l224 lab=hold}
+C {lab_pin.sym} 2020 3030 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 2020 3000 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MPV1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* sink dump switch on}
+C {lab_pin.sym} 2420 3030 0 0 {name=l227 lab=upbg}
+C {lab_pin.sym} 2380 3000 0 0 {name=l228 lab=up}
+C {lab_pin.sym} 2420 2970 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 2420 3000 0 0 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MPV2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* on in hold}
+C {lab_pin.sym} 2820 3030 0 0 {name=l231 lab=upbg}
+C {lab_pin.sym} 2780 3000 0 0 {name=l232 lab=holdb}
+C {lab_pin.sym} 2820 2970 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 2820 3000 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MNV1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off, slower than on}
+C {lab_pin.sym} 20 3270 0 0 {name=l235 lab=upbg}
+C {lab_pin.sym} -20 3300 0 0 {name=l236 lab=up}
+C {lab_pin.sym} 20 3330 0 0 {name=l237 lab=nu2}
+C {lab_pin.sym} 20 3300 0 0 {name=l238 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNV2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off, slower than on}
+C {lab_pin.sym} 420 3270 0 0 {name=l239 lab=nu2}
+C {lab_pin.sym} 380 3300 0 0 {name=l240 lab=holdb}
+C {lab_pin.sym} 420 3330 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 420 3300 0 0 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3300 0 0 {name=MND1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* down switch on, matched to the up nor stack}
+C {lab_pin.sym} 820 3270 0 0 {name=l243 lab=dnbg}
+C {lab_pin.sym} 780 3300 0 0 {name=l244 lab=dn}
+C {lab_pin.sym} 820 3330 0 0 {name=l245 lab=nd1}
+C {lab_pin.sym} 820 3300 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MND2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* down switch on, matched to the up nor stack}
+C {lab_pin.sym} 1220 3270 0 0 {name=l247 lab=nd1}
+C {lab_pin.sym} 1180 3300 0 0 {name=l248 lab=holdb}
+C {lab_pin.sym} 1220 3330 0 0 {name=l249 lab=vss}
+C {lab_pin.sym} 1220 3300 0 0 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=MPD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* down switch off}
+C {lab_pin.sym} 1620 3330 0 0 {name=l251 lab=dnbg}
+C {lab_pin.sym} 1580 3300 0 0 {name=l252 lab=dn}
+C {lab_pin.sym} 1620 3270 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 1620 3300 0 0 {name=l254 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3300 0 0 {name=MPD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* off in hold}
+C {lab_pin.sym} 2020 3330 0 0 {name=l255 lab=dnbg}
+C {lab_pin.sym} 1980 3300 0 0 {name=l256 lab=holdb}
+C {lab_pin.sym} 2020 3270 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} 2020 3300 0 0 {name=l258 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3300 0 0 {name=MNE1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* source dump switch on}
+C {lab_pin.sym} 2420 3270 0 0 {name=l259 lab=dng}
+C {lab_pin.sym} 2380 3300 0 0 {name=l260 lab=dnb}
+C {lab_pin.sym} 2420 3330 0 0 {name=l261 lab=vss}
+C {lab_pin.sym} 2420 3300 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3300 0 0 {name=MNE2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* on in hold}
+C {lab_pin.sym} 2820 3270 0 0 {name=l263 lab=dng}
+C {lab_pin.sym} 2780 3300 0 0 {name=l264 lab=hold}
+C {lab_pin.sym} 2820 3330 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 2820 3300 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPE1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off, slower than on}
+C {lab_pin.sym} 20 3630 0 0 {name=l267 lab=nd2}
+C {lab_pin.sym} -20 3600 0 0 {name=l268 lab=hold}
+C {lab_pin.sym} 20 3570 0 0 {name=l269 lab=vdd}
+C {lab_pin.sym} 20 3600 0 0 {name=l270 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3600 0 0 {name=MPE2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off, slower than on}
+C {lab_pin.sym} 420 3630 0 0 {name=l271 lab=dng}
+C {lab_pin.sym} 380 3600 0 0 {name=l272 lab=dnb}
+C {lab_pin.sym} 420 3570 0 0 {name=l273 lab=nd2}
+C {lab_pin.sym} 420 3600 0 0 {name=l274 lab=vdd}

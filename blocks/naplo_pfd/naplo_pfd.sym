@@ -39,7 +39,10 @@ L 4 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=pe dir=out}
 T {pe} -75 154 0 0 0.15 0.15 {}
 L 4 -100 180 -80 180 {}
+L 4 -100 200 -80 200 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=pe_clr dir=in}
 T {pe_clr} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=rst dir=in}
+T {rst} -75 194 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} -60 225 0 0 0.2 0.2 {}
