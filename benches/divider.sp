@@ -14,8 +14,8 @@ vtankn srcn 0 sin(0.6 -0.4 {fin})
 rtankp srcp tankp 30
 rtankn srcn tankn 30
 
-* temporary stand-in for naplo_bias, 50 uA into ib
-iib vdd_load ib 50u
+* bias from its own block; its other outputs are unused here
+xbias vdd_load 0 0 ib ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
 
 * divider reset, released off the clock grid
 vrst rst_src 0 pwl(0 {vdd} 6.03n {vdd} 6.08n 0)
@@ -26,13 +26,13 @@ xtspc vdd_tspc 0 outip outin div4 pd naplo_div2tspc
 xdiv8 vdd_div8 0 div4 rst fb fb2 naplo_div8
 
 * quadrature output, later a second converter: its input as a capacitance
-cqp outqp 0 8f
-cqn outqn 0 8f
+xcqp outqp 0 cparasitic c=8f
+xcqn outqn 0 cparasitic c=8f
 
 * fb into a pfd flip-flop clock, fb2 into a logic flip-flop d
-cfbwire fb 0 10f
+xfbwire fb 0 cparasitic c=10f
 xfbload pfd_q pfd_qn fb vdd_load vdd_load vdd_load 0 sg13g2_dfrbp_1
-cfb2wire fb2 0 10f
+xfb2wire fb2 0 cparasitic c=10f
 xfb2load log_q log_qn 0 fb2 vdd_load vdd_load 0 sg13g2_dfrbp_1
 
 .control

@@ -8,9 +8,8 @@ vddo vddo 0 {vdd}
 vddb vddb 0 {vdd}
 vpd pd 0 0
 
-* temporary: bench sources stand in for naplo_bias until it is drawn
-ibg vddb ibg 50u
-ibo vddb ibo 50u
+* bias from its own block; its other outputs are unused here
+xbias vddb 0 0 ib_cml ibg ibo ib_tail icp_ref vpreset naplo_bias
 
 * tank-like clock, 0.8 V differential peak on 0.6 V
 vckp ckps 0 dc 0.6 sin(0.6 0.4 5.12g) ac 0.5
@@ -34,8 +33,8 @@ xgate vddg 0 clkp clkn en go gon ibg pd naplo_gate
 xobuf vddo 0 go gon outp outn ibo pd naplo_obuf
 
 * receiver input and 200 um of wire on each side
-cldp outp 0 100f
-cldn outn 0 100f
+xcldp outp 0 cparasitic c=100f
+xcldn outn 0 cparasitic c=100f
 xwirep outp 0 cparasitic c=40f
 xwiren outn 0 cparasitic c=40f
 

@@ -5,8 +5,9 @@ naplo oscillator: core, tank and coil with the divider and gate inputs as load
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* temporary stand-in for naplo_bias's ib_tail sink until that block exists
-iib ib 0 100u
+* bias, divider and gate on their own supply, so that i(vdd) is the core's
+vddl vddl 0 {vdd}
+xbias vddl 0 0 ib_cml ib_gate ib_obuf ib icp_ref vpreset naplo_bias
 
 vctrl vctrl 0 {vc}
 vb0 b0 0 {c0*vdd}
@@ -19,11 +20,15 @@ xcore vdd 0 ct tankp tankn ib pd naplo_vco_core
 xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
 xcoil tankp tankn ct 0 naplo_coil
 
-* input capacitance of naplo_div2cml and naplo_gate, 25 ff a side each, until those blocks exist
-xdivp tankp 0 cparasitic c=25f
-xdivn tankn 0 cparasitic c=25f
-xgatep tankp 0 cparasitic c=25f
-xgaten tankn 0 cparasitic c=25f
+* the divider and the output gate on the tank, their outputs loaded by their next stages' inputs
+xdiv2 vddl 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml
+xd2ip d2ip 0 cparasitic c=8f
+xd2in d2in 0 cparasitic c=8f
+xd2qp d2qp 0 cparasitic c=8f
+xd2qn d2qn 0 cparasitic c=8f
+xgate vddl 0 tankp tankn vddl gp gn ib_gate pd naplo_gate
+xgp gp 0 cparasitic c=20f
+xgn gn 0 cparasitic c=20f
 
 * start kick
 ikick tankn tankp pulse(0 1m 0.1n 20p 20p 100p 1)

@@ -157,7 +157,8 @@ Second review
      - On wake the PFD still holds UP from standby, so a feedback edge 0.3 ns
        early pairs with the wrong reference edge and slips a cycle.
      - serious
-     - naplo_pfd gets a reset input, asserted with div_rst and released after
-       the releasing reference edge.
-     - See the PFD's port list. Pending (relock runs sweeping the divider's
-       restart phase across 0.78 ns).
+     - naplo_pfd has a reset input (rst), tied to div_rst in naplo_pll, so
+       the PFD is idle while the divider restarts and the first edges after
+       the release are paired afresh.
+     - The loop bench starts every run from that reset. Pending (relock runs
+       sweeping the divider's restart phase across 0.78 ns).

@@ -30,16 +30,23 @@ estimated wire loads. The coil is a SPICE pi model (`blocks/naplo_coil.spice`)
 because the kit has no inductor model. Junction areas and perimeters of every
 MOS device are the kit model's own pre-layout estimate from w, l and ng.
 
-| cell | contents |
-|---|---|
-| naplo_bias | beta multiplier on rppd with start-up for the CML stages, vdd/rppd reference for the pump and the oscillator tail, vdd/2 preset divider |
-| naplo_pfd | tri-state PFD of kit flip-flops with a reset delay, phase-error flag pe |
-| naplo_cp | current-steering pump with rppd degeneration and a unity-gain buffer on the dump node, hold and preset |
-| naplo_lpf | R1 2.85 kohm rppd and C1 160 pF cmim |
-| naplo_vco_core | NMOS cross-coupled pair, PMOS tail into the coil's centre tap |
-| naplo_tank | 5-bit cmim bank, grounded-junction varactors coupled by cmim and biased through rppd |
-| naplo_div2cml, naplo_div2tspc, naplo_div8 | CML ÷2, TSPC ÷2, static ÷8 and ÷16 |
-| naplo_gate, naplo_obuf | enable retimed by two CML latches, glitch-free CML AND, CML output buffer |
+| cell | ports | contents |
+|---|---|---|
+| naplo_bias | vdd vss pd_bias ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset | beta multiplier on rppd with start-up for the CML stages (50 uA each), vdd/rppd reference for the oscillator tail (100 uA) and the pump (50 uA), vdd/2 preset divider |
+| naplo_pfd | vdd vss ref fb up upb dn dnb pe pe_clr rst | tri-state PFD of two ratioed static flip-flops, reset pulse about 180 ps, phase-error flag pe sampled about 480 ps after each edge; rst (driven by div_rst) holds it idle |
+| naplo_cp | vdd vss up upb dn dnb icp_ref icp_sel0 icp_sel1 icp_sel2 hold preset vpreset vctrl | current-steering pump, rppd degeneration, followers holding the dump node at vctrl, 90 uA x (code + 3), hold and preset |
+| naplo_lpf | vctrl vss | R1 2.85 kohm rppd and C1 160 pF cmim |
+| naplo_coil | tankp tankn ct vss | 1.0 nH differential, Q 10 at 5.12 GHz, SPICE pi model |
+| naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap |
+| naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, two varactor slices (lv and hv NMOS, junctions and bulk at vss) each coupled by cmim of about 7.7 times its capacitance and biased through 2.4 kohm rppd |
+| naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
+| naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
+| naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed |
+| naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by two CML latches, glitch-free CML AND |
+| naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
+
+The schematics are maintained as xschem files. Their first versions were
+placed by short throwaway scripts, which are not kept.
 
 ## Results
 
