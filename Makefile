@@ -9,7 +9,7 @@ export PDK ?= ihp-sg13g2
 
 .SECONDEXPANSION:
 
-.PHONY: all netlists check test signoff loop bringup plots clean
+.PHONY: all netlists check test signoff loop benches bringup plots clean
 
 all: netlists loop plots
 
@@ -25,6 +25,11 @@ signoff: netlists
 # typical closed loop on transistors, kept for the plot
 loop: netlists
 	signoff sim signoff/naplo.toml loop --corner tt --out build/loop
+
+# block benches at every corner; of these only vco carries rows of the
+# specification, so the sign-off run skips the others
+benches: netlists
+	signoff sim signoff/naplo.toml bias pump_survey vco divider output --out build/benches
 
 plots: doc/plots/lock_transient.png
 
