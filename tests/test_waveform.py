@@ -28,7 +28,7 @@ def sine(frequency, phase=0.0, stop=20e-9, step=1e-12):
 # raw files
 
 def test_ascii_raw_reads_both_vectors():
-    vectors = waveform.read_raw(CASES / "ramp.raw")
+    vectors = waveform.read_raw(CASES / "ramp_raw.txt")
     assert list(vectors) == ["time", "v(a)", "v(b)"]
     assert vectors["v(a)"].tolist() == [0.0, 1.2, 0.0, 1.2]
     assert vectors["v(b)"].tolist() == [1.2, 0.0, 1.2, 0.0]
@@ -42,7 +42,7 @@ def test_binary_raw_round_trip(tmp_path):
     assert waveform.vector(vectors, "ref").tolist() == [1.0, 3.0, 5.0]
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "truncated.raw", "absent.raw"])
+@pytest.mark.parametrize("name", ["garbled_raw.txt", "truncated_raw.txt", "absent_raw.txt"])
 def test_bad_raw_fails(name):
     with pytest.raises(waveform.WaveformError):
         waveform.read_raw(CASES / name)
@@ -59,13 +59,13 @@ def test_short_binary_fails(tmp_path):
 
 def test_missing_vector_fails():
     with pytest.raises(waveform.WaveformError):
-        waveform.vector(waveform.read_raw(CASES / "ramp.raw"), "fb")
+        waveform.vector(waveform.read_raw(CASES / "ramp_raw.txt"), "fb")
 
 
 # edges and frequency
 
 def test_rising_and_falling_edges_of_a_ramp():
-    vectors = waveform.read_raw(CASES / "ramp.raw")
+    vectors = waveform.read_raw(CASES / "ramp_raw.txt")
     rising = waveform.crossings(vectors["time"], vectors["v(a)"], 0.6, rising=True)
     falling = waveform.crossings(vectors["time"], vectors["v(a)"], 0.6, rising=False)
     assert rising == pytest.approx([0.5e-9, 2.5e-9])

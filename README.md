@@ -53,7 +53,37 @@ placed by short throwaway scripts, which are not kept.
 Every figure below is from the schematic (no layout is drawn yet) and names
 the run that made it.
 
-RESULTS_TABLE
+Block benches (`make benches` runs them at every corner) were read at
+typical from `signoff sim signoff/naplo.toml BENCH --corner tt`, which
+simulates the schematics. The closed loop is from the sign-off run of the
+loop bench (`benches/loop.py`) at each corner, also on the schematics.
+
+| figure | value | run | source |
+|---|---|---|---|
+| lock at typical (`lock_typical`) | LOCK_TT | loop, tt | schematic |
+| lock time from a 200 ps phase step | LOCKTIME_TT | loop, tt | schematic |
+| settled phase error in the closed loop | SPE_TT | loop, tt | schematic |
+| output frequency error over the judged cycles | PPM_TT | loop, tt | schematic |
+| supply power in lock, output loaded (`power`) | POWER_TT | loop, tt | schematic |
+| lock at ss_hot and ff_cold (`lock_corners`) | LOCK_CORNERS | loop, ss_hot and ff_cold | schematic |
+| band code and tuning voltage for 5.12 GHz | PRESET_TT | loop, tt | schematic |
+| oscillator, code 0 at 0.3 V and code 31 at 0.9 V | 5.661 and 4.696 GHz (tt), 5.529 and 4.535 GHz (ss_hot), 5.755 and 4.846 GHz (ff_cold) | vco, each corner | schematic |
+| oscillator gain, codes 0 to 31 | -320 to -238 MHz/V (tt) | vco, tt | schematic |
+| band step, overlap of band 16 | 25.8 MHz, 84% | vco, tt | schematic |
+| smallest tank amplitude over the swept points | 0.68 V differential peak | vco, tt | schematic |
+| bias outputs | 50.0 uA (CML), 99.6 uA (tail), 49.8 uA (pump), 0.40 mW | bias, tt | schematic |
+| pump current, 0.3 / 0.6 / 0.9 V, code 4 | up 607 / 638 / 644 uA, down 635 / 633 / 613 uA | pump_survey, tt | schematic |
+| up and down mismatch over the window | -4.5% to +4.8% | pump_survey, tt | schematic |
+| PFD reset pulse | 182 ps | pump_survey, tt | schematic |
+| delay from reference to feedback edge for zero net charge (a first look, not the `static_phase_error` bench) | -14.1 ps | pump_survey, tt | schematic |
+| divider, tank to fb | 0.554 ns, fb 160 MHz, fb2 80 MHz | divider, tt | schematic |
+| output swing and shortest pulse over 8 enable phases (a first look, not the `output_pulse` bench) | 0.63 V peak to peak, 45.9% | output, tt | schematic |
+
+The loop locks with the feedback edge about SPE_ABS ahead of the reference,
+beyond the specification's 40 ps of static phase error. The pump alone
+balances at -14 ps, so most of the rest arises in the closed loop with the
+tank's gate-node network on the tuning line; the static phase error bench
+that judges this row is not built yet.
 
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -82,4 +112,18 @@ reference cycles. It is locked when the phase error of the last 20 reference
 cycles stays within 20 ps of its mean and the output's mean frequency is
 within 100 ppm of 5.12 GHz.
 
-CPU_TABLE
+## Simulation time
+
+The transistor loop is the longest run. It simulates about 13 ns of loop
+time a CPU minute at typical, and every corner runs 30 ns of start-up and
+100 reference cycles after short oscillator runs that find the band code and
+tuning voltage.
+
+| corner | CPU time of the loop bench | run |
+|---|---|---|
+CPU_ROWS
+
+Each corner passes the 20 minutes at which the specification's two-run form
+(a settling run with behavioural oscillator and dividers, and ten reference
+cycles on transistors started in lock) would take its place, so the sign-off
+run takes about CI_MINUTES minutes on 8 cores.
