@@ -33,6 +33,10 @@ benches: netlists
 
 plots: doc/plots/lock_transient.png
 
+# the committed tuning plot comes from `make benches`
+doc/plots/tuning.png: benches/plot_tuning.py
+	$(PYTHON) benches/plot_tuning.py build/benches $@
+
 doc/plots/lock_transient.png: benches/plot_lock.py
 	$(PYTHON) benches/plot_lock.py build/loop/spec/loop $@
 

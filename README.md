@@ -60,13 +60,13 @@ loop bench (`benches/loop.py`) at each corner, also on the schematics.
 
 | figure | value | run | source |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | LOCK_TT | loop, tt | schematic |
-| lock time from a 200 ps phase step | LOCKTIME_TT | loop, tt | schematic |
-| settled phase error in the closed loop | SPE_TT | loop, tt | schematic |
-| output frequency error over the judged cycles | PPM_TT | loop, tt | schematic |
-| supply power in lock, output loaded (`power`) | POWER_TT | loop, tt | schematic |
-| lock at ss_hot and ff_cold (`lock_corners`) | LOCK_CORNERS | loop, ss_hot and ff_cold | schematic |
-| band code and tuning voltage for 5.12 GHz | PRESET_TT | loop, tt | schematic |
+| lock at typical (`lock_typical`) | locked (1); last 20 cycles within 3.2 ps of their mean | loop, tt | schematic |
+| lock time from a 200 ps phase step | 0.331 us | loop, tt | schematic |
+| settled phase error in the closed loop | -79.7 ps (feedback edge ahead) | loop, tt | schematic |
+| output frequency error over the judged cycles | +52 ppm | loop, tt | schematic |
+| supply power in lock, output loaded (`power`) | 16.85 mW (13.83 at ss_hot, 19.70 at ff_cold) | loop, tt | schematic |
+| lock at ss_hot and ff_cold (`lock_corners`) | locked at both; lock time 0.325 and 0.319 us, settled error -128.7 and -59.4 ps | loop, ss_hot and ff_cold | schematic |
+| band code and tuning voltage for 5.12 GHz | code 14, 0.744 V, -285 MHz/V (codes 9 and 19 at ss_hot and ff_cold) | loop, tt | schematic |
 | oscillator, code 0 at 0.3 V and code 31 at 0.9 V | 5.661 and 4.696 GHz (tt), 5.529 and 4.535 GHz (ss_hot), 5.755 and 4.846 GHz (ff_cold) | vco, each corner | schematic |
 | oscillator gain, codes 0 to 31 | -320 to -238 MHz/V (tt) | vco, tt | schematic |
 | band step, overlap of band 16 | 25.8 MHz, 84% | vco, tt | schematic |
@@ -79,11 +79,12 @@ loop bench (`benches/loop.py`) at each corner, also on the schematics.
 | divider, tank to fb | 0.554 ns, fb 160 MHz, fb2 80 MHz | divider, tt | schematic |
 | output swing and shortest pulse over 8 enable phases (a first look, not the `output_pulse` bench) | 0.63 V peak to peak, 45.9% | output, tt | schematic |
 
-The loop locks with the feedback edge about SPE_ABS ahead of the reference,
-beyond the specification's 40 ps of static phase error. The pump alone
-balances at -14 ps, so most of the rest arises in the closed loop with the
-tank's gate-node network on the tuning line; the static phase error bench
-that judges this row is not built yet.
+The loop locks with the feedback edge about 80 ps ahead of the reference
+(60 to 129 ps over the corners), beyond the specification's 40 ps of static
+phase error. The pump alone balances at -14 ps. What adds the rest in the
+closed loop has not been found yet, and the bench that judges this row is
+not built. At ss_hot the top of the tuning window is 0.84 V, so the vco
+bench's 0.9 V points there lie outside it.
 
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
@@ -115,15 +116,20 @@ within 100 ppm of 5.12 GHz.
 ## Simulation time
 
 The transistor loop is the longest run. It simulates about 13 ns of loop
-time a CPU minute at typical, and every corner runs 30 ns of start-up and
-100 reference cycles after short oscillator runs that find the band code and
-tuning voltage.
+time a CPU minute, and every corner runs 30 ns of start-up and 100
+reference cycles after four short oscillator runs that find the band code
+and tuning voltage. The plot `doc/plots/lock_transient.png` is drawn from
+the typical run by `benches/plot_lock.py` (`make plots` after `make loop`),
+and `doc/plots/tuning.png` from the vco bench by `benches/plot_tuning.py`.
 
 | corner | CPU time of the loop bench | run |
 |---|---|---|
-CPU_ROWS
+| tt | 3115 s | sign-off run of `make check` |
+| ss_hot | 3020 s | sign-off run of `make check` |
+| ff_cold | 3267 s | sign-off run of `make check` |
 
-Each corner passes the 20 minutes at which the specification's two-run form
-(a settling run with behavioural oscillator and dividers, and ten reference
-cycles on transistors started in lock) would take its place, so the sign-off
-run takes about CI_MINUTES minutes on 8 cores.
+Every corner takes more than 20 minutes, so the specification's two-run form
+(a settling run with behavioural oscillator and dividers fitted at that
+corner, and ten reference cycles on transistors started in lock) is the next
+step for the corners. The three corners run side by side, and the whole
+sign-off run took 55 minutes on 8 cores.

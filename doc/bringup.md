@@ -18,7 +18,7 @@ cycle after which the phase error stays within 20 ps of the settled value.
 | pump | naplo_pfd, naplo_cp with transistor gating, naplo_bias, naplo_lpf | gate nodes, oscillator and divider | yes | 0.213 us | -52.4 ps | 128 s |
 | oscillator | naplo_pfd, naplo_cp, naplo_bias, naplo_lpf, naplo_vco_core, naplo_tank, naplo_coil, naplo_div2cml, naplo_gate | divide-by-32 (XSPICE, on the tank's zero crossings) | yes | 0.331 us | -80.2 ps | 1708 s |
 | whole loop, first cut | every block, first-cut PFD, pump gating and divide-by-8 | none | stopped | not reached | not reached | about 35 min for 120 ns |
-| whole loop | every block | none | LOOP_LOCKED | LOOP_LOCK_TIME | LOOP_ERROR | LOOP_CPU |
+| whole loop | every block | none | yes | 0.331 us | -79.7 ps | 3115 s |
 
 ## What each stage showed
 
@@ -50,3 +50,8 @@ blocks by custom transistor logic (about 320 fewer transistors) made the
 loop close by about 10 ps a cycle and simulate about three times faster; the
 two changes were made together, so which of them sped up the settling was
 not isolated.
+
+The whole loop on transistors (loop bench, sign-off run at tt) locks in
+0.331 us and settles at -80 ps. Its phase error closes about 10 ps a cycle
+and then creeps for about 40 more cycles (`doc/plots/lock_transient.png`),
+which is why the bench runs 100 reference cycles.
