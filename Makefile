@@ -16,14 +16,20 @@ all: netlists loop plots
 # what CI runs
 check: netlists test signoff
 
-test:
+# python packages that the benches, tests and plots import
+build/python.stamp:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	touch $@
+
+test: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists build/python.stamp
 	signoff run signoff/naplo.toml
 
 # typical closed loop on transistors, kept for the plot
-loop: netlists
+loop: netlists build/python.stamp
 	signoff sim signoff/naplo.toml loop --corner tt --out build/loop
 
 # block benches at every corner; of these only vco carries rows of the
@@ -34,14 +40,14 @@ benches: netlists
 plots: doc/plots/lock_transient.png
 
 # the committed tuning plot comes from `make benches`
-doc/plots/tuning.png: benches/plot_tuning.py
+doc/plots/tuning.png: benches/plot_tuning.py build/python.stamp
 	$(PYTHON) benches/plot_tuning.py build/benches $@
 
-doc/plots/lock_transient.png: benches/plot_lock.py
+doc/plots/lock_transient.png: benches/plot_lock.py build/python.stamp
 	$(PYTHON) benches/plot_lock.py build/loop/spec/loop $@
 
 # behavioural stand-ins swapped for transistor blocks at typical
-bringup: netlists
+bringup: netlists build/python.stamp
 	for stage in behavioural pfd pump oscillator; do \
 	    $(PYTHON) benches/bringup.py $$stage || exit 1; done
 
