@@ -92,7 +92,7 @@ What is not met or not built is listed, each with its reason, in
 ## Building and checking
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice,
-Python 3 with NumPy (and pytest and Matplotlib for the tests and plots), and
+Python 3 (make installs NumPy, pytest and Matplotlib with pip), and
 `signoff`, the project's sign-off tool. `signoff run signoff/naplo.toml`
 judges every row of the specification (`signoff/naplo.limits.toml`, a copy
 of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is
@@ -103,12 +103,13 @@ list.
 |---|---|
 | `make` | netlists every leaf cell, runs the closed loop at typical and draws `doc/plots/lock_transient.png` |
 | `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run signoff/naplo.toml` |
+| `make benches` | the block benches at every corner (`make doc/plots/tuning.png` then redraws the tuning plot) |
 | `make bringup` | the bring-up sequence of `doc/bringup.md`, behavioural stand-ins swapped for transistor blocks at typical |
 
 The loop bench (`benches/loop.py`) finds the band code by the binary search
 that the logic will run and the tuning voltage for 5.12 GHz from short runs
 of the loaded oscillator, then starts the whole transistor loop there with
-the first feedback edge about 200 ps behind the reference and runs 200
+the first feedback edge about 200 ps behind the reference and runs 100
 reference cycles. It is locked when the phase error of the last 20 reference
 cycles stays within 20 ps of its mean and the output's mean frequency is
 within 100 ppm of 5.12 GHz.
