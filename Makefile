@@ -25,8 +25,12 @@ build/python.stamp:
 test: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each to its own verdict; the recipe fails if any one fails
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
 signoff: netlists build/python.stamp
-	signoff run signoff/naplo.toml
+	status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
 # typical closed loop on transistors, kept for the plot
 loop: netlists build/python.stamp

@@ -102,7 +102,7 @@ list.
 | command | what it does |
 |---|---|
 | `make` | netlists every leaf cell, runs the closed loop at typical and draws `doc/plots/lock_transient.png` |
-| `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run signoff/naplo.toml` |
+| `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run` on every configuration in `signoff/` (the whole IP and the tank) |
 | `make benches` | the block benches at every corner (`make doc/plots/tuning.png` then redraws the tuning plot) |
 | `make bringup` | the bring-up sequence of `doc/bringup.md`, behavioural stand-ins swapped for transistor blocks at typical |
 
