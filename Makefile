@@ -70,3 +70,8 @@ $(NETLISTS): build/netlist/%.spice: blocks/%/$$*.sch blocks/%/$$*.sym
 
 clean:
 	rm -rf build
+
+# logic: self-checking bench around the real-number model, Icarus and Verilator
+.PHONY: logic
+logic:
+	signoff sim signoff/naplo.toml logic --out build/logic/sim
