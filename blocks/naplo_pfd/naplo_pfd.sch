@@ -280,27 +280,27 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l174 lab=rn}
 C {lab_pin.sym} 1220 1830 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 1220 1800 0 0 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=MPO1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* first edge of ref or fb}
+* up or dn set: the window follows every pulse, so a lag past half a period is seen}
 C {lab_pin.sym} 1620 1830 0 0 {name=l177 lab=n5}
-C {lab_pin.sym} 1580 1800 0 0 {name=l178 lab=ref}
+C {lab_pin.sym} 1580 1800 0 0 {name=l178 lab=qu}
 C {lab_pin.sym} 1620 1770 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1620 1800 0 0 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MPO2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* first edge of ref or fb}
+* up or dn set: the window follows every pulse, so a lag past half a period is seen}
 C {lab_pin.sym} 2020 1830 0 0 {name=l181 lab=o0}
-C {lab_pin.sym} 1980 1800 0 0 {name=l182 lab=fb}
+C {lab_pin.sym} 1980 1800 0 0 {name=l182 lab=qd}
 C {lab_pin.sym} 2020 1770 0 0 {name=l183 lab=n5}
 C {lab_pin.sym} 2020 1800 0 0 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MNO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* first edge of ref or fb}
+* up or dn set: the window follows every pulse, so a lag past half a period is seen}
 C {lab_pin.sym} 2420 1770 0 0 {name=l185 lab=o0}
-C {lab_pin.sym} 2380 1800 0 0 {name=l186 lab=ref}
+C {lab_pin.sym} 2380 1800 0 0 {name=l186 lab=qu}
 C {lab_pin.sym} 2420 1830 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 2420 1800 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MNO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* first edge of ref or fb}
+* up or dn set: the window follows every pulse, so a lag past half a period is seen}
 C {lab_pin.sym} 2820 1770 0 0 {name=l189 lab=o0}
-C {lab_pin.sym} 2780 1800 0 0 {name=l190 lab=fb}
+C {lab_pin.sym} 2780 1800 0 0 {name=l190 lab=qd}
 C {lab_pin.sym} 2820 1830 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 2820 1800 0 0 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPD1 l=0.34u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
