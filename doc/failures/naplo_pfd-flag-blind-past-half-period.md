@@ -20,5 +20,5 @@ the window's delay. The same deck after the change, flag set (x) or clean (.):
 | ss_hot | x | x | x | . | . | . | . | . | . | x | x | x |
 | ff_cold | x | x | x | x | . | . | . | . | x | x | x | x |
 
-The deck is build/lead/pfd_flag.sp (not kept), run through a scratch
-configuration that includes signoff/naplo.toml.
+The deck is benches/pfd_flag.sp (`signoff sim signoff/naplo.toml pfd_flag
+--corner CORNER`).
