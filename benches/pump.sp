@@ -1,200 +1,172 @@
-naplo_pfd, naplo_cp and naplo_lpf with naplo_bias, first cut
-.param vdd=1.2
-.param tref=6.25n
-.param tdel=0
+naplo pump: pfd, pump and filter locked on the divider's feedback, loaded by the tank's gate network
+.param tref=6.25n tclk={tref/8}
+.param tref0=6n vlock=0.712 vct=0.5
 
-* supplies, split to read the pfd and pump current
-vbias vdd_b 0 {vdd}
-vpfd vdd_p 0 {vdd}
-vcp vdd_c 0 {vdd}
-vload vdd_l 0 {vdd}
+* supplies, the pump on its own
+vdd vdd 0 {vdd}
+vcp vddc 0 {vdd}
 
-xbias vdd_b 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
+* bias, its other outputs loaded by diodes like their stages' inputs
+xbias vdd 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
 xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u
 xdgate ib_gate ib_gate 0 0 sg13_lv_nmos w=2u l=0.5u
 xdobuf ib_obuf ib_obuf 0 0 sg13_lv_nmos w=2u l=0.5u
-xdtail ib_tail ib_tail vdd_l vdd_l sg13_lv_pmos w=20u l=0.5u
+xdtail ib_tail ib_tail vdd vdd sg13_lv_pmos w=20u l=0.5u
+xw_icp_ref icp_ref 0 cparasitic c=20f
+xw_vpreset vpreset 0 cparasitic c=20f
 
-* reference and feedback at 160 MHz through 200 ohm, fb delayed by tdel
-vref refs 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
-vfb fbs 0 pulse(0 {vdd} {1n+tdel} 50p 50p {tref/2-50p} {tref})
+* divide-by-8 clocked at 1.28 GHz through 200 ohm, released from reset with the pfd
+vclk clks 0 pulse(0 {vdd} 0.2n 50p 50p {tclk/2-50p} {tclk})
+rclk clks d4 200
+xw_d4 d4 0 cparasitic c=6f
+vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xdiv8 vdd 0 d4 rst fb fb2 naplo_div8
+xw_fb fb 0 cparasitic c=30f
+xw_fb2 fb2 0 cparasitic c=30f
+
+* reference at 160 MHz through 200 ohm, its first edge placed by the search
+vref refs 0 pulse(0 {vdd} {tref0} 50p 50p {tref/2-50p} {tref})
 rref refs ref 200
-rfb fbs fb 200
-vclr pe_clr 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xw_ref ref 0 cparasitic c=30f
 
-xpfd vdd_p 0 ref fb up upb dn dnb pe pe_clr 0 naplo_pfd
-* both flops start idle, so the first ref edge sets up
-.ic v(xpfd.bu)=1.2 v(xpfd.bd)=1.2
+xpfd vdd 0 ref fb up upb dn dnb pe pe_clr rst naplo_pfd
+vpeclr pe_clr 0 0
+xw_pe pe 0 cparasitic c=30f
+xw_up up 0 cparasitic c=4f
+xw_upb upb 0 cparasitic c=4f
+xw_dn dn 0 cparasitic c=4f
+xw_dnb dnb 0 cparasitic c=4f
+
+* pump at code 4, 630 uA
 vsel0 sel0 0 0
 vsel1 sel1 0 0
 vsel2 sel2 0 {vdd}
 vhold hold 0 0
-vpreset preset 0 0
-xcp vdd_c 0 up upb dn dnb icp_ref sel0 sel1 sel2 hold preset vpreset vcp_out naplo_cp
+vpre preset 0 0
+xcp vddc 0 up upb dn dnb icp_ref sel0 sel1 sel2 hold preset vpreset vcp naplo_cp
 
-* ammeter for the charge the pump delivers
-vq vcp_out vctrl 0
+* ammeter for the charge into the filter and the tank
+vq vcp vctrl 0
 xlpf vctrl 0 naplo_lpf
-* stand-in for the two varactor gate nodes of the tank until it is in this bench
-xrgate vctrl vgate 0 rppd w=2u l=9.37u m=1 b=0
-xcgate vgate 0 cap_cmim w=54.8u l=54.8u m=1
-.ic v(vctrl)=0.6 v(xlpf.mid)=0.6 v(vgate)=0.6 v(vcp_out)=0.6
+xw_vctrl vctrl 0 cparasitic c=20f
 
-* second bias and pump with static inputs, vctrl forced to read the dc currents
-vbias2 vdd_b2 0 {vdd}
-vcp2 vdd_c2 0 {vdd}
-xbias2 vdd_b2 0 0 jb1 jb2 jb3 jbt icp_ref2 vpreset2 naplo_bias
-xd1 jb1 jb1 0 0 sg13_lv_nmos w=2u l=0.5u
-xd2 jb2 jb2 0 0 sg13_lv_nmos w=2u l=0.5u
-xd3 jb3 jb3 0 0 sg13_lv_nmos w=2u l=0.5u
-xd4 jbt jbt vdd_l vdd_l sg13_lv_pmos w=20u l=0.5u
-vup2 up2 0 0
-vupb2 upb2 0 {vdd}
-vdn2 dn2 0 0
-vdnb2 dnb2 0 {vdd}
-vhold2 hold2 0 0
-vforce vforce 0 0.6
-xcp2 vdd_c2 0 up2 upb2 dn2 dnb2 icp_ref2 sel0 sel1 sel2 hold2 preset vpreset2 vforce naplo_cp
+* tank with its nodes held by the coil, as at loop frequencies, at the core's mean level
+vb0 b0 0 0
+vb1 b1 0 {vdd}
+vb2 b2 0 {vdd}
+vb3 b3 0 {vdd}
+vb4 b4 0 0
+xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
+xcoil tankp tankn ct 0 naplo_coil
+vct ct 0 {vct}
+xw_tankp tankp 0 cparasitic c=8f
+xw_tankn tankn 0 cparasitic c=8f
+
+* thermometer, read to pick the corner's lock voltage
+btemp temperature 0 v = temper
+rtemp temperature 0 1k
+
+.ic v(vctrl)={vlock} v(xlpf.mid)={vlock} v(xtank.glp)={vlock} v(xtank.gln)={vlock} v(xtank.ghp)={vlock} v(xtank.ghn)={vlock}
+.options method=trap
 
 .control
-* dc currents of the pump at the window's edges and centre
-alter vup2 dc = 1.2
-alter vupb2 dc = 0
-dc vforce 0.3 0.9 0.3
-let iup = -i(vforce)*1e6
-let v03 = iup[0]
-let v06 = iup[1]
-let v09 = iup[2]
-set iup03 = "$&v03"
-set iup06 = "$&v06"
-set iup09 = "$&v09"
-alter vup2 dc = 0
-alter vupb2 dc = 1.2
-alter vdn2 dc = 1.2
-alter vdnb2 dc = 0
-dc vforce 0.3 0.9 0.3
-let idn = i(vforce)*1e6
-let v03 = idn[0]
-let v06 = idn[1]
-let v09 = idn[2]
-set idn03 = "$&v03"
-set idn06 = "$&v06"
-set idn09 = "$&v09"
-alter vhold2 dc = 1.2
-alter vup2 dc = 1.2
-alter vupb2 dc = 0
-dc vforce 0.3 0.9 0.3
-let ihold = i(vforce)*1e12
-let v03 = ihold[0]
-let v06 = ihold[1]
-let v09 = ihold[2]
-set leak03 = "$&v03"
-set leak06 = "$&v06"
-set leak09 = "$&v09"
-let mis03 = 200*($iup03 - $idn03)/($iup03 + $idn03)
-let mis06 = 200*($iup06 - $idn06)/($iup06 + $idn06)
-let mis09 = 200*($iup09 - $idn09)/($iup09 + $idn09)
-echo "i_up_0v3_ua = $iup03"
-echo "i_up_0v6_ua = $iup06"
-echo "i_up_0v9_ua = $iup09"
-echo "i_dn_0v3_ua = $idn03"
-echo "i_dn_0v6_ua = $idn06"
-echo "i_dn_0v9_ua = $idn09"
-echo "updn_mismatch_0v3_pct = $&mis03"
-echo "updn_mismatch_0v6_pct = $&mis06"
-echo "updn_mismatch_0v9_pct = $&mis09"
-echo "hold_leak_0v3_pa = $leak03"
-echo "hold_leak_0v6_pa = $leak06"
-echo "hold_leak_0v9_pa = $leak09"
-alter vhold2 dc = 0
-alter vup2 dc = 0
-alter vupb2 dc = 1.2
-alter vdn2 dc = 0
-alter vdnb2 dc = 1.2
+set numdgt=10
 
-* aligned edges: reset pulse, drift and supply over cycles 3 to 6
-* note that the pump moves vctrl by about Icp x 0.87 kohm during any net pulse, so
-* charge from long offsets is compliance limited and the currents come from the dc runs
-tran 2p 39n 0 5p
-meas tran t_up_r when v(up)=0.6 rise=1 td=19n
-meas tran t_up_f when v(up)=0.6 fall=1 td=19n
-meas tran t_dn_r when v(dn)=0.6 rise=1 td=19n
-meas tran t_dn_f when v(dn)=0.6 fall=1 td=19n
-let reset_pulse_ps = (t_up_f - t_up_r)*1e12
-let dn_pulse_ps = (t_dn_f - t_dn_r)*1e12
-let up_dn_skew_ps = (t_up_r - t_dn_r)*1e12
-echo "reset_pulse_ps = $&reset_pulse_ps"
-echo "dn_pulse_ps = $&dn_pulse_ps"
-echo "up_dn_skew_ps = $&up_dn_skew_ps"
-meas tran q0 integ i(vq) from=13.5n to=38.5n
-meas tran v_a find v(xlpf.mid) at=13.5n
-meas tran v_b find v(xlpf.mid) at=38.5n
-meas tran i_pfd avg i(vpfd) from=13.5n to=38.5n
-meas tran i_cp avg i(vcp) from=13.5n to=38.5n
-meas tran pe_aligned find v(pe) at=38.5n
-let q_aligned_fc = q0*1e15/4
-let drift_uv = (v_b - v_a)*1e6/4
-let i_pfd_ua = -i_pfd*1e6
-let i_cp_ua = -i_cp*1e6
-echo "q_aligned_fc = $&q_aligned_fc"
-echo "vctrl_drift_uv_per_cycle = $&drift_uv"
-echo "i_pfd_ua = $&i_pfd_ua"
-echo "i_cp_ua = $&i_cp_ua"
-echo "pe_aligned_v = $&pe_aligned"
+* first feedback edge after the reset release
+tran 10p 7n 0 20p
+meas tran vsupply find v(vdd) at=1n
+meas tran celsius find v(temperature) at=1n
+let half = vsupply/2
+meas tran tfb when v(fb)=$&half rise=1
+set halfs = "$&half"
 
-set q0v = "$&q_aligned_fc"
-
-* fb earlier in 40 ps steps until the net charge changes sign
-alterparam tdel = -40p
-reset
-tran 2p 39n 0 5p
-meas tran q1 integ i(vq) from=13.5n to=38.5n
-let q1c = q1*1e15/4
-set q1v = "$&q1c"
-alterparam tdel = -80p
-reset
-tran 2p 39n 0 5p
-meas tran q2 integ i(vq) from=13.5n to=38.5n
-let q2c = q2*1e15/4
-set q2v = "$&q2c"
-alterparam tdel = -120p
-reset
-tran 2p 39n 0 5p
-meas tran q3 integ i(vq) from=13.5n to=38.5n
-let q3c = q3*1e15/4
-set q3v = "$&q3c"
-echo "q_fb_early40_fc = $q1v"
-echo "q_fb_early80_fc = $q2v"
-echo "q_fb_early120_fc = $q3v"
-let qa = $q0v
-let qb = $q1v
-let td = 0
-if qa*qb > 0
-  let qa = $q1v
-  let qb = $q2v
-  let td = -40
+* tuning voltage where the loop locks 5.12 GHz at this corner (spur bench, schematic)
+let lock = 0.712
+if celsius > 75
+  let lock = 0.684
 end
-if qa*qb > 0
-  let qa = $q2v
-  let qb = $q3v
-  let td = -80
-end
-if qa*qb > 0
-  echo "spe_first_found = 0"
-else
-  let spe = td - 40*qa/(qa - qb)
-  echo "spe_first_found = 1"
-  echo "spe_first_ps = $&spe"
+set locks = "$&lock"
+alterparam vlock = $locks
+echo "vctrl_start_v = $locks"
+
+* each run puts ref's first edge near the first fb edge and reads the delay and the charge over
+* cycles 2 and 3. The first two runs lie at least 10 ps apart, so that their secant is not lost in the
+* integration noise of about 0.1 fC, and the third lands on its zero and is corrected along it.
+let stop = tfb + 2.5*6.25e-9 + 0.3e-9
+set stops = "$&stop"
+let start = tfb - 30e-12
+set starts = "$&start"
+set k = 0
+set restoring = 1
+foreach run a b c
+  let go = $restoring
+  if go > 0
+    alterparam tref0 = $starts
+    reset
+    tran 10p $stops 0 20p
+    let kk = $k
+    meas tran r2 when v(ref)=$halfs rise=2
+    meas tran r3 when v(ref)=$halfs rise=3
+    meas tran f2 when v(fb)=$halfs rise=2
+    meas tran f3 when v(fb)=$halfs rise=3
+    let tfrom = r2 - 3.125e-9
+    let tto = r3 + 3.125e-9
+    meas tran qwin integ i(vq) from=$&tfrom to=$&tto
+    let s = ((f2 - r2) + (f3 - r3))*0.5e12
+    let q = qwin*0.5e15
+    echo "delay_{$run}_ps = $&s"
+    echo "charge_{$run}_fc = $&q"
+    if kk = 0
+      let step = q/0.45
+      if step >= 0
+        if step < 10
+          let step = 10
+        end
+      else
+        if step > -10
+          let step = -10
+        end
+      end
+      set sa = "$&s"
+      set qa = "$&q"
+    end
+    if kk = 1
+      let slope = (q - $qa)/(s - $sa)
+      echo "slope_fc_per_ps = $&slope"
+      if slope < -3
+        echo "Error: charge against delay too steep, slope $&slope fC/ps"
+      end
+      let step = -q/slope
+      set slopes = "$&slope"
+      * charge that does not fall as the feedback edge comes later drives the loop away from this
+      * delay: it runs to the end of the detector's range, half a period, in the direction of the charge
+      if slope > -0.1
+        set restoring = 0
+        let spe = 3125
+        if q < 0
+          let spe = -3125
+        end
+        set spes = "$&spe"
+      end
+    end
+    if kk = 2
+      let step = -q/$slopes
+      let spe = s + step
+      let residual = abs(step)
+      echo "search_step_ps = $&residual"
+      if residual > 5
+        echo "Error: search did not settle, last step $&residual ps"
+      end
+      set spes = "$&spe"
+    end
+    let start = $starts - step*1e-12
+    set starts = "$&start"
+  end
+  let kn = $k + 1
+  set k = "$&kn"
 end
 
-* ref leading by 1 ns, the flag must set
-alterparam tdel = 1n
-reset
-tran 2p 39n 0 5p
-meas tran ql integ i(vq) from=13.5n to=38.5n
-meas tran pe_lead find v(pe) at=38.5n
-let ql_fc = ql*1e15/4
-echo "q_ref_lead_1ns_fc = $&ql_fc"
-echo "pe_ref_lead_1ns_v = $&pe_lead"
+echo "restoring = $restoring"
+echo "spe_ps = $spes"
 .endc
 .end

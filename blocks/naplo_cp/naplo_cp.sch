@@ -166,32 +166,32 @@ C {lab_pin.sym} 2420 1230 0 0 {name=l95 lab=dump}
 C {lab_pin.sym} 2420 1170 0 0 {name=l96 lab=ps}
 C {lab_pin.sym} 2380 1200 0 0 {name=l97 lab=dng}
 C {lab_pin.sym} 2420 1200 0 0 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M22 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* pair for the upper half}
-C {lab_pin.sym} 1620 1470 0 0 {name=l113 lab=na}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M22 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* first stage, vctrl input}
+C {lab_pin.sym} 1620 1470 0 0 {name=l113 lab=o1}
 C {lab_pin.sym} 1620 1530 0 0 {name=l114 lab=nt}
 C {lab_pin.sym} 1580 1500 0 0 {name=l115 lab=vctrl}
 C {lab_pin.sym} 1620 1500 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M23 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* pair for the upper half}
-C {lab_pin.sym} 2020 1470 0 0 {name=l117 lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M23 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* first stage, dump input}
+C {lab_pin.sym} 2020 1470 0 0 {name=l117 lab=nb}
 C {lab_pin.sym} 2020 1530 0 0 {name=l118 lab=nt}
 C {lab_pin.sym} 1980 1500 0 0 {name=l119 lab=dump}
 C {lab_pin.sym} 2020 1500 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=M24 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* load mirror}
-C {lab_pin.sym} 2420 1530 0 0 {name=l121 lab=na}
+* first stage load}
+C {lab_pin.sym} 2420 1530 0 0 {name=l121 lab=nb}
 C {lab_pin.sym} 2420 1470 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 2380 1500 0 0 {name=l123 lab=na}
+C {lab_pin.sym} 2380 1500 0 0 {name=l123 lab=nb}
 C {lab_pin.sym} 2420 1500 0 0 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=M25 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* load mirror}
-C {lab_pin.sym} 2820 1530 0 0 {name=l125 lab=dump}
+* first stage load}
+C {lab_pin.sym} 2820 1530 0 0 {name=l125 lab=o1}
 C {lab_pin.sym} 2820 1470 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 2780 1500 0 0 {name=l127 lab=na}
+C {lab_pin.sym} 2780 1500 0 0 {name=l127 lab=nb}
 C {lab_pin.sym} 2820 1500 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M26 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M26 l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X
+* first stage tail, about 55 uA at code 4}
 C {lab_pin.sym} 20 1770 0 0 {name=l129 lab=nt}
 C {lab_pin.sym} 20 1830 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} -20 1800 0 0 {name=l131 lab=iscale}
@@ -314,99 +314,121 @@ C {lab_pin.sym} 420 2970 0 0 {name=l207 lab=presetb}
 C {lab_pin.sym} 380 3000 0 0 {name=l208 lab=preset}
 C {lab_pin.sym} 420 3030 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 420 3000 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* up switch on, matched to the down nand stack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MPU1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* up switch on, fast}
 C {lab_pin.sym} 820 3030 0 0 {name=l211 lab=nu1}
 C {lab_pin.sym} 780 3000 0 0 {name=l212 lab=hold}
 C {lab_pin.sym} 820 2970 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 820 3000 0 0 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* up switch on, matched to the down nand stack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MPU2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* up switch on, fast}
 C {lab_pin.sym} 1220 3030 0 0 {name=l215 lab=upg}
 C {lab_pin.sym} 1180 3000 0 0 {name=l216 lab=upb}
 C {lab_pin.sym} 1220 2970 0 0 {name=l217 lab=nu1}
 C {lab_pin.sym} 1220 3000 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNU1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* up switch off}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* up switch off, slow so that the dump switch is on first}
 C {lab_pin.sym} 1620 2970 0 0 {name=l219 lab=upg}
 C {lab_pin.sym} 1580 3000 0 0 {name=l220 lab=upb}
 C {lab_pin.sym} 1620 3030 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 1620 3000 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MNU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MNU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * off in hold}
 C {lab_pin.sym} 2020 2970 0 0 {name=l223 lab=upg}
 C {lab_pin.sym} 1980 3000 0 0 {name=l224 lab=hold}
 C {lab_pin.sym} 2020 3030 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 2020 3000 0 0 {name=l226 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MPV1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* sink dump switch on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MPV1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* sink dump switch on, fast}
 C {lab_pin.sym} 2420 3030 0 0 {name=l227 lab=upbg}
 C {lab_pin.sym} 2380 3000 0 0 {name=l228 lab=up}
 C {lab_pin.sym} 2420 2970 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 2420 3000 0 0 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MPV2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MPV2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * on in hold}
 C {lab_pin.sym} 2820 3030 0 0 {name=l231 lab=upbg}
 C {lab_pin.sym} 2780 3000 0 0 {name=l232 lab=holdb}
 C {lab_pin.sym} 2820 2970 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 2820 3000 0 0 {name=l234 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MNV1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* sink dump switch off, slower than on}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MNV1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off, slow so that the up switch is on first}
 C {lab_pin.sym} 20 3270 0 0 {name=l235 lab=upbg}
 C {lab_pin.sym} -20 3300 0 0 {name=l236 lab=up}
 C {lab_pin.sym} 20 3330 0 0 {name=l237 lab=nu2}
 C {lab_pin.sym} 20 3300 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNV2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* sink dump switch off, slower than on}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNV2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off, slow}
 C {lab_pin.sym} 420 3270 0 0 {name=l239 lab=nu2}
 C {lab_pin.sym} 380 3300 0 0 {name=l240 lab=holdb}
 C {lab_pin.sym} 420 3330 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 420 3300 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3300 0 0 {name=MND1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* down switch on, matched to the up nor stack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3300 0 0 {name=MND1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* down switch on, fast}
 C {lab_pin.sym} 820 3270 0 0 {name=l243 lab=dnbg}
 C {lab_pin.sym} 780 3300 0 0 {name=l244 lab=dn}
 C {lab_pin.sym} 820 3330 0 0 {name=l245 lab=nd1}
 C {lab_pin.sym} 820 3300 0 0 {name=l246 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MND2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* down switch on, matched to the up nor stack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MND2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* down switch on, fast}
 C {lab_pin.sym} 1220 3270 0 0 {name=l247 lab=nd1}
 C {lab_pin.sym} 1180 3300 0 0 {name=l248 lab=holdb}
 C {lab_pin.sym} 1220 3330 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 1220 3300 0 0 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=MPD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* down switch off}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=MPD1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* down switch off, slow so that the dump switch is on first}
 C {lab_pin.sym} 1620 3330 0 0 {name=l251 lab=dnbg}
 C {lab_pin.sym} 1580 3300 0 0 {name=l252 lab=dn}
 C {lab_pin.sym} 1620 3270 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 1620 3300 0 0 {name=l254 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3300 0 0 {name=MPD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3300 0 0 {name=MPD2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * off in hold}
 C {lab_pin.sym} 2020 3330 0 0 {name=l255 lab=dnbg}
 C {lab_pin.sym} 1980 3300 0 0 {name=l256 lab=holdb}
 C {lab_pin.sym} 2020 3270 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 2020 3300 0 0 {name=l258 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3300 0 0 {name=MNE1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* source dump switch on}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3300 0 0 {name=MNE1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* source dump switch on, fast}
 C {lab_pin.sym} 2420 3270 0 0 {name=l259 lab=dng}
 C {lab_pin.sym} 2380 3300 0 0 {name=l260 lab=dnb}
 C {lab_pin.sym} 2420 3330 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 2420 3300 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3300 0 0 {name=MNE2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3300 0 0 {name=MNE2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * on in hold}
 C {lab_pin.sym} 2820 3270 0 0 {name=l263 lab=dng}
 C {lab_pin.sym} 2780 3300 0 0 {name=l264 lab=hold}
 C {lab_pin.sym} 2820 3330 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 2820 3300 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPE1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* source dump switch off, slower than on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPE1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off, slow so that the down switch is on first}
 C {lab_pin.sym} 20 3630 0 0 {name=l267 lab=nd2}
 C {lab_pin.sym} -20 3600 0 0 {name=l268 lab=hold}
 C {lab_pin.sym} 20 3570 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 20 3600 0 0 {name=l270 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3600 0 0 {name=MPE2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* source dump switch off, slower than on}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3600 0 0 {name=MPE2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off, slow}
 C {lab_pin.sym} 420 3630 0 0 {name=l271 lab=dng}
 C {lab_pin.sym} 380 3600 0 0 {name=l272 lab=dnb}
 C {lab_pin.sym} 420 3570 0 0 {name=l273 lab=nd2}
 C {lab_pin.sym} 420 3600 0 0 {name=l274 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3600 0 0 {name=MO l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* second stage, four times the load mirror for no systematic offset}
+C {lab_pin.sym} 820 3630 0 0 {name=l275 lab=dump}
+C {lab_pin.sym} 780 3600 0 0 {name=l276 lab=o1}
+C {lab_pin.sym} 820 3570 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 820 3600 0 0 {name=l278 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MG l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* starves the second stage load below about 0.5 V, where the first stage stops and the lower-half pair holds dump}
+C {lab_pin.sym} 1220 3570 0 0 {name=l279 lab=dump}
+C {lab_pin.sym} 1180 3600 0 0 {name=l280 lab=vctrl}
+C {lab_pin.sym} 1220 3630 0 0 {name=l281 lab=ng}
+C {lab_pin.sym} 1220 3600 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3600 0 0 {name=ML l=2u w=4u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X
+* second stage load, about 80 uA at code 4}
+C {lab_pin.sym} 1620 3570 0 0 {name=l283 lab=ng}
+C {lab_pin.sym} 1580 3600 0 0 {name=l284 lab=iscale}
+C {lab_pin.sym} 1620 3630 0 0 {name=l285 lab=vss}
+C {lab_pin.sym} 1620 3600 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 3600 0 0 {name=CC model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X
+* miller compensation, 170 fF}
+C {lab_pin.sym} 2000 3570 0 0 {name=l287 lab=o1}
+C {lab_pin.sym} 2000 3630 0 0 {name=l288 lab=dump}

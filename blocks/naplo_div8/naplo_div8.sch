@@ -682,40 +682,40 @@ C {lab_pin.sym} 320 2230 0 0 {name=l445 lab=rt_m2}
 C {lab_pin.sym} 280 2200 0 0 {name=l446 lab=clkb}
 C {lab_pin.sym} 320 2170 0 0 {name=l447 lab=rt_s1}
 C {lab_pin.sym} 320 2200 0 0 {name=l448 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=M113 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* drives fb into the pfd clock pin}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=M113 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* retimed output, gated by run}
 C {lab_pin.sym} 620 2230 0 0 {name=l449 lab=rt_sa}
 C {lab_pin.sym} 580 2200 0 0 {name=l450 lab=run_n}
 C {lab_pin.sym} 620 2170 0 0 {name=l451 lab=vdd}
 C {lab_pin.sym} 620 2200 0 0 {name=l452 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=M114 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=M114 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * as m113}
-C {lab_pin.sym} 920 2230 0 0 {name=l453 lab=fb}
+C {lab_pin.sym} 920 2230 0 0 {name=l453 lab=fbi}
 C {lab_pin.sym} 880 2200 0 0 {name=l454 lab=rt_s1}
 C {lab_pin.sym} 920 2170 0 0 {name=l455 lab=rt_sa}
 C {lab_pin.sym} 920 2200 0 0 {name=l456 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=M115 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* drives fb into the pfd clock pin}
-C {lab_pin.sym} 1220 2170 0 0 {name=l457 lab=fb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=M115 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* retimed output, gated by run}
+C {lab_pin.sym} 1220 2170 0 0 {name=l457 lab=fbi}
 C {lab_pin.sym} 1180 2200 0 0 {name=l458 lab=rt_s1}
 C {lab_pin.sym} 1220 2230 0 0 {name=l459 lab=vss}
 C {lab_pin.sym} 1220 2200 0 0 {name=l460 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=M116 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=M116 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * as m115}
-C {lab_pin.sym} 1520 2170 0 0 {name=l461 lab=fb}
+C {lab_pin.sym} 1520 2170 0 0 {name=l461 lab=fbi}
 C {lab_pin.sym} 1480 2200 0 0 {name=l462 lab=run_n}
 C {lab_pin.sym} 1520 2230 0 0 {name=l463 lab=vss}
 C {lab_pin.sym} 1520 2200 0 0 {name=l464 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2200 0 0 {name=M117 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * as m13}
 C {lab_pin.sym} 1820 2230 0 0 {name=l465 lab=rt_s1}
-C {lab_pin.sym} 1780 2200 0 0 {name=l466 lab=fb}
+C {lab_pin.sym} 1780 2200 0 0 {name=l466 lab=fbi}
 C {lab_pin.sym} 1820 2170 0 0 {name=l467 lab=vdd}
 C {lab_pin.sym} 1820 2200 0 0 {name=l468 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2200 0 0 {name=M118 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * as m14}
 C {lab_pin.sym} 2120 2170 0 0 {name=l469 lab=rt_s1}
-C {lab_pin.sym} 2080 2200 0 0 {name=l470 lab=fb}
+C {lab_pin.sym} 2080 2200 0 0 {name=l470 lab=fbi}
 C {lab_pin.sym} 2120 2230 0 0 {name=l471 lab=vss}
 C {lab_pin.sym} 2120 2200 0 0 {name=l472 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2200 0 0 {name=M119 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -838,3 +838,27 @@ C {sg13g2_pr/cap_cpara.sym} 1500 3000 0 0 {name=C6 model=cparasitic C=2f spicepr
 * as fb}
 C {lab_pin.sym} 1500 2970 0 0 {name=l547 lab=fb2}
 C {lab_pin.sym} 1500 3030 0 0 {name=l548 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3000 0 0 {name=M135 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* fb buffer}
+C {lab_pin.sym} 1820 3030 0 0 {name=l549 lab=fbn}
+C {lab_pin.sym} 1780 3000 0 0 {name=l550 lab=fbi}
+C {lab_pin.sym} 1820 2970 0 0 {name=l551 lab=vdd}
+C {lab_pin.sym} 1820 3000 0 0 {name=l552 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3000 0 0 {name=M136 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* fb buffer}
+C {lab_pin.sym} 2120 2970 0 0 {name=l553 lab=fbn}
+C {lab_pin.sym} 2080 3000 0 0 {name=l554 lab=fbi}
+C {lab_pin.sym} 2120 3030 0 0 {name=l555 lab=vss}
+C {lab_pin.sym} 2120 3000 0 0 {name=l556 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=M137 l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* drives the fb wire with an edge as fast as the reference's, because the pfd's input stage times a slow edge late}
+C {lab_pin.sym} 2420 3030 0 0 {name=l557 lab=fb}
+C {lab_pin.sym} 2380 3000 0 0 {name=l558 lab=fbn}
+C {lab_pin.sym} 2420 2970 0 0 {name=l559 lab=vdd}
+C {lab_pin.sym} 2420 3000 0 0 {name=l560 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3000 0 0 {name=M138 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* drives the fb wire}
+C {lab_pin.sym} 2720 2970 0 0 {name=l561 lab=fb}
+C {lab_pin.sym} 2680 3000 0 0 {name=l562 lab=fbn}
+C {lab_pin.sym} 2720 3030 0 0 {name=l563 lab=vss}
+C {lab_pin.sym} 2720 3000 0 0 {name=l564 lab=vss}
