@@ -75,3 +75,32 @@ clean:
 .PHONY: logic
 logic:
 	signoff sim signoff/naplo.toml logic --out build/logic/sim
+
+# oscillator blocks at the crossings of the specification's ranges, run once
+# outside CI; results are recorded in doc/crossings.md
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+
+build/crossings/crossings.toml:
+	@mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/naplo.toml"' \
+	    '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.14' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	    '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.14' 'temp = 125' \
+	    'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	    '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 1.14' 'temp = 125' \
+	    'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	    '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 1.26' 'temp = -40' \
+	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $@
+
+.PHONY: crossings
+crossings: netlists build/python.stamp build/crossings/crossings.toml
+	status=0; for corner in $(CROSSINGS); do \
+	    signoff sim build/crossings/crossings.toml vco divider output bias -j 1 --corner $$corner \
+	        --out build/crossings/$$corner || status=1; done; exit $$status
+
+# whole transistor loop on its own at every corner, two corners at a time,
+# and the lock plot from its typical run
+.PHONY: loop_transistor
+loop_transistor: netlists build/python.stamp
+	signoff sim signoff/naplo.toml loop_transistor -j 2 --out build/loop_transistor
+	$(PYTHON) benches/plot_lock.py build/loop_transistor/spec/loop_transistor/tt doc/plots/lock_transient.png

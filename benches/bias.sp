@@ -1,5 +1,4 @@
 naplo_bias block bench
-.param vdd=1.2
 
 vbias vdd_b 0 pwl(0 0 10n 0 110n {vdd})
 vload vdd_l 0 {vdd}
@@ -54,7 +53,8 @@ echo "start_cml_ns = $&start_cml_ns"
 echo "start_tail_ns = $&start_tail_ns"
 echo "start_cpref_ns = $&start_cpref_ns"
 * power-down
-alter vpd dc = 1.2
+let vsupply = v(vdd_l)[0]
+alter vpd dc = $&vsupply
 tran 1n 2u
 let ibias_pd = -i(vbias)*1e9
 let icml_pd = i(vmcml)*1e9

@@ -1,5 +1,5 @@
 naplo feedback divider chain, tank to fb
-.param fin=5.12g
+.param fin=5.12g amp=0.4
 
 * supplies, one a block
 vcml vdd_cml 0 {vdd}
@@ -9,8 +9,8 @@ vload vdd_load 0 {vdd}
 vpd pd 0 0
 
 * tank nodes, 0.8 V differential peak on 0.6 V
-vtankp srcp 0 sin(0.6 0.4 {fin})
-vtankn srcn 0 sin(0.6 -0.4 {fin})
+vtankp srcp 0 sin(0.6 {amp} {fin})
+vtankn srcn 0 sin(0.6 {-amp} {fin})
 rtankp srcp tankp 30
 rtankn srcn tankn 30
 
@@ -130,5 +130,46 @@ print duty_outip_pct duty_out_pct duty_fb_pct duty_fb2_pct
 print div_delay_ns d_cml_ps d_conv_ps d_tspc_ps d_div8_ps
 print fb_start_ns fb_start_edges count_path_ps
 print i_div2cml_ma i_div2tspc_ma i_div8_ma cin_tank_ff
+destroy all
+
+* input margin: smallest tank swing that still gives a full-swing divide-by-4, at both ends of the bank
+foreach f 4.5e9 6e9
+  set smallest = 0
+  foreach a 0.40 0.30 0.25 0.20 0.17 0.14 0.12 0.10 0.08
+    alterparam fin = $f
+    alterparam amp = $a
+    reset
+    tran 5p 8n 0 4p
+    let half = v(vdd_div8)[0]/2
+    let npt = length(time)
+    let tail = floor(npt/2)
+    let late = time[1,npt-1] ge 3e-9
+    let high = v(div4) gt half
+    let rising = (high[1,npt-1] - high[0,npt-2]) gt 0.5
+    let edges = mean(rising*late)*(npt - 1)
+    let expected = 5e-9*$f/4
+    let low_level = vecmin(v(div4)[tail,npt-1])
+    let high_level = vecmax(v(div4)[tail,npt-1])
+    let divides = (abs(edges - expected) le 1) & (low_level lt 0.2*half) & (high_level gt 1.8*half)
+    let swing = 2*$a
+    if divides
+      set smallest = "$&swing"
+      destroy all
+    else
+      destroy all
+      break
+    end
+  end
+  if $f < 5e9
+    set edge = low
+  else
+    set edge = high
+  end
+  if $smallest > 0
+    echo "div_min_swing_{$edge}_v = $smallest"
+  else
+    echo "the divider does not divide at $f Hz with 0.8 V differential peak"
+  end
+end
 .endc
 .end

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning curves from the vco bench's run logs, one panel a corner."""
+"""Tuning curves from the vco bench's band tables, one panel a corner."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,42 +8,45 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
-FIGURE = re.compile(r"^f_c(\d+)_v(\d)p(\d)_ghz = (\S+)$", re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import vco_tuning  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
-def curves(log):
-    found = {}
-    for code, whole, tenth, value in FIGURE.findall(log.read_text()):
-        found.setdefault(int(code), {})[int(whole) + int(tenth) / 10] = float(value)
-    if not found:
-        raise SystemExit(f"{log}: no f_cCODE_vX_ghz figures")
-    return found
-
-
 def main(folder, output):
-    logs = {corner: Path(folder, "spec", "vco", corner, "run.log") for corner in CORNERS}
-    missing = [str(log) for log in logs.values() if not log.is_file()]
+    tables = {corner: Path(folder, "spec", "vco", corner, "tuning.txt") for corner in CORNERS}
+    missing = [str(table) for table in tables.values() if not table.is_file()]
     if missing:
         raise SystemExit(f"missing vco runs: {', '.join(missing)}; run `make benches` first")
     figure, axes = plt.subplots(1, 3, figsize=(8.0, 3.0), sharey=True)
-    for axis, (corner, log) in zip(axes, logs.items()):
-        for code, points in sorted(curves(log).items()):
-            voltages = sorted(points)
-            axis.plot(voltages, [points[v] for v in voltages], ".-", linewidth=0.8, label=f"code {code}",
-                      color=plt.cm.viridis(code / 31))
-        axis.axhspan(4.99, 5.25, color="0.9")
+    for axis, (corner, table) in zip(axes, tables.items()):
+        points = vco_tuning.read_table(table)
+        for code in sorted({p.code for p in points}):
+            own = sorted((p for p in points if p.code == code), key=lambda p: p.vctrl)
+            full = len(own) > 2
+            axis.plot([p.vctrl for p in own], [p.frequency / 1e9 for p in own], ".-" if full else "-",
+                      linewidth=0.9 if full else 0.4, markersize=3, color=plt.cm.viridis(code / 31),
+                      label=f"code {code}" if full else None)
+        axis.axhspan(4.99, 5.25, color="0.9", zorder=0)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=5, loc="upper right")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("NAPLO oscillator tuning, vco bench (schematic); shaded: 4.99 to 5.25 GHz", fontsize=9)
+    figure.suptitle("NAPLO oscillator tuning over 0.3 V to vdd-0.3 V, vco bench (schematic); shaded: 4.99 to 5.25 GHz",
+                    fontsize=8)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)
 
+    # a 64-colour palette keeps the committed picture small
+    Image.open(output).convert("RGB").quantize(64).save(output, optimize=True)
+
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_tuning.py BENCH_FOLDER OUTPUT")
     main(*sys.argv[1:3])

@@ -1,214 +1,181 @@
-naplo oscillator: core, tank and coil with the divider and gate inputs as load
+naplo oscillator: band codes stepped at fixed tuning voltages, loaded as in the loop
 
-.param vc=0.6 c0=0 c1=0 c2=0 c3=0 c4=0
+.param wpos=0 tedge=50p
+.param s0=0 s1=0 s2=0 s3=0 s4=0 s5=0 s6=0 s7=0 s8=0 s9=0
+.param e1=1 e2=1 e3=1 e4=1 e5=1 e6=1 e7=1 e8=1 e9=1
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* bias, divider and gate on their own supply, so that i(vdd) is the core's
+* bias, dividers and output path on their own supply, so that i(vdd) is the core's
 vddl vddl 0 {vdd}
-xbias vddl 0 0 ib_cml ib_gate ib_obuf ib icp_ref vpreset naplo_bias
+xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
+xw_ib_cml ib_cml 0 cparasitic c=20f
+xw_ib_gate ib_gate 0 cparasitic c=30f
+xw_ib_obuf ib_obuf 0 cparasitic c=40f
+xw_ib_tail ib_tail 0 cparasitic c=30f
 
-vctrl vctrl 0 {vc}
-vb0 b0 0 {c0*vdd}
-vb1 b1 0 {c1*vdd}
-vb2 b2 0 {c2*vdd}
-vb3 b3 0 {c3*vdd}
-vb4 b4 0 {c4*vdd}
+* tuning line at a steady level, as the loop holds it in lock
+vctrl vctrl 0 {0.3 + wpos*(vdd - 0.6)}
 
-xcore vdd 0 ct tankp tankn ib pd naplo_vco_core
-xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
+* band code as logic levels with 50 ps edges, code sj from ej on
+vb0 b0 0 pwl(0 {vdd*bit(s0, 0)}
++ {e1} {vdd*bit(s0, 0)} {e1 + tedge} {vdd*bit(s1, 0)}
++ {e2} {vdd*bit(s1, 0)} {e2 + tedge} {vdd*bit(s2, 0)}
++ {e3} {vdd*bit(s2, 0)} {e3 + tedge} {vdd*bit(s3, 0)}
++ {e4} {vdd*bit(s3, 0)} {e4 + tedge} {vdd*bit(s4, 0)}
++ {e5} {vdd*bit(s4, 0)} {e5 + tedge} {vdd*bit(s5, 0)}
++ {e6} {vdd*bit(s5, 0)} {e6 + tedge} {vdd*bit(s6, 0)}
++ {e7} {vdd*bit(s6, 0)} {e7 + tedge} {vdd*bit(s7, 0)}
++ {e8} {vdd*bit(s7, 0)} {e8 + tedge} {vdd*bit(s8, 0)}
++ {e9} {vdd*bit(s8, 0)} {e9 + tedge} {vdd*bit(s9, 0)})
+vb1 b1 0 pwl(0 {vdd*bit(s0, 1)}
++ {e1} {vdd*bit(s0, 1)} {e1 + tedge} {vdd*bit(s1, 1)}
++ {e2} {vdd*bit(s1, 1)} {e2 + tedge} {vdd*bit(s2, 1)}
++ {e3} {vdd*bit(s2, 1)} {e3 + tedge} {vdd*bit(s3, 1)}
++ {e4} {vdd*bit(s3, 1)} {e4 + tedge} {vdd*bit(s4, 1)}
++ {e5} {vdd*bit(s4, 1)} {e5 + tedge} {vdd*bit(s5, 1)}
++ {e6} {vdd*bit(s5, 1)} {e6 + tedge} {vdd*bit(s6, 1)}
++ {e7} {vdd*bit(s6, 1)} {e7 + tedge} {vdd*bit(s7, 1)}
++ {e8} {vdd*bit(s7, 1)} {e8 + tedge} {vdd*bit(s8, 1)}
++ {e9} {vdd*bit(s8, 1)} {e9 + tedge} {vdd*bit(s9, 1)})
+vb2 b2 0 pwl(0 {vdd*bit(s0, 2)}
++ {e1} {vdd*bit(s0, 2)} {e1 + tedge} {vdd*bit(s1, 2)}
++ {e2} {vdd*bit(s1, 2)} {e2 + tedge} {vdd*bit(s2, 2)}
++ {e3} {vdd*bit(s2, 2)} {e3 + tedge} {vdd*bit(s3, 2)}
++ {e4} {vdd*bit(s3, 2)} {e4 + tedge} {vdd*bit(s4, 2)}
++ {e5} {vdd*bit(s4, 2)} {e5 + tedge} {vdd*bit(s5, 2)}
++ {e6} {vdd*bit(s5, 2)} {e6 + tedge} {vdd*bit(s6, 2)}
++ {e7} {vdd*bit(s6, 2)} {e7 + tedge} {vdd*bit(s7, 2)}
++ {e8} {vdd*bit(s7, 2)} {e8 + tedge} {vdd*bit(s8, 2)}
++ {e9} {vdd*bit(s8, 2)} {e9 + tedge} {vdd*bit(s9, 2)})
+vb3 b3 0 pwl(0 {vdd*bit(s0, 3)}
++ {e1} {vdd*bit(s0, 3)} {e1 + tedge} {vdd*bit(s1, 3)}
++ {e2} {vdd*bit(s1, 3)} {e2 + tedge} {vdd*bit(s2, 3)}
++ {e3} {vdd*bit(s2, 3)} {e3 + tedge} {vdd*bit(s3, 3)}
++ {e4} {vdd*bit(s3, 3)} {e4 + tedge} {vdd*bit(s4, 3)}
++ {e5} {vdd*bit(s4, 3)} {e5 + tedge} {vdd*bit(s5, 3)}
++ {e6} {vdd*bit(s5, 3)} {e6 + tedge} {vdd*bit(s6, 3)}
++ {e7} {vdd*bit(s6, 3)} {e7 + tedge} {vdd*bit(s7, 3)}
++ {e8} {vdd*bit(s7, 3)} {e8 + tedge} {vdd*bit(s8, 3)}
++ {e9} {vdd*bit(s8, 3)} {e9 + tedge} {vdd*bit(s9, 3)})
+vb4 b4 0 pwl(0 {vdd*bit(s0, 4)}
++ {e1} {vdd*bit(s0, 4)} {e1 + tedge} {vdd*bit(s1, 4)}
++ {e2} {vdd*bit(s1, 4)} {e2 + tedge} {vdd*bit(s2, 4)}
++ {e3} {vdd*bit(s2, 4)} {e3 + tedge} {vdd*bit(s3, 4)}
++ {e4} {vdd*bit(s3, 4)} {e4 + tedge} {vdd*bit(s4, 4)}
++ {e5} {vdd*bit(s4, 4)} {e5 + tedge} {vdd*bit(s5, 4)}
++ {e6} {vdd*bit(s5, 4)} {e6 + tedge} {vdd*bit(s6, 4)}
++ {e7} {vdd*bit(s6, 4)} {e7 + tedge} {vdd*bit(s7, 4)}
++ {e8} {vdd*bit(s7, 4)} {e8 + tedge} {vdd*bit(s8, 4)}
++ {e9} {vdd*bit(s8, 4)} {e9 + tedge} {vdd*bit(s9, 4)})
+
+* oscillator
+xcore vdd 0 ct tankp tankn ib_tail pd naplo_vco_core
 xcoil tankp tankn ct 0 naplo_coil
+xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
+xw_tankp tankp 0 cparasitic c=8f
+xw_tankn tankn 0 cparasitic c=8f
 
-* the divider and the output gate on the tank, their outputs loaded by their next stages' inputs
+* feedback divider's first two stages; the divide-by-8 as its clock input and wire
 xdiv2 vddl 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml
-xd2ip d2ip 0 cparasitic c=8f
-xd2in d2in 0 cparasitic c=8f
-xd2qp d2qp 0 cparasitic c=8f
-xd2qn d2qn 0 cparasitic c=8f
+xw_d2ip d2ip 0 cparasitic c=4f
+xw_d2in d2in 0 cparasitic c=4f
+xw_d2qp d2qp 0 cparasitic c=4f
+xw_d2qn d2qn 0 cparasitic c=4f
+xdiv4 vddl 0 d2ip d2in d4 pd naplo_div2tspc
+xw_d4 d4 0 cparasitic c=10f
+
+* output gate, enabled, into the buffer and its specified load
 xgate vddl 0 tankp tankn vddl gp gn ib_gate pd naplo_gate
-xgp gp 0 cparasitic c=20f
-xgn gn 0 cparasitic c=20f
+xw_gp gp 0 cparasitic c=6f
+xw_gn gn 0 cparasitic c=6f
+xobuf vddl 0 gp gn outp outn ib_obuf pd naplo_obuf
+xcl_outp outp 0 cparasitic c=140f
+xcl_outn outn 0 cparasitic c=140f
 
 * start kick
 ikick tankn tankp pulse(0 1m 0.1n 20p 20p 100p 1)
 
 .control
-let target = 5.12
-set ampmin = 10
+let t0 = 12e-9
+let tseg = 3.5e-9
+let tlong = 7e-9
 
-* band corners and middle over the window
-foreach code 0 8 16 24 31
-  foreach vi 3 6 9
-    let cc = $code
-    let b0v = cc - 2*floor(cc/2)
-    let b1v = floor(cc/2) - 2*floor(cc/4)
-    let b2v = floor(cc/4) - 2*floor(cc/8)
-    let b3v = floor(cc/8) - 2*floor(cc/16)
-    let b4v = floor(cc/16)
-    let vv = $vi/10
-    alterparam c0 = $&b0v
-    alterparam c1 = $&b1v
-    alterparam c2 = $&b2v
-    alterparam c3 = $&b3v
-    alterparam c4 = $&b4v
-    alterparam vc = $&vv
-    reset
-    * 5 ps print step, because 2 ps made the first time step fail at ff, -40 C
-    tran 5p 11n 0 4p
-    let vd = v(tankp) - v(tankn)
-    meas tran ta when vd=0 rise=1 from=6n
-    meas tran tb when vd=0 rise=21 from=6n
-    meas tran vmax max vd from=6n
-    meas tran vmin min vd from=6n
-    let f = 20/(tb - ta)/1e9
-    let amp = (vmax - vmin)/2
-    echo f_c{$code}_v0p{$vi}_ghz = $&f
-    set fv{$vi} = "$&f"
-    if amp < $ampmin
-      set ampmin = "$&amp"
+* chains of codes in which only bit 0 ever switches off, because an off bank
+* node settles to the tank's level through its bias resistor (tens of ns for the high bits)
+compose chain1 values 0 1 2 3 6 7 14 15 30 31
+compose chain2 values 4 5 12 13 28 29
+compose chain3 values 8 9 10 11 26 27
+compose chain4 values 16 17 18 19 22 23
+compose chain5 values 20 21
+compose chain6 values 24 25
+compose gain values 0 8 12 14 15 31
+compose lone values 30 30
+
+let tstop = 0
+let wpos = 0
+foreach run 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  if $run <= 12
+    let wpos = floor(($run - 1)/6)
+    let chain = $run - 6*wpos
+    set name = vco_sweep_{$&wpos}_{$&chain}
+    let codes = chain{$&chain}
+  else
+    if $run <= 15
+      let wpos = ($run - 12)/4
+      let quarter = $run - 12
+      set name = vco_gain_{$&quarter}
+      let codes = gain
+    else
+      let wpos = 1
+      set name = vco_lone
+      let codes = lone
     end
-    destroy all
   end
-  let k = ($fv9 - $fv3)*1000/0.6
-  echo kvco_c{$code}_mhz_per_v = $&k
-  set fm{$code} = $fv6
-  set fa{$code} = $fv3
-  set fb{$code} = $fv9
-end
-echo amp_min_diff_v = $ampmin
+  alterparam wpos = $&wpos
 
-let step = ($fm0 - $fm31)*1000/31
-let span = ($fa16 - $fb16)*1000
-let overlap = (span - step)/span*100
-echo step_mhz = $&step
-echo band_overlap_c16_pct = $&overlap
+  * a code segment is longer after four or more bank units switch on, because the
+  * tank's envelope then settles slowly at the slow corner
+  let n = length(codes)
+  let edge = t0
+  let grown = 0
+  let last = codes[0]
+  alterparam s0 = $&last
+  foreach j 1 2 3 4 5 6 7 8 9
+    let next = $j
+    if next > n - 1
+      let next = n - 1
+    end
+    let new = codes[next]
+    let edge = edge + tseg + (grown ge 4)*(tlong - tseg)
+    if $j = n
+      let tstop = edge
+    end
+    alterparam s{$j} = $&new
+    alterparam e{$j} = $&edge
+    let grown = 0
+    foreach k 0 1 2 3 4
+      let before = floor(last/2^$k) - 2*floor(last/2^($k + 1))
+      let after = floor(new/2^$k) - 2*floor(new/2^($k + 1))
+      let grown = grown + (after gt before)*2^$k
+    end
+    let last = new
+  end
+  if n > 9
+    let tstop = edge + tseg + (grown ge 4)*(tlong - tseg)
+  end
+  if $run = 16
+    let tstop = 24e-9
+  end
 
-* code nearest the target at mid window, by interpolating 1/f^2 (bank capacitance)
-let fm = vector(5)
-let fm[0] = $fm0
-let fm[1] = $fm8
-let fm[2] = $fm16
-let fm[3] = $fm24
-let fm[4] = $fm31
-let cm = vector(5)
-let cm[0] = 0
-let cm[1] = 8
-let cm[2] = 16
-let cm[3] = 24
-let cm[4] = 31
-let codeest = -1
-let i = 0
-while i < 4
-  if (fm[i] >= target) & (fm[i+1] < target)
-    let x = (1/target^2 - 1/fm[i]^2)/(1/fm[i+1]^2 - 1/fm[i]^2)
-    let codeest = floor(cm[i] + x*(cm[i+1] - cm[i]) + 0.5)
-  end
-  let i = i + 1
-end
-if codeest < 0
-  echo target frequency is outside the bank at mid window
-  quit 1
-end
-set code = "$&codeest"
-
-* tuning curve of that band, moved one code if the band at mid window is more than half a step off
-let tries = 0
-while tries < 2
-  let cc = $code
-  let b0v = cc - 2*floor(cc/2)
-  let b1v = floor(cc/2) - 2*floor(cc/4)
-  let b2v = floor(cc/4) - 2*floor(cc/8)
-  let b3v = floor(cc/8) - 2*floor(cc/16)
-  let b4v = floor(cc/16)
-  alterparam c0 = $&b0v
-  alterparam c1 = $&b1v
-  alterparam c2 = $&b2v
-  alterparam c3 = $&b3v
-  alterparam c4 = $&b4v
-  foreach vi 3 4 5 6 7 8 9
-    let vv = $vi/10
-    alterparam vc = $&vv
-    reset
-    tran 5p 11n 0 4p
-    let vd = v(tankp) - v(tankn)
-    meas tran ta when vd=0 rise=1 from=6n
-    meas tran tb when vd=0 rise=21 from=6n
-    let f = 20/(tb - ta)/1e9
-    echo f_c{$code}_v0p{$vi}_ghz = $&f
-    set t{$vi} = "$&f"
-    destroy all
-  end
-  let tf = vector(7)
-  let tf[0] = $t3
-  let tf[1] = $t4
-  let tf[2] = $t5
-  let tf[3] = $t6
-  let tf[4] = $t7
-  let tf[5] = $t8
-  let tf[6] = $t9
-  let err = (tf[3] - target)*1000
-  let tries = tries + 1
-  if abs(err) <= step/2
-    break
-  end
-  if tries = 2
-    break
-  end
-  let cc = $code - 1
-  if err > 0
-    let cc = $code + 1
-  end
-  set code = "$&cc"
-end
-echo code_5g12 = $code
-let k = (tf[6] - tf[0])*1000/0.6
-echo kvco_mhz_per_v = $&k
-let klo = (tf[3] - tf[0])*1000/0.3
-let khi = (tf[6] - tf[3])*1000/0.3
-echo kvco_low_half_mhz_per_v = $&klo
-echo kvco_high_half_mhz_per_v = $&khi
-
-* tuning voltage at the target and the local gain there
-let vstar = -1
-let i = 0
-while i < 6
-  if (tf[i] >= target) & (tf[i+1] < target)
-    let vstar = 0.3 + 0.1*(i + (tf[i] - target)/(tf[i] - tf[i+1]))
-  end
-  let i = i + 1
-end
-if vstar < 0
-  echo target frequency is outside band $code
-  quit 1
-end
-echo vctrl_5g12_v = $&vstar
-set vstar = "$&vstar"
-
-foreach j 1 3 2
-  let vv = $vstar + ($j - 2)*0.05
-  alterparam vc = $&vv
   reset
-  tran 5p 11n 0 4p
+  tran 5p $&tstop 0 4p
   let vd = v(tankp) - v(tankn)
-  meas tran ta when vd=0 rise=1 from=6n
-  meas tran tb when vd=0 rise=21 from=6n
-  meas tran vmax max vd from=6n
-  meas tran vmin min vd from=6n
-  meas tran idd avg i(vdd) from=6n
-  let f = 20/(tb - ta)/1e9
-  set g{$j} = "$&f"
-  let amp = (vmax - vmin)/2
-  let icore = -idd*1000
-  set ampc = "$&amp"
-  set icorec = "$&icore"
+  write {$name}.raw vd v(vctrl) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4)
   destroy all
 end
-let kloc = ($g3 - $g1)*1000/0.1
-echo kvco_5g12_mhz_per_v = $&kloc
-echo f_5g12_ghz = $g2
-echo amp_diff_v = $ampc
-echo i_core_ma = $icorec
 .endc
 
 .end

@@ -26,13 +26,13 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=ib}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.3u w=2u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X
-* master tail, 24:1, about 0.85 mA at 0.12 V headroom}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.3u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
+* master tail, 36:1, wide so it keeps its current on little headroom at 1.14 V}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=tailm}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=0.3u w=2u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=0.3u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
 * slave tail, as m3}
 C {lab_pin.sym} 20 570 0 0 {name=l13 lab=tails}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ib}
@@ -108,11 +108,11 @@ C {lab_pin.sym} 320 770 0 0 {name=l55 lab=outqp}
 C {lab_pin.sym} 280 800 0 0 {name=l56 lab=outqn}
 C {lab_pin.sym} 320 830 0 0 {name=l57 lab=holdm}
 C {lab_pin.sym} 320 800 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=R5 w=2u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1
-* 700 ohm, 0.55 V swing for the cmos converter}
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=R5 w=2u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1
+* 770 ohm, swing for the cmos converter at ss, -40 C}
 C {lab_pin.sym} 300 970 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 300 1030 0 0 {name=l60 lab=outqp}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=2u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=2u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1
 * as r5}
 C {lab_pin.sym} 300 1170 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 300 1230 0 0 {name=l62 lab=outqn}
@@ -152,11 +152,11 @@ C {lab_pin.sym} 320 2370 0 0 {name=l83 lab=outip}
 C {lab_pin.sym} 280 2400 0 0 {name=l84 lab=outin}
 C {lab_pin.sym} 320 2430 0 0 {name=l85 lab=holds}
 C {lab_pin.sym} 320 2400 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R7 w=2u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R7 w=2u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1
 * as r5}
 C {lab_pin.sym} 600 -30 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l88 lab=outip}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R8 w=2u l=5.1u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=R8 w=2u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1
 * as r5}
 C {lab_pin.sym} 600 170 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 600 230 0 0 {name=l90 lab=outin}

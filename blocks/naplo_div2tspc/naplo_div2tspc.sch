@@ -24,11 +24,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C2 model=cap_cmim w=7u l=7u m=1 spice
 * as c1}
 C {lab_pin.sym} 0 370 0 0 {name=l7 lab=inn}
 C {lab_pin.sym} 0 430 0 0 {name=l8 lab=an}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=1u l=76u model=rppd body=vss spiceprefix=X b=0 m=1
-* 20 kohm, biases the input at the trip point}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1
+* 20 kohm, biases the input at the trip point; narrow, for less capacitance on ap and bp}
 C {lab_pin.sym} 0 570 0 0 {name=l9 lab=ap}
 C {lab_pin.sym} 0 630 0 0 {name=l10 lab=bp}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R2 w=1u l=76u model=rppd body=vss spiceprefix=X b=0 m=1
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1
 * as r1}
 C {lab_pin.sym} 0 770 0 0 {name=l11 lab=an}
 C {lab_pin.sym} 0 830 0 0 {name=l12 lab=bn}
