@@ -76,7 +76,7 @@ clean:
 logic:
 	signoff sim signoff/naplo.toml logic --out build/logic/sim
 
-# oscillator blocks at the crossings of the specification's ranges, run once
+# every block's shortest bench at the crossings of the specification's ranges, run once
 # outside CI; results are recorded in doc/crossings.md
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
 
@@ -95,7 +95,7 @@ build/crossings/crossings.toml:
 .PHONY: crossings
 crossings: netlists build/python.stamp build/crossings/crossings.toml
 	status=0; for corner in $(CROSSINGS); do \
-	    signoff sim build/crossings/crossings.toml vco divider output bias -j 1 --corner $$corner \
+	    signoff sim build/crossings/crossings.toml vco divider output bias pump pump_survey -j 1 --corner $$corner \
 	        --out build/crossings/$$corner || status=1; done; exit $$status
 
 # whole transistor loop on its own at every corner, two corners at a time,

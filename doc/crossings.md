@@ -1,6 +1,6 @@
-# Corner crossings of the oscillator's blocks
+# Corner crossings of the blocks
 
-The sign-off corners move process, supply, temperature and passives together (tt, ss_hot and ff_cold). The oscillator's blocks were also run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and passives against transistors. Each block ran on its shortest bench, on the schematics with junction areas and estimated wire loads. The configuration is `signoff/naplo.toml` with four more corners. `make crossings` writes it and runs the four benches at each crossing with `signoff sim`.
+The sign-off corners move process, supply, temperature and passives together (tt, ss_hot and ff_cold). Every block was also run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and passives against transistors. Each block ran on its shortest bench, on the schematics with junction areas and estimated wire loads. The configuration is `signoff/naplo.toml` with four more corners. `make crossings` writes it and runs the six benches at each crossing with `signoff sim`.
 
 | crossing | process | vdd (V) | temp (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -15,6 +15,8 @@ The sign-off corners move process, supply, temperature and passives together (tt
 | naplo_div2cml, naplo_div2tspc | divider | division to fb and fb2, delays, and the smallest input swing that still divides at 4.5 and 6 GHz |
 | naplo_gate, naplo_obuf | output | output swing, shortest pulse over eight enable edges, with a 0.8 V differential peak clock at 5.12 GHz |
 | naplo_bias | bias | output currents and start-up from a 100 ns supply ramp |
+| naplo_pfd, naplo_cp, naplo_lpf, naplo_div8 (output stage), naplo_tank (gate nodes) | pump | static phase error, locked on the divider's feedback |
+| naplo_cp | pump_survey | up and down currents over the window and their mismatch, hold leakage |
 
 ## Results
 
@@ -54,6 +56,14 @@ Every figure is from the schematic. Each run is `signoff sim build/crossings/cro
 | bias | ff_hot_low | CML, tail and pump currents, start-up | 74.8, 103.6 and 52.0 uA, 107 ns | bias, ff_hot_low |
 | bias | ss_bcs | CML, tail and pump currents, start-up | 62.6, 100.6 and 50.6 uA, 119 ns | bias, ss_bcs |
 | bias | ff_wcs | CML, tail and pump currents, start-up | 36.2, 96.4 and 48.2 uA, 98 ns | bias, ff_wcs |
+| PFD, pump and filter | ss_cold | static phase error (at most 40 ps) | -21.1 ps | pump, ss_cold |
+| PFD, pump and filter | ff_hot_low | static phase error | +4.3 ps | pump, ff_hot_low |
+| PFD, pump and filter | ss_bcs | static phase error | -7.1 ps | pump, ss_bcs |
+| PFD, pump and filter | ff_wcs | static phase error | -3.8 ps | pump, ff_wcs |
+| pump | ss_cold | up and down mismatch over the window, hold leakage | -0.2% to +7.8%, 6 pA | pump_survey, ss_cold |
+| pump | ff_hot_low | up and down mismatch over the window, hold leakage | -6.6% to +4.8%, 3.2 nA | pump_survey, ff_hot_low |
+| pump | ss_bcs | up and down mismatch over the window, hold leakage | -2.4% to +13.7%, 2.6 nA | pump_survey, ss_bcs |
+| pump | ff_wcs | up and down mismatch over the window, hold leakage | -6.2% to +2.7%, 71 pA | pump_survey, ff_wcs |
 
 The vco bench checks its stepped band codes against code 30 run alone at the top of the window. They agreed within 1.8 MHz at every crossing.
 
@@ -79,4 +89,6 @@ These are listed, not mended:
 
 - The output path at ss_cold gives a 0.309 V swing and a 35.0% pulse at an enable edge, against 40% in the specification's output_pulse row, which the gate bench will judge. The gate and the buffer run from the beta multiplier's 31.7 uA there. The gate's retiming is later work.
 - The beta multiplier's CML current moves from 31.7 uA (ss_cold) to 74.8 uA (ff_hot_low), 2.4 to 1, and every CML stage's swing and speed follow it.
+- The pump's up and down currents differ by up to 13.7% at the window's edges (ss_bcs, 0.84 V) against the 5% that the plan budgets; at the lock voltages they differ by 1 to 3%, and the static phase error stays inside its row at every crossing.
+- The pump leaks up to 3.2 nA on hold at 125 C (ff_hot_low) against the plan's 1 nA, almost all of it the down switch's drain junction; the model's relock row carries the leakage that its own bench measures.
 - fb is high for 63.9% of its period at ss_cold (50.6 to 52.8% at the other corners and crossings). Its count is right, and only its rising edge reaches the PFD.
