@@ -36,15 +36,14 @@ signoff: netlists build/python.stamp
 loop: netlists build/python.stamp
 	signoff sim signoff/naplo.toml loop --corner tt --out build/loop
 
-# block benches at every corner; of these only vco carries rows of the
-# specification, so the sign-off run skips the others
-benches: netlists
-	signoff sim signoff/naplo.toml bias pump_survey vco divider output --out build/benches
+# block benches at every corner; the sign-off run skips those without rows
+benches: netlists build/python.stamp
+	signoff sim signoff/naplo.toml bias pump_survey pump spur vco divider output pfd_flag --out build/benches
 
 plots: doc/plots/lock_transient.png
 
 # the committed tuning plot comes from `make benches`
-doc/plots/tuning.png: benches/plot_tuning.py build/python.stamp
+doc/plots/tuning.png: benches/plot_tuning.py benches/vco_tuning.py build/python.stamp
 	$(PYTHON) benches/plot_tuning.py build/benches $@
 
 doc/plots/lock_transient.png: benches/plot_lock.py build/python.stamp
