@@ -15,20 +15,22 @@ def main(folder, output):
     folder = Path(folder)
     found = sorted(folder.rglob("phase_error.csv"))
     if not found:
-        raise SystemExit(f"no phase_error.csv under {folder}; run `make loop` first")
+        raise SystemExit(f"no phase_error.csv under {folder}; run the loop bench at tt first")
     phase = np.loadtxt(found[0], delimiter=",", skiprows=1, ndmin=2)
     tuning = np.loadtxt(found[0].with_name("vctrl.csv"), delimiter=",", skiprows=1, ndmin=2)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), sharex=True)
     top.plot(phase[:, 0] * 1e6, phase[:, 1] * 1e12, ".-", markersize=2, linewidth=0.8)
-    top.axhspan(phase[-20:, 1].mean() * 1e12 - 20, phase[-20:, 1].mean() * 1e12 + 20, color="0.9")
+    judged = phase[-20:, 1].mean() * 1e12
+    top.axhspan(judged - 20, judged + 20, color="0.92")
     top.set_ylabel("phase error (ps)")
     top.grid(True, linewidth=0.3)
     bottom.plot(tuning[:, 0] * 1e6, tuning[:, 1], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after the first reference edge (us)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title("NAPLO closed loop on transistors, typical (schematic)", fontsize=9)
+    top.set_title(f"NAPLO closed loop on transistors from a {phase[0, 1] * 1e12:.0f} ps step, typical (schematic)",
+                  fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

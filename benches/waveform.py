@@ -120,6 +120,7 @@ class Lock:
     spread: float  # s, largest distance from that mean
     frequency_ppm: float  # output frequency error against its target
     lock_time: float  # s after the first reference edge; nan when never settled
+    drift: float  # s, movement of the error over the judged cycles by its least-squares line
 
 
 def judge_lock(times, errors, output_edges, target_frequency, cycles=20, window=20e-12, ppm=100.0):
@@ -142,4 +143,138 @@ def judge_lock(times, errors, output_edges, target_frequency, cycles=20, window=
         lock_time = float(times[outside[-1] + 1] - times[0])
     else:
         lock_time = float("nan")
-    return Lock(spread <= window and abs(error_ppm) <= ppm, mean, spread, error_ppm, lock_time)
+    return Lock(spread <= window and abs(error_ppm) <= ppm, mean, spread, error_ppm, lock_time, drift(last))
+
+
+def drift(errors):
+    """Movement of a phase error over its cycles, from the slope of its least-squares line."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 2:
+        raise WaveformError("a drift needs two cycles or more")
+    cycles = np.arange(len(errors))
+    return float(np.polyfit(cycles, errors, 1)[0] * (len(errors) - 1))
+
+
+def settled(errors, cycles=6, span=8e-12):
+    """First cycle of a run of cycles whose phase errors lie within span of each other, or None.
+
+    A step has settled once its error moves less than span over that many reference cycles, and less than a
+    third of the fastest it moved before. The second rule keeps the slow first cycles of a step out."""
+    errors = np.asarray(errors, float)
+    if cycles < 2:
+        raise WaveformError("settling is judged over two cycles or more")
+    if not np.all(np.isfinite(errors)):
+        raise WaveformError("phase errors that are not finite")
+    moves = np.abs(np.diff(errors))
+    for first in range(1, len(errors) - cycles + 1):
+        group = errors[first:first + cycles]
+        fastest = moves[:first].max()
+        if fastest > 0 and np.ptp(group) <= min(span, (cycles - 1) * fastest / 3):
+            return first
+    return None
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"no samples over {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def integral_over_periods(time, value, level, edges, start, stop):
+    """Integral of level - value from start to the last edge before stop.
+
+    The end lies on a period boundary, so a ripple at the edges' frequency adds nothing. The piece from the
+    last edge before start to start is taken out at its mean over the following period."""
+    edges = np.asarray(edges, float)
+    before = edges[edges <= start]
+    inside = edges[(edges > start) & (edges <= stop)]
+    if len(inside) < 2:
+        raise WaveformError(f"fewer than two edges between {start:.4g} and {stop:.4g} s")
+    first = before[-1] if len(before) else start
+    total = inside[-1] - first
+    whole = (level - mean_between(time, value, first, inside[-1])) * total
+    head = start - first
+    if head > 0:
+        whole -= head * (level - mean_between(time, value, first, inside[0]))
+    return float(whole)
+
+
+def charge_offset(time, value, edges, first_level, second_level, first_end, second_end):
+    """Start voltage of a node that an oscillating swing pulls off its bias, so that it starts where the swing
+    leaves it.
+
+    The node is biased at first_level through a resistor from time 0 and steps to second_level at first_end.
+    The start-up integral of (level - node) is the charge that the swing moved, times the resistance. The
+    step's integral is the step times the node's time constant. Their ratio is the offset."""
+    moved = integral_over_periods(time, value, first_level, edges, 0.0, first_end)
+    step = second_level - first_level
+    relaxed = integral_over_periods(time, value, second_level, edges, first_end, second_end)
+    # what is left at the end of each segment still relaxes with the same time constant
+    left = [level - mean_over_last_period(time, value, edges, end) for level, end in ((first_level, first_end),
+                                                                                      (second_level, second_end))]
+    if step == 0 or abs(left[1]) >= abs(step) / 3:
+        raise WaveformError("the node did not follow the step of its bias")
+    constant = relaxed / (step + left[0] - left[1])
+    if not 0 < constant < (second_end - first_end) / 2:
+        raise WaveformError("the node did not follow the step of its bias")
+    return float((moved + left[0] * constant) / constant)
+
+
+def mean_over_last_period(time, value, edges, end):
+    edges = np.asarray(edges, float)
+    before = edges[edges <= end]
+    if len(before) < 2:
+        raise WaveformError(f"no whole period before {end:.4g} s")
+    return mean_between(time, value, before[-2], before[-1])
+
+
+def edge_time(time, value, low, high, near, fraction=0.1):
+    """10 to 90% rise time of the rising edge of value nearest to near, between levels low and high."""
+    span = high - low
+    bottom = crossings(time, value, low + fraction * span)
+    top = crossings(time, value, high - fraction * span)
+    if len(bottom) == 0 or len(top) == 0:
+        raise WaveformError("no rising edge")
+    start = bottom[np.argmin(np.abs(bottom - near))]
+    later = top[top > start]
+    if len(later) == 0:
+        raise WaveformError("the edge does not finish")
+    return float(later[0] - start)
+
+
+def stage_delay(inputs, outputs):
+    """Mean delay from the last input edge before each output edge to that output edge."""
+    inputs, outputs = np.sort(np.asarray(inputs, float)), np.asarray(outputs, float)
+    slot = np.searchsorted(inputs, outputs) - 1
+    outputs, slot = outputs[slot >= 0], slot[slot >= 0]
+    if len(outputs) == 0:
+        raise WaveformError("no output edge follows an input edge")
+    return float(np.mean(outputs - inputs[slot]))
+
+
+def cycle_counts(edges, feedback):
+    """Output edges in each feedback period, from one feedback edge to the next."""
+    edges, feedback = np.sort(np.asarray(edges, float)), np.asarray(feedback, float)
+    if len(feedback) < 2:
+        raise WaveformError("counting needs two feedback edges or more")
+    return np.diff(np.searchsorted(edges, feedback))
+
+
+def corrects(errors, filter_voltage, other_errors, other_filter_voltage, gain, cycles=10):
+    """True when, of two runs from the same start but with different phase errors, the one whose feedback edge
+    came later got the larger rise in frequency over its first cycles (gain in Hz/V of the filter voltage).
+
+    Comparing two runs keeps the answer free of where the loop's own settled phase lies."""
+    runs = [(np.asarray(errors, float), np.asarray(filter_voltage, float)),
+            (np.asarray(other_errors, float), np.asarray(other_filter_voltage, float))]
+    if gain == 0 or any(len(phase) < cycles or len(voltage) < cycles for phase, voltage in runs):
+        raise WaveformError(f"two runs of {cycles} cycles or more and a gain are needed to judge a correction")
+    later = runs[0][0][0] - runs[1][0][0]
+    if later == 0:
+        raise WaveformError("both runs start at the same phase error")
+    faster = gain * ((runs[0][1][cycles - 1] - runs[0][1][0]) - (runs[1][1][cycles - 1] - runs[1][1][0]))
+    return bool(np.sign(faster) == np.sign(later))

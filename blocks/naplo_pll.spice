@@ -19,6 +19,8 @@ xw_vpreset vpreset vss cparasitic c=20f
 * the divider reset also holds the PFD idle, so a restart never pairs a stale edge
 xpfd vdd vss ref fb up upb dn dnb pe pe_clr div_rst naplo_pfd
 xw_ref ref vss cparasitic c=30f
+* pe runs to the logic beside fb2
+xw_pe pe vss cparasitic c=30f
 xw_up up vss cparasitic c=4f
 xw_upb upb vss cparasitic c=4f
 xw_dn dn vss cparasitic c=4f

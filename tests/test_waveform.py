@@ -158,3 +158,153 @@ def test_frequency_error_is_caught():
 def test_too_few_cycles_fail():
     with pytest.raises(waveform.WaveformError):
         lock_case(np.zeros(10))
+
+
+def test_lock_reports_the_drift_of_the_judged_cycles():
+    errors = np.concatenate([np.zeros(20), np.linspace(0, 3.8e-12, 20)])
+    assert lock_case(errors).drift == pytest.approx(3.8e-12)
+    assert lock_case(errors[::-1] * 0 + np.linspace(3.8e-12, 0, 40)).drift == pytest.approx(-3.8e-12 * 19 / 39)
+
+
+# drift and settling
+
+def test_drift_of_a_ramp_in_both_directions():
+    ramp = np.arange(20) * 1e-12
+    assert waveform.drift(ramp) == pytest.approx(19e-12)
+    assert waveform.drift(ramp[::-1]) == pytest.approx(-19e-12)
+    assert waveform.drift(np.full(20, 7e-12)) == pytest.approx(0.0, abs=1e-24)
+
+
+def test_drift_needs_two_cycles():
+    with pytest.raises(waveform.WaveformError):
+        waveform.drift([1e-12])
+
+
+def test_settling_by_default_takes_six_cycles_within_8_ps():
+    errors = np.array([60, 40, 25, 15, 10, 7, 5, 4, 3.5, 3]) * -1e-12
+    assert waveform.settled(errors) == 4
+    assert waveform.settled(errors * 2) is None
+
+
+def test_the_slow_start_of_a_step_is_not_settled():
+    # a small step starts by moving a little faster each cycle, then slows down
+    errors = np.array([51.0, 50.4, 49.3, 48.0, 46.3, 44.6, 42.0, 38.8, 35.0, 31.0, 27.2, 23.6, 20.4, 17.8, 15.6,
+                       14.0, 12.8, 12.0, 11.5, 11.2, 11.0, 10.9, 10.8, 10.8]) * 1e-12
+    assert waveform.settled(errors[:6]) is None
+    assert waveform.settled(errors) == 13
+
+
+def test_settling_finds_the_first_quiet_run_of_cycles():
+    errors = np.array([200, 120, 60, 25, 9, 3, 1, 0, 0, 0, 0, 0]) * 1e-12
+    assert waveform.settled(errors, cycles=4, span=4e-12) == 5
+    assert waveform.settled(errors, cycles=4, span=10e-12) == 4
+    assert waveform.settled(-errors, cycles=4, span=10e-12) == 4
+    assert waveform.settled(errors[::-1], cycles=4, span=4e-12) is None
+
+
+def test_a_creeping_error_never_settles():
+    creep = -np.arange(40) * 0.5e-12
+    assert waveform.settled(creep, cycles=10, span=4e-12) is None
+    assert waveform.settled(creep, cycles=10, span=5e-12) is None
+    assert waveform.settled(creep[:5], cycles=10) is None
+
+
+def test_settling_of_garbled_errors_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled([1e-12, float("nan"), 1e-12], cycles=2)
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled(np.zeros(5), cycles=1)
+
+
+# start-up offsets and divider measurements
+
+def ripple(stop=30e-9, step=1e-12, frequency=5e9):
+    time = np.arange(0.0, stop, step)
+    return time, 0.3 * np.sin(2 * math.pi * frequency * time), np.arange(1, int(stop * frequency)) / frequency
+
+
+def test_mean_between_of_a_ramp_and_a_sine():
+    time = np.linspace(0, 10e-9, 1001)
+    assert waveform.mean_between(time, time * 1e8, 2e-9, 6e-9) == pytest.approx(0.4)
+    time, wave, _ = ripple()
+    assert waveform.mean_between(time, wave, 2e-9, 4e-9) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(waveform.WaveformError):
+        waveform.mean_between(time, wave, 2e-9, 40e-9)
+
+
+def test_integral_over_periods_ignores_the_ripple():
+    time, wave, edges = ripple()
+    value = 0.5 + wave
+    assert waveform.integral_over_periods(time, value, 0.6, edges, 0.0, 10.05e-9) == pytest.approx(0.1 * 10e-9, rel=1e-3)
+
+
+def relaxing_node(time, tau, dip, first, second, step_at):
+    """A node pulled dip below its bias first at time 0, relaxing with tau, and biased at second from step_at."""
+    before = first - dip * np.exp(-time / tau)
+    at_step = first - dip * np.exp(-step_at / tau)
+    return np.where(time < step_at, before, second - (second - at_step) * np.exp(-(time - step_at) / tau))
+
+
+def test_charge_offset_of_a_known_node():
+    # a node pulled 70 mV down at the start, relaxing with 2 ns, then stepped 60 mV up at 12 ns
+    time, wave, edges = ripple()
+    node = relaxing_node(time, 2e-9, 0.07, 0.6, 0.66, 12e-9) + wave
+    assert waveform.charge_offset(time, node, edges, 0.6, 0.66, 12e-9, 24e-9) == pytest.approx(0.07, rel=0.01)
+    pushed = relaxing_node(time, 2e-9, -0.07, 0.6, 0.66, 12e-9) + wave
+    assert waveform.charge_offset(time, pushed, edges, 0.6, 0.66, 12e-9, 24e-9) == pytest.approx(-0.07, rel=0.01)
+
+
+def test_charge_offset_fails_when_the_node_ignores_its_bias():
+    time, wave, edges = ripple()
+    with pytest.raises(waveform.WaveformError):
+        waveform.charge_offset(time, 0.6 + wave, edges, 0.6, 0.66, 12e-9, 24e-9)
+
+
+def test_edge_time_of_a_ramp():
+    time = np.linspace(0, 1e-9, 10001)
+    value = np.clip((time - 0.3e-9) / 100e-12, 0, 1) * 1.2
+    assert waveform.edge_time(time, value, 0.0, 1.2, 0.35e-9) == pytest.approx(80e-12, rel=1e-3)
+    with pytest.raises(waveform.WaveformError):
+        waveform.edge_time(time, np.zeros_like(time), 0.0, 1.2, 0.35e-9)
+
+
+def test_stage_delay_takes_the_last_input_edge():
+    inputs = np.arange(5) * 1e-9
+    assert waveform.stage_delay(inputs, inputs[1:] + 0.3e-9) == pytest.approx(0.3e-9)
+    assert waveform.stage_delay(inputs, np.array([-0.5e-9, 2.7e-9])) == pytest.approx(0.7e-9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.stage_delay(inputs, np.array([-1e-9]))
+
+
+def test_cycle_counts_catch_a_missing_edge():
+    edges = np.arange(200) * 1.0
+    feedback = np.array([0.5, 32.5, 64.5, 96.5])
+    assert waveform.cycle_counts(edges, feedback).tolist() == [32, 32, 32]
+    assert waveform.cycle_counts(np.delete(edges, 40), feedback).tolist() == [32, 31, 32]
+    with pytest.raises(waveform.WaveformError):
+        waveform.cycle_counts(edges, feedback[:1])
+
+
+def test_correction_sign_in_both_directions():
+    # a later feedback edge must pull the filter voltage down, since the oscillator's gain is negative
+    late, early = 50e-12 - np.arange(10) * 2e-12, 10e-12 + np.zeros(10)
+    steeper, flatter = 0.70 - np.arange(10) * 150e-6, 0.70 - np.arange(10) * 20e-6
+    assert waveform.corrects(late, steeper, early, flatter, -285e6)
+    assert waveform.corrects(early, flatter, late, steeper, -285e6)
+    assert not waveform.corrects(late, flatter, early, steeper, -285e6)
+    assert not waveform.corrects(late, steeper, early, flatter, 285e6)
+
+
+def test_correction_with_too_few_cycles_or_one_start_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.corrects(np.zeros(4), np.zeros(4), np.ones(10), np.zeros(10), -285e6)
+    with pytest.raises(waveform.WaveformError):
+        waveform.corrects(np.zeros(10), np.zeros(10), np.zeros(10), np.ones(10), -285e6)
+
+
+def test_charge_offset_corrects_a_short_segment():
+    # 4 ns against 10 ns segments leaves 8% of each relaxation unfinished
+    time, wave, edges = ripple()
+    node = relaxing_node(time, 4e-9, 0.07, 0.6, 0.66, 10e-9) + wave
+    assert waveform.charge_offset(time, node, edges, 0.6, 0.66, 10e-9, 20e-9) == pytest.approx(0.07, rel=0.01)
+
