@@ -1,0 +1,524 @@
+#!/usr/bin/env python3
+"""NAPLO's model bench: the blocks measured at this corner, the loop equations, and the real-number model
+around the logic RTL. `loop` goes on to the transistor closed loop and compares it with the model."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import loopcalc  # noqa: E402
+import runs  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET = blocks.REFERENCE * blocks.DIVIDE
+BAND_LOW, BAND_HIGH = 4.99e9, 5.25e9
+BAND_STEP = 0.025
+BALANCE_CODE = 4  # the pump code of the balance run
+WINDOW_EDGE = 0.3
+# the event-driven model against its own equations, in percent of the step
+EQUATION_BOUND = 10.0
+
+
+def window(vdd):
+    return WINDOW_EDGE, vdd - WINDOW_EDGE
+
+
+def measure(setup, runner):
+    vdd = setup["vdd"]
+    low, high = window(vdd)
+    middle = round(vdd / 2, 4)
+    netlist = Path(setup["netlist"]).read_text()
+    gates = blocks.gate_nodes(netlist)
+    curve_points = [low, round(low + 0.15, 4), middle, round(high - 0.15, 4), high]
+    check_vctrl = round(low + 0.075, 4)
+
+    decks = {}
+    decks["startup"], startup_release = blocks.startup_deck(setup, middle, 16)
+    decks["bias"], bias_release = blocks.bias_deck(setup)
+    decks["pump"] = blocks.pump_deck(setup)
+    decks["network"] = blocks.network_deck(setup, curve_points)
+    results = runner.run(decks)
+    osc_start, amplitude, common = blocks.startup_time(results["startup"], startup_release)
+    bias = blocks.bias_figures(results["bias"], vdd, bias_release)
+    pump = blocks.pump_figures(setup["folder"], vdd)
+    names = ["filter_r1", "filter_c1"] + [f"gate_{kind}_{index}" for index in range(len(curve_points))
+                                          for kind in ("rg", "cg")]
+    network = blocks.read_echoes(setup["folder"] / "network.log", names)
+
+    chain_text, release, enable = blocks.chain_deck(setup, middle, 16, common)
+    band_decks = {"chain": chain_text}
+    measured = {}
+    band_results = run_band(runner, curve_points, middle, check_vctrl, common, band_decks)
+    chain = blocks.chain_figures(band_results.pop("chain"), vdd, release, enable)
+    measured.update(band_results["measured"])
+
+    grid = np.round(np.arange(0.0, vdd + 1e-9, BAND_STEP), 4)
+    table = blocks.band_table(measured, curve_points, middle, grid)
+    check = measured[(blocks.CHECK_CODE, round(check_vctrl, 6))][0]
+    check_table = loopcalc.interpolate_inverse(grid, table[blocks.CHECK_CODE], check_vctrl)
+
+    # balance at the tuning voltage where the loop locks on 160 MHz
+    code, vctrl = search_pick(grid, table, TARGET, vdd, pump["vpreset"])
+    balance_text = blocks.balance_deck(setup, vctrl if vctrl is not None else middle, chain["count"], chain["latency"])
+    balance = blocks.balance_figures(runner.run({"balance": balance_text})["balance"], vdd)
+
+    pulse = pulse_tables(pump, balance, vctrl if vctrl is not None else middle)
+
+    rg = [network[f"gate_rg_{index}"] for index in range(len(curve_points))]
+    cg = [network[f"gate_cg_{index}"] for index in range(len(curve_points))]
+    return {
+        "grid": grid, "table": table, "measured": measured, "pump": pump, "chain": chain, "balance": balance,
+        "pulse": pulse, "osc_start": osc_start, "amplitude": amplitude, "common": common, "bias": bias,
+        "r1": network["filter_r1"], "c1": network["filter_c1"], "gate_points": curve_points, "rg": rg, "cg": cg,
+        "gates": gates, "check": (check, check_table, check_vctrl), "lock_code": code, "lock_vctrl": vctrl,
+    }
+
+
+def pulse_tables(pump, balance, vctrl):
+    """The pump delivers less than its DC current in the PFD's short pulses. The balance run's slopes on
+    either side of the balance, over the DC currents of its code at its tuning voltage, give the shares
+    that scale the tables the model and the equations use."""
+    ratios = (balance["slopes"][0] / float(np.interp(vctrl, pump["grid"], pump["up"][BALANCE_CODE])),
+              balance["slopes"][1] / float(np.interp(vctrl, pump["grid"], pump["dn"][BALANCE_CODE])))
+    return {"grid": pump["grid"], "up": {code: pump["up"][code] * ratios[0] for code in range(8)},
+            "dn": {code: pump["dn"][code] * ratios[1] for code in range(8)}, "ratios": ratios}
+
+
+def run_band(runner, curve_points, middle, check_vctrl, common, extra):
+    decks, windows, plan = {}, {}, {}
+    for index, vctrl in enumerate(list(curve_points) + [check_vctrl]):
+        codes = list(range(32)) if vctrl == middle else list(blocks.CURVE_CODES)
+        if index == len(curve_points):
+            codes = [blocks.CHECK_CODE]
+        name = f"band_{index}"
+        decks[name], windows[name] = blocks.stepped_deck(runner.setup, vctrl, codes, common)
+        plan[name] = (vctrl, codes)
+    # the longest run first, so that the two processes end together
+    ordered = dict(sorted(decks.items(), key=lambda item: -len(plan[item[0]][1])))
+    ordered.update(extra)
+    results = runner.run(ordered)
+    measured = {}
+    for name, (vctrl, codes) in plan.items():
+        for code, found in zip(codes, blocks.tank_frequencies(results[name], windows[name])):
+            measured[(code, round(vctrl, 6))] = found
+    found = {"measured": measured}
+    for name in extra:
+        found[name] = results[name]
+    return found
+
+
+def search_pick(grid, table, target, vdd, preset):
+    """Band as the logic's search keeps it (the largest code at or above the target at the preset voltage),
+    and the tuning voltage where it locks, or None when the window cannot reach the target."""
+    low, high = window(vdd)
+    fast = [code for code in range(32) if loopcalc.interpolate_inverse(grid, table[code], preset) >= target]
+    code = max(fast) if fast else 0
+    return code, loopcalc.locked_voltage(grid, table[code], target, low, high)
+
+
+def model_parameters(found, vdd):
+    switch = found["pump"]
+    balance = found["balance"]
+    middle_index = found["gate_points"].index(round(vdd / 2, 4))
+    reset = balance["reset_pulse"]
+    delay_up = balance["delay_up"]
+    # the pump's currents build up too slowly to deliver net charge within the reset pulse, so they start a
+    # reset pulse behind the PFD; up and dn then balance where their edges meet, the measured balance
+    delay_dn = delay_up - balance["balance"]
+    if delay_dn < 0:
+        delay_up, delay_dn = delay_up - delay_dn, 0.0
+    chain = found["chain"]
+    return {
+        "vdd": vdd, "vpreset": switch["vpreset"], "window_low": window(vdd)[0], "window_high": window(vdd)[1],
+        "divide": blocks.DIVIDE, "r1": found["r1"], "c1": found["c1"],
+        "rg": found["rg"][middle_index], "cg": found["cg"][middle_index], "preset_r": switch["preset_r"],
+        "pfd_reset": reset, "pfd_delay_up": delay_up, "pfd_delay_dn": delay_dn, "pe_delay": balance["pe_delay"],
+        "div_delay": chain["div_delay"], "div2_delay": chain["div2_delay"], "div_restart": chain["div_restart"],
+        "osc_start": found["osc_start"], "bias_start": found["bias"]["bias_start"], "gate_delay": chain["gate_delay"],
+        "lock_error": balance["pe_delay"], "pump_delay": reset,
+    }
+
+
+def write_files(folder, parameters, found, name="naplo", symmetric=False):
+    """The model's two files; symmetric gives up and dn each the mean of both, for the equations' check."""
+    lines = ["# naplo_analog parameters measured by the model bench at this corner"]
+    lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
+    pulse = found["pulse"]
+    if symmetric:
+        mean = {code: 0.5 * (pulse["up"][code] + pulse["dn"][code]) for code in range(8)}
+        pulse = {**pulse, "up": mean, "dn": mean}
+    lines.append(f"# pump tables: DC currents times {pulse['ratios'][0]:.4f} (up) and {pulse['ratios'][1]:.4f} (dn), "
+                 "their share in the PFD's pulses")
+    lines.append("pump_vctrl " + " ".join(f"{v:.4f}" for v in pulse["grid"]))
+    for code in range(8):
+        lines.append(f"pump_up{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse["up"][code]))
+        lines.append(f"pump_dn{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse["dn"][code]))
+    lines.append("hold_leak " + " ".join(f"{i:.6e}" for i in found["pump"]["leak"]))
+    lines.append("band_vctrl " + " ".join(f"{v:.4f}" for v in found["grid"]))
+    (folder / f"{name}_params.txt").write_text("\n".join(lines) + "\n")
+    rows = [f"{code} " + " ".join(f"{f:.6e}" for f in found["table"][code]) for code in range(32)]
+    (folder / f"{name}_band.txt").write_text("\n".join(rows) + "\n")
+    return folder / f"{name}_params.txt", folder / f"{name}_band.txt"
+
+
+def logic_icp_table():
+    """ICP_BY_BAND of the logic, code 31 first in the RTL, as a list by band code."""
+    text = (ROOT / "logic" / "rtl" / "naplo_logic.sv").read_text()
+    match = re.search(r"ICP_BY_BAND\s*=\s*\{(.*?)\};", text, re.S)
+    if not match:
+        raise blocks.BenchError("the logic has no ICP_BY_BAND table")
+    values = [int(value) for value in re.findall(r"3'd(\d)", match.group(1))]
+    if len(values) != 32:
+        raise blocks.BenchError(f"ICP_BY_BAND has {len(values)} entries")
+    return values[::-1]
+
+
+def loop_at(found, parameters, code, vctrl, icp_code):
+    pump = found["pulse"]
+    up = float(np.interp(vctrl, pump["grid"], pump["up"][icp_code]))
+    dn = float(np.interp(vctrl, pump["grid"], pump["dn"][icp_code]))
+    return {"icp": 0.5 * (up + dn), "kvco": loopcalc.gain(found["grid"], found["table"][code], vctrl),
+            "divide": blocks.DIVIDE, "r1": parameters["r1"], "c1": parameters["c1"],
+            "rg": float(np.interp(vctrl, found["gate_points"], found["rg"])),
+            "cg": float(np.interp(vctrl, found["gate_points"], found["cg"])),
+            "delay": blocks.PERIOD / 2 + parameters["div_delay"]}
+
+
+def lockable(found, vdd, samples=5):
+    """(code, frequency, vctrl) for every band that reaches part of 4.99 to 5.25 GHz inside the window."""
+    low, high = window(vdd)
+    points = []
+    for code in range(32):
+        row = found["table"][code]
+        top = loopcalc.interpolate_inverse(found["grid"], row, low)
+        bottom = loopcalc.interpolate_inverse(found["grid"], row, high)
+        start, stop = max(bottom, BAND_LOW), min(top, BAND_HIGH)
+        if start > stop:
+            continue
+        for frequency in np.linspace(start, stop, samples):
+            vctrl = loopcalc.locked_voltage(found["grid"], row, frequency, low, high)
+            if vctrl is not None:
+                points.append((code, frequency, vctrl))
+    if not points:
+        raise blocks.BenchError("no band reaches 4.99 to 5.25 GHz inside the window")
+    return points
+
+
+def bandwidths(found, parameters, vdd, icp_by_band):
+    rows = []
+    for code, frequency, vctrl in lockable(found, vdd):
+        bandwidth, margin = loopcalc.crossover(loop_at(found, parameters, code, vctrl, icp_by_band[code]))
+        rows.append((code, frequency, vctrl, bandwidth, margin))
+    return rows
+
+
+def icp_centring(found, parameters, points):
+    """For each band in points ((code, vctrl) pairs where the loop locks), the pump code whose bandwidths there
+    lie best about 2.12 MHz, the geometric centre of 1.5 to 3 MHz (smallest largest log distance)."""
+    centre = np.sqrt(1.5e6 * 3e6)
+    by_code = {}
+    for code, vctrl in points:
+        by_code.setdefault(code, []).append(vctrl)
+    table = {}
+    for code, voltages in sorted(by_code.items()):
+        scores = []
+        for icp_code in range(8):
+            spread = [abs(np.log(loopcalc.crossover(loop_at(found, parameters, code, vctrl, icp_code))[0] / centre))
+                      for vctrl in voltages]
+            scores.append((max(spread), icp_code))
+        table[code] = min(scores)[1]
+    return table
+
+
+PS = 1e-12
+RELEASE = 100e-9
+COLD_STOP = 25e-6
+SWEEP = np.linspace(156e6, 164e6, 33)
+COLD_REFERENCES = (156e6, 160e6, 164e6)
+STANDBYS = (1e-6, 100e-6, 1e-3, 100e-3)
+RESTART_PHASES = (0.0, 195e-12, 390e-12, 585e-12)
+# the logic's preset asserts 1 ms after standby starts; a longer standby is simulated to just past it
+SIMULATED_STANDBY = 1.002e-3
+FIRST_STANDBY = 25e-6
+OBSERVED = 10e-6
+
+
+STEP = 200e-12
+STEP_CYCLES = 120
+# the equations are held against a small step about the settled error, where the loop is linear; the run
+# lasts until the slow tail of the filter's zero has settled too
+SMALL_STEP = 50e-12
+SMALL_STEP_CYCLES = 600
+
+
+def step_run(setup, files, code, icp_code, vctrl, initial_error=STEP, cycles=STEP_CYCLES, name="step"):
+    """The model alone from a preset code and tuning voltage with the reference placed initial_error ahead of
+    the first feedback edge, as the transistor loop is started. Returns (times, errors) and the build."""
+    sources = [runs.MODEL, ROOT / "model" / "tb_step.sv"]
+    build = runs.Build(setup["folder"] / f"model_{name}", "tb_step", sources, "icarus")
+    common = {**files, "naplo_powered": None, "naplo_vctrl0": f"{vctrl:.6f}", "band": code, "icp": icp_code,
+              "release": f"{STEP_RELEASE / PS:.1f}", "period": f"{blocks.PERIOD / PS:.4f}"}
+    first = build.folder / "first.txt"
+    build.run("first", {**common, "ref_start": -1, "cycles": 1, "trace": first})
+    feedback = runs.read_trace(first)["fb"]
+    if len(feedback) == 0:
+        raise blocks.BenchError("the model gives no feedback edge after the release")
+    path = build.folder / f"{name}.txt"
+    build.run(name, {**common, "ref_start": f"{(feedback[0] - initial_error) / PS:.4f}", "cycles": cycles, "trace": path})
+    trace = runs.read_trace(path)
+    times, errors = runs.errors_between(trace, blocks.PERIOD)
+    build.c1 = np.interp(times, trace["ref"], trace["c1"])
+    return times - times[0], errors, build
+
+
+STEP_RELEASE = 25e-9
+
+
+def equation_check(setup, found, parameters, icp_by_band):
+    """The model's phase step at the 160 MHz lock point against the loop equations' step response, both
+    about the settled error, in percent of the step."""
+    code, vctrl = found["lock_code"], found["lock_vctrl"]
+    if vctrl is None:
+        raise blocks.BenchError("160 MHz cannot lock inside the window at this corner")
+    initial = found["balance"]["balance"] + SMALL_STEP
+    # the equations take the mean of up's and dn's currents, so the model is checked on the same pump
+    params, band = write_files(setup["folder"], parameters, found, name="equations", symmetric=True)
+    times, errors, build = step_run(setup, {"naplo_params": params, "naplo_band": band}, code, icp_by_band[code],
+                                    vctrl, initial, cycles=SMALL_STEP_CYCLES, name="equations")
+    if build.failures:
+        raise blocks.BenchError(f"{build.failures} assertions fired in the model's step run")
+    settled = float(np.mean(errors[-20:]))
+    loop = loop_at(found, parameters, code, vctrl, icp_by_band[code])
+    bandwidth, margin = loopcalc.crossover(loop)
+    predicted = loopcalc.step_response(loop, times, errors[0] - settled)
+    error = loopcalc.largest_difference(errors - settled, predicted, errors[0] - settled)
+    step = errors[0] - settled
+    undershoot = (-100 * np.min(errors - settled) / step, -100 * np.min(predicted) / step)
+    half = (times[np.argmax(errors - settled < step / 2)], times[np.argmax(predicted < step / 2)])
+    return {"bandwidth": bandwidth, "margin": margin, "settled": settled, "error": error, "cpu": build.cpu,
+            "undershoot": undershoot, "half": half,
+            "times": times, "errors": errors, "predicted": predicted + settled}
+
+
+def model_build(setup):
+    sources = [runs.MODEL, ROOT / "model" / "tb_loop.sv", *runs.LOGIC]
+    return runs.Build(setup["folder"] / "model_loop", "tb_loop", sources, "verilator")
+
+
+def cold_runs(build, files, references, prefix):
+    found = {}
+    for reference in references:
+        name = f"{prefix}_{reference / 1e6:.2f}mhz".replace(".", "p")
+        path = build.folder / f"{name}.txt"
+        build.run(name, {**files, "ref_period": f"{1 / reference / PS:.4f}", "release": f"{RELEASE / PS:.1f}",
+                         "stop": f"{COLD_STOP / PS:.1f}", "trace": path})
+        found[reference] = runs.cold_start(runs.read_trace(path), 1 / reference)
+    return found
+
+
+def relock_runs(build, files, vdd):
+    """Standby episodes at 160 MHz: each length at four restart phases, and a long standby from C1 at either
+    rail. Returns (length, phase, rail, relock time) for each episode."""
+    found = []
+    plans = {}
+    for length in STANDBYS:
+        episodes, start = [], FIRST_STANDBY
+        rails = [-1.0] * len(RESTART_PHASES) + ([0.0, vdd] if length > SIMULATED_STANDBY else [])
+        phases = list(RESTART_PHASES) + [0.0] * (len(rails) - len(RESTART_PHASES))
+        for phase, rail in zip(phases, rails):
+            simulated = min(length, SIMULATED_STANDBY)
+            jump = length - simulated
+            episodes.append((start / PS, simulated / PS, phase / PS, jump, rail))
+            start += simulated + OBSERVED
+        name = f"relock_{length * 1e6:g}us"
+        runs.write_episodes(build.folder / f"{name}_episodes.txt", episodes)
+        plans[name] = (length, phases, rails, start)
+    for name, (length, phases, rails, stop) in plans.items():
+        path = build.folder / f"{name}.txt"
+        build.run(name, {**files, "ref_period": f"{1 / blocks.REFERENCE / PS:.4f}", "release": f"{RELEASE / PS:.1f}",
+                         "stop": f"{stop / PS:.1f}", "trace": path, "episodes": build.folder / f"{name}_episodes.txt"})
+        trace = runs.read_trace(path)
+        times = runs.relocks(trace, blocks.PERIOD)
+        if len(times) != len(phases):
+            raise blocks.BenchError(f"{name}: {len(times)} standby episodes ran, {len(phases)} planned")
+        for phase, rail, time in zip(phases, rails, times):
+            found.append((length, phase, rail, time))
+    return found
+
+
+def main(mode):
+    setup = blocks.corner()
+    vdd = setup["vdd"]
+    runner = blocks.Runner(setup)
+    found = measure(setup, runner)
+    parameters = model_parameters(found, vdd)
+    params_path, band_path = write_files(setup["folder"], parameters, found)
+    cpu_blocks = sum(runner.cpu.values())
+
+    for name, seconds in runner.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    check, check_table, check_vctrl = found["check"]
+    print(f"band_check_code{blocks.CHECK_CODE}_{check_vctrl:.3f}v_measured_ghz = {check / 1e9:.5f}")
+    print(f"band_check_code{blocks.CHECK_CODE}_{check_vctrl:.3f}v_table_ghz = {check_table / 1e9:.5f}")
+    print(f"band_check_error_mhz = {(check_table - check) / 1e6:.2f}")
+    for name in ("r1", "c1", "rg", "cg", "preset_r", "vpreset", "pfd_reset", "pfd_delay_up", "pfd_delay_dn", "pe_delay",
+                 "div_delay", "div2_delay", "div_restart", "osc_start", "bias_start", "gate_delay"):
+        print(f"param_{name} = {parameters[name]:.6g}")
+    print(f"balance_ps = {found['balance']['balance'] * 1e12:.1f}")
+    print(f"balance_up_slope_ua = {found['balance']['slopes'][0] * 1e6:.1f}")
+    print(f"balance_dn_slope_ua = {found['balance']['slopes'][1] * 1e6:.1f}")
+    print(f"pump_pulse_share_up = {found['pulse']['ratios'][0]:.4f}")
+    print(f"pump_pulse_share_dn = {found['pulse']['ratios'][1]:.4f}")
+    print(f"chain_count = {found['chain']['count']}")
+    print(f"chain_latency_ps = {found['chain']['latency'] * 1e12:.1f}")
+    print(f"gate_nodes = {len(found['gates'])}")
+    print(f"tank_common_v = {found['common']:.4f}")
+    print(f"lock_code_160mhz = {found['lock_code']}")
+    if found["lock_vctrl"] is not None:
+        print(f"lock_vctrl_160mhz_v = {found['lock_vctrl']:.4f}")
+
+    icp_by_band = logic_icp_table()
+    rows = bandwidths(found, parameters, vdd, icp_by_band)
+    print(f"bw_window_min_mhz = {min(row[3] for row in rows) / 1e6:.3f}")
+    print(f"bw_window_max_mhz = {max(row[3] for row in rows) / 1e6:.3f}")
+    print(f"pm_window_min_deg = {min(row[4] for row in rows):.2f}")
+    print(f"cpu_blocks_s = {cpu_blocks:.1f}")
+
+    files = {"naplo_params": params_path, "naplo_band": band_path}
+    check = equation_check(setup, found, parameters, icp_by_band)
+    print(f"step_check_code = {found['lock_code']}")
+    print(f"step_check_bw_mhz = {check['bandwidth'] / 1e6:.3f}")
+    print(f"step_check_pm_deg = {check['margin']:.2f}")
+    print(f"step_check_settled_ps = {check['settled'] * 1e12:.2f}")
+    print(f"step_check_model_undershoot_pct = {check['undershoot'][0]:.2f}")
+    print(f"step_check_equations_undershoot_pct = {check['undershoot'][1]:.2f}")
+    print(f"step_check_model_half_ns = {check['half'][0] * 1e9:.1f}")
+    print(f"step_check_equations_half_ns = {check['half'][1] * 1e9:.1f}")
+    print(f"step_check_error_pct = {check['error']:.2f}")
+    print(f"step_check_bound_pct = {EQUATION_BOUND:.1f}")
+    if check["error"] > EQUATION_BOUND:
+        raise blocks.BenchError(f"the model's step response departs from the loop equations by {check['error']:.1f}% "
+                                f"of the step (bound {EQUATION_BOUND:g}%)")
+    build = model_build(setup)
+    colds = cold_runs(build, files, COLD_REFERENCES, "cold")
+    for reference, result in colds.items():
+        print(f"cold_start_{reference / 1e6:.0f}mhz_us = {result['time'] * 1e6:.3f}")
+    print(f"cold_start_us = {max(result['time'] for result in colds.values()) * 1e6:.3f}")
+    sweep = cold_runs(build, files, SWEEP, "sweep")
+    low, high = window(vdd)
+    voltages, points = [], []
+    for reference, result in sweep.items():
+        label = f"sweep_{reference / 1e6:.2f}mhz".replace(".", "p")
+        if result["vctrl"] is None:
+            print(f"{label}_locked = 0")
+            voltages.append(np.nan)
+            continue
+        print(f"{label}_band = {result['band']}")
+        print(f"{label}_vctrl_v = {result['vctrl']:.4f}")
+        voltages.append(result["vctrl"])
+        points.append((result["band"], result["vctrl"]))
+    margin = loopcalc.window_margin(voltages, low, high) if np.all(np.isfinite(voltages)) else -1.0
+    print(f"vctrl_margin_min_mv = {margin * 1e3:.1f}")
+
+    # bandwidth and margin where the loop locks over 156 to 164 MHz: each band the search keeps, at its
+    # locked tuning voltage, with the logic's pump code for that band
+    rows = []
+    for (code, vctrl), reference in zip(points, [r for r, v in zip(SWEEP, voltages) if np.isfinite(v)]):
+        bandwidth, phase = loopcalc.crossover(loop_at(found, parameters, code, vctrl, icp_by_band[code]))
+        rows.append((bandwidth, phase))
+        label = f"sweep_{reference / 1e6:.2f}mhz".replace(".", "p")
+        print(f"{label}_bw_mhz = {bandwidth / 1e6:.3f}")
+        print(f"{label}_pm_deg = {phase:.2f}")
+    if not rows:
+        raise blocks.BenchError("no reference of the sweep locked")
+    print(f"bw_min_mhz = {min(row[0] for row in rows) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(row[0] for row in rows) / 1e6:.3f}")
+    print(f"pm_min_deg = {min(row[1] for row in rows):.2f}")
+    for code, icp_code in icp_centring(found, parameters, points).items():
+        print(f"icp_centred_band{code} = {icp_code}")
+        for vctrl in [v for c, v in points if c == code]:
+            bandwidth, _ = loopcalc.crossover(loop_at(found, parameters, code, vctrl, icp_code))
+            print(f"icp_centred_band{code}_{vctrl:.3f}v_bw_mhz = {bandwidth / 1e6:.3f}".replace("0.", "0p", 1))
+    relock = relock_runs(build, files, vdd)
+    for length, phase, rail, time in relock:
+        label = f"relock_{length * 1e6:g}us_phase{phase * 1e12:.0f}ps" + (f"_rail{rail:.2f}v" if rail >= 0 else "")
+        print(f"{label.replace('.', 'p')}_us = {time * 1e6:.3f}")
+    print(f"relock_us = {max(time for *_, time in relock) * 1e6:.3f}")
+    print(f"model_runs = {build.runs}")
+    print(f"cpu_model_s = {build.cpu + check['cpu']:.1f}")
+    failures = build.failures
+    if mode == "loop":
+        failures += compare_with_transistors(setup, found)
+    print(f"assertion_failures = {failures}")
+    return 0
+
+
+def compare_with_transistors(setup, found):
+    """The loop bench's transistor run and the model from the same preset and phase step. The model's pump
+    is measured again at the preset's tuning voltage, where its share of the DC current differs."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop  # noqa: E402
+    transistor_setup = loop.corner()
+    out, transistor_runs = loop.figures(transistor_setup)
+    step = transistor_runs["step"]
+    code, vctrl, initial = step["code"], step["vctrl"], step["initial_error"]
+    start = transistor_setup["starts"][(code, round(vctrl, 6))]
+    runner = blocks.Runner(setup)
+    text = blocks.balance_deck(setup, vctrl, found["chain"]["count"], found["chain"]["latency"])
+    balance = blocks.balance_figures(runner.run({"compare_balance": text})["compare_balance"], setup["vdd"])
+    there = {**found, "balance": balance, "pulse": pulse_tables(found["pump"], balance, vctrl)}
+    files = dict(zip(("naplo_params", "naplo_band"),
+                     write_files(setup["folder"], model_parameters(there, setup["vdd"]), there, name="compare")))
+    # the model starts at the preset code and where its band table gives the frequency that the transistor
+    # start run measured at the preset, because the table's few MHz of error would otherwise add a frequency
+    # step to the phase step; the run from the preset voltage itself is printed beside it
+    grid, row = found["grid"], found["table"][code]
+    table_frequency = loopcalc.interpolate_inverse(grid, row, vctrl)
+    corrected = vctrl + (start["frequency"] - table_frequency) / loopcalc.gain(grid, row, vctrl)
+    settled = loop.waveform.settled(step["errors"])
+    count = len(step["errors"]) if settled is None else min(len(step["errors"]), settled + 10)
+    failures = 0
+    results = {}
+    for name, voltage in (("model", corrected), ("preset_voltage", vctrl)):
+        times, errors, build = step_run(setup, files, code, loop.ICP_CODE, voltage, initial, cycles=count + 5,
+                                        name=f"compare_{name}")
+        failures += build.failures
+        results[name] = loopcalc.largest_difference(errors[:count], step["errors"][:count], initial)
+        np.savetxt(setup["folder"] / f"compare_{name}.csv",
+                   np.column_stack([step["times"][:count] - step["times"][0], step["errors"][:count],
+                                    errors[:count], step["filter_trace"][:count], build.c1[:count]]),
+                   delimiter=",", header="time_s,transistor_error_s,model_error_s,transistor_c1_v,model_c1_v",
+                   comments="")
+    for name, cpu in transistor_setup["cpu"]:
+        print(f"cpu_loop_{name}_s = {cpu:.0f}")
+    for name, value in out.items():
+        print(f"loop_{name} = {value:.6g}")
+    print(f"cpu_compare_balance_s = {runner.cpu['compare_balance']:.1f}")
+    print(f"compare_balance_ps = {balance['balance'] * 1e12:.1f}")
+    print(f"compare_pump_share_up = {there['pulse']['ratios'][0]:.4f}")
+    print(f"compare_pump_share_dn = {there['pulse']['ratios'][1]:.4f}")
+    print(f"compare_code = {code}")
+    print(f"compare_vctrl_v = {vctrl:.4f}")
+    print(f"compare_table_error_mhz = {(table_frequency - start['frequency']) / 1e6:.2f}")
+    print(f"compare_model_vctrl_v = {corrected:.4f}")
+    print(f"compare_step_ps = {initial * 1e12:.2f}")
+    print(f"compare_cycles = {count}")
+    print(f"model_error_preset_voltage_pct = {results['preset_voltage']:.2f}")
+    print(f"# locked and power_mw: loop bench runs at {transistor_setup['name']} on transistors "
+          f"({', '.join(sorted(transistor_runs))}); model_error_pct: run 'step' against model run 'compare_model'")
+    print(f"locked = {out['locked']:.0f}")
+    print(f"power_mw = {out['power_mw']:.4f}")
+    print(f"model_error_pct = {results['model']:.2f}")
+    return failures
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "model"))
+    except (blocks.BenchError, loopcalc.LoopError, runs.RunError, blocks.waveform.WaveformError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

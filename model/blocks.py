@@ -1,0 +1,697 @@
+"""Block measurements of NAPLO at one corner, the parameters of the real-number model."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
+
+REFERENCE = 160e6
+PERIOD = 1 / REFERENCE
+DIVIDE = 32
+MAX_STEP = 4e-12  # 50 steps a cycle at 5 GHz
+SEGMENT = 1.4e-9  # one band code in a stepped oscillator run
+SETTLE = 0.5e-9  # of which the first part is left to settle
+START = 2.5e-9  # start of a stepped run
+CHECK_CODE = 12
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+CURVE_CODES = (0, 10, 21, 31)
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner():
+    try:
+        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "folder": Path(os.environ.get("SIGNOFF_DIR", ".")), "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "name": os.environ.get("SIGNOFF_CORNER", "")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
+
+
+def header(setup, title):
+    return [title, f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"', ""]
+
+
+class Runner:
+    """ngspice runs, two at a time, with their CPU seconds."""
+
+    def __init__(self, setup, jobs=2):
+        self.setup = setup
+        self.jobs = jobs
+        self.cpu = {}
+
+    def run(self, decks):
+        """decks: {name: text}. Returns {name: vectors} and fails on any ngspice error."""
+        folder = self.setup["folder"]
+        pending = list(decks.items())
+        running = {}
+        results = {}
+        while pending or running:
+            while pending and len(running) < self.jobs:
+                name, text = pending.pop(0)
+                (folder / f"{name}.sp").write_text(text)
+                with open(folder / f"{name}.log", "w") as log:
+                    process = subprocess.Popen(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=folder,
+                                               stdout=log, stderr=subprocess.STDOUT)
+                running[process.pid] = (name, process)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            name, process = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            results[name] = self._finish(name, process.returncode)
+        return results
+
+    def _finish(self, name, code):
+        folder = self.setup["folder"]
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        failed = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted", text)
+        if code != 0 or failed:
+            raise BenchError(f"ngspice failed in {name}: {failed[0] if failed else 'exit ' + str(code)}")
+        raw = folder / f"{name}.raw"
+        vectors = waveform.read_raw(raw) if raw.is_file() else {}
+        if raw.is_file():
+            raw.unlink()
+        return vectors
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def staircase(steps, bit, vdd):
+    """A band bit as a constant or a staircase with 50 ps edges; steps are (time, code)."""
+    levels = [bits(code)[bit] * vdd for _, code in steps]
+    if len(steps) == 1:
+        return f"{levels[0]:g}"
+    points = [f"0 {levels[0]:g}"]
+    for (when, _), before, after in zip(steps[1:], levels, levels[1:]):
+        points.append(f"{when:.6e} {before:g} {when + 50e-12:.6e} {after:g}")
+    return f"pwl({' '.join(points)})"
+
+
+def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
+    """Core, tank and coil, loaded by the divider and gate inputs as in naplo_pll."""
+    vdd = setup["vdd"]
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        "vpd pd 0 0",
+        "xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
+        "xw_ib_cml ib_cml 0 cparasitic c=20f",
+        "xw_ib_gate ib_gate 0 cparasitic c=30f",
+        "xw_ib_tail ib_tail 0 cparasitic c=30f",
+        f"vctrl vctrl 0 {vctrl:.6f}",
+        *[f"vb{bit} b{bit} 0 {staircase(steps, bit, vdd)}" for bit in range(5)],
+        "xcore vdd 0 ct tankp tankn ib_tail pd naplo_vco_core",
+        "xcoil tankp tankn ct 0 naplo_coil",
+        "xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank",
+        "xw_tankp tankp 0 cparasitic c=8f",
+        "xw_tankn tankn 0 cparasitic c=8f",
+        "xdiv2 vddl 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml",
+        "xw_d2ip d2ip 0 cparasitic c=4f",
+        "xw_d2in d2in 0 cparasitic c=4f",
+        "xw_d2qp d2qp 0 cparasitic c=4f",
+        "xw_d2qn d2qn 0 cparasitic c=4f",
+        "xdiv4 vddl 0 d2ip d2in d4 pd naplo_div2tspc",
+        "xw_d4 d4 0 cparasitic c=6f",
+    ]
+    if chain:
+        lines += [
+            "xdiv8 vddl 0 d4 divrst fb fb2 naplo_div8",
+            "xw_fb fb 0 cparasitic c=30f",
+            "xw_fb2 fb2 0 cparasitic c=30f",
+            "* input pins of the pfd and the logic",
+            "xpinfb fb 0 cparasitic c=3f",
+            "xpinfb2 fb2 0 cparasitic c=3f",
+            "xgate vddl 0 tankp tankn en gp gn ib_gate pd naplo_gate",
+            "xw_gp gp 0 cparasitic c=6f",
+            "xw_gn gn 0 cparasitic c=6f",
+            "xobuf vddl 0 gp gn outp outn ib_obuf pd naplo_obuf",
+            "xw_ib_obuf ib_obuf 0 cparasitic c=40f",
+            "xloadp outp 0 cparasitic c=140f",
+            "xloadn outn 0 cparasitic c=140f",
+        ]
+    else:
+        lines += [
+            "* the divide-by-8's input, and the output buffer's input on the gate",
+            "xd4load d4 0 cparasitic c=6f",
+            f"xgate vddl 0 tankp tankn {enable} gp gn ib_gate pd naplo_gate",
+            "xw_gp gp 0 cparasitic c=26f",
+            "xw_gn gn 0 cparasitic c=26f",
+        ]
+    return lines
+
+
+def tank_frequencies(vectors, windows):
+    """Mean frequency and amplitude of the tank over each (start, stop) window."""
+    time_axis = vectors["time"]
+    difference = waveform.vector(vectors, "tankp") - waveform.vector(vectors, "tankn")
+    edges = waveform.crossings(time_axis, difference, 0.0)
+    found = []
+    for start, stop in windows:
+        inside = edges[(edges > start) & (edges < stop)]
+        if len(inside) < 4:
+            raise BenchError(f"the oscillator is not running between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        span = (time_axis > inside[0]) & (time_axis < inside[-1])
+        found.append((waveform.frequency(inside), 0.5 * (difference[span].max() - difference[span].min())))
+    return found
+
+
+def swing_start(common):
+    # the coupling capacitors are charged at the tank's common level in oscillation, so the gate nodes
+    # start where the swing leaves them; 20 mV across the coil starts the oscillation
+    return [f".ic v(tankp)={common + 0.01:.4f} v(tankn)={common - 0.01:.4f}"]
+
+
+def stepped_deck(setup, vctrl, codes, common):
+    steps = [(0.0 if index == 0 else START + index * SEGMENT, code) for index, code in enumerate(codes)]
+    stop = START + len(codes) * SEGMENT
+    lines = header(setup, f"naplo oscillator, band codes stepped at vctrl {vctrl:.3f} V")
+    lines += oscillator_core(setup, steps, vctrl)
+    lines += swing_start(common)
+    lines += [".options method=trap", ".save v(tankp) v(tankn)",
+              f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
+    windows = [(START + index * SEGMENT + SETTLE, START + (index + 1) * SEGMENT) for index in range(len(codes))]
+    return "\n".join(lines), windows
+
+
+def band_table(measured, vctrl_points, middle, grid):
+    """Band table on grid: every code measured at the middle, the tuning curve's shape in 1/f^2
+    interpolated linearly in code between CURVE_CODES, monotone cubic in vctrl."""
+    points = sorted(vctrl_points)
+    shape = {}
+    for code in CURVE_CODES:
+        inverse = np.array([measured[(code, round(v, 6))][0] ** -2 for v in points])
+        shape[code] = inverse - measured[(code, round(middle, 6))][0] ** -2
+    table = np.zeros((32, len(grid)))
+    for code in range(32):
+        upper = min(c for c in CURVE_CODES if c >= code)
+        lower = max(c for c in CURVE_CODES if c <= code)
+        weight = 0.0 if upper == lower else (code - lower) / (upper - lower)
+        delta = (1 - weight) * shape[lower] + weight * shape[upper]
+        base = measured[(code, round(middle, 6))][0] ** -2
+        table[code] = 1 / np.sqrt(base + monotone_cubic(points, delta, grid))
+    return table
+
+
+def monotone_cubic(x, y, at):
+    """Fritsch-Carlson interpolation, extended linearly beyond the ends."""
+    x, y, at = np.asarray(x, float), np.asarray(y, float), np.asarray(at, float)
+    if len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise BenchError("monotone_cubic needs two or more rising points")
+    h = np.diff(x)
+    d = np.diff(y) / h
+    m = np.zeros(len(x))
+    m[0], m[-1] = d[0], d[-1]
+    for k in range(1, len(x) - 1):
+        if d[k - 1] * d[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+    out = np.empty(len(at))
+    for index, value in enumerate(at):
+        if value <= x[0]:
+            out[index] = y[0] + d[0] * (value - x[0])
+        elif value >= x[-1]:
+            out[index] = y[-1] + d[-1] * (value - x[-1])
+        else:
+            k = min(int(np.searchsorted(x, value)) - 1, len(x) - 2)
+            t = (value - x[k]) / h[k]
+            out[index] = ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h[k] * m[k]
+                          + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h[k] * m[k + 1])
+    return out
+
+
+def chain_deck(setup, vctrl, code, common):
+    """Oscillator with the whole feedback divider and the output path: divider delays, restart and gate delay."""
+    vdd = setup["vdd"]
+    release, enable, stop = 2.5e-9, 2.8e-9, 9.0e-9
+    lines = header(setup, "naplo oscillator with divider and output path")
+    lines += oscillator_core(setup, [(0.0, code)], vctrl, chain=True)
+    lines += swing_start(common)
+    lines += [
+        "* divider reset and output enable from the logic, through 200 ohm with 50 ps edges",
+        f"vrst rstsource 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)",
+        "rrst rstsource divrst 200",
+        f"ven ensource 0 pwl(0 0 {enable:.4e} 0 {enable + 50e-12:.4e} {vdd:g})",
+        "ren ensource en 200",
+        ".options method=trap",
+        ".save v(tankp) v(tankn) v(d2ip) v(d2in) v(xdiv4.clk) v(d4) v(fb) v(fb2) v(divrst) v(en) v(outp) v(outn)",
+        f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
+    return "\n".join(lines), release, enable
+
+
+def last_before(edges, moment, what):
+    earlier = edges[edges < moment]
+    if len(earlier) == 0:
+        raise BenchError(f"no {what} edge before {moment * 1e9:.3f} ns")
+    return earlier[-1]
+
+
+def chain_figures(vectors, vdd, release, enable):
+    """Tank to fb delay stage by stage, fb to fb2, the restart after div_rst and the gate's enable delay."""
+    time_axis = vectors["time"]
+    half = vdd / 2
+    get = lambda name: waveform.vector(vectors, name)
+    tank = get("tankp") - get("tankn")
+    cml = get("d2ip") - get("d2in")
+    fb = waveform.crossings(time_axis, get("fb"), half)
+    fb = fb[fb > release]
+    if len(fb) == 0:
+        raise BenchError("no fb edge after the release of div_rst")
+    clock = waveform.crossings(time_axis, get("xdiv4.clk"), half)
+    d4 = waveform.crossings(time_axis, get("d4"), half)
+    cml_falls = waveform.crossings(time_axis, cml, 0.0, rising=False)
+    tank_falls = waveform.crossings(time_axis, tank, 0.0, rising=False)
+    tank_rises = waveform.crossings(time_axis, tank, 0.0)
+    # the same launching edges as the divider bench: tank fall, cml fall, converter, tspc, divide-by-8
+    t_in = last_before(d4, fb[0], "d4")
+    t_clock = last_before(clock, t_in, "converter")
+    t_cml = last_before(cml_falls, t_clock, "cml")
+    t_tank = last_before(tank_falls, t_cml, "tank")
+    fb2 = waveform.crossings(time_axis, get("fb2"), half)
+    fb2 = np.concatenate([fb2, waveform.crossings(time_axis, get("fb2"), half, rising=False)])
+    fb2 = np.sort(fb2[fb2 > release])
+    if len(fb2) == 0:
+        raise BenchError("fb2 does not toggle after the release of div_rst")
+    t_release = waveform.crossings(time_axis, get("divrst"), half, rising=False)
+    t_release = t_release[t_release > release - 1e-9][0]
+    first_d4 = d4[d4 > t_release][0]
+    frequency = waveform.frequency(tank_rises[(tank_rises > release) & (tank_rises < fb[0])])
+    t_enable = waveform.crossings(time_axis, get("en"), half)[0]
+    outputs = waveform.crossings(time_axis, get("outp") - get("outn"), 0.0)
+    outputs = outputs[outputs > t_enable]
+    if len(outputs) == 0:
+        raise BenchError("the output gate does not open after out_en")
+    delay = fb[0] - t_tank
+    return {
+        "div_delay": delay,
+        "div2_delay": fb2[0] - t_tank,
+        # oscillator cycles from the first d4 edge after the release to the cycle that launches fb
+        "div_restart": (t_tank - first_d4) * frequency,
+        "restart_s": fb[0] - t_release,
+        "gate_delay": outputs[0] - t_enable,
+        "frequency": frequency,
+        "stages": (t_cml - t_tank, t_clock - t_cml, t_in - t_clock, fb[0] - t_in),
+        "count": int(round((t_in - first_d4) * frequency / 4)) + 1,
+        "latency": fb[0] - t_in,
+    }
+
+
+def startup_deck(setup, vctrl, code):
+    """Oscillator start after pd, from a kick of the size of the tank's thermal noise (about 60 uV)."""
+    vdd = setup["vdd"]
+    release, stop = 0.5e-9, 25e-9
+    lines = header(setup, "naplo oscillator start-up after power-down")
+    lines += oscillator_core(setup, [(0.0, code)], vctrl)
+    lines[lines.index("vpd pd 0 0")] = f"vpd pd 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)"
+    lines += [f"ikick tankn tankp pulse(0 0.6u {release + 0.1e-9:.4e} 10p 10p 100p 1)",
+              ".options method=trap", ".save v(tankp) v(tankn)",
+              f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
+    return "\n".join(lines), release
+
+
+def startup_time(vectors, release):
+    """Time from pd's release until the tank's envelope first reaches 90% of its final amplitude."""
+    time_axis = vectors["time"]
+    difference = waveform.vector(vectors, "tankp") - waveform.vector(vectors, "tankn")
+    peaks = np.maximum.accumulate(np.abs(difference))
+    final = np.abs(difference[time_axis > time_axis[-1] - 2e-9]).max()
+    if final < 0.2:
+        raise BenchError(f"the oscillator has not started {time_axis[-1] * 1e9:.0f} ns after pd (amplitude {final:.3f} V)")
+    reached = np.nonzero(peaks >= 0.9 * final)[0]
+    late = time_axis > time_axis[-1] - 3e-9
+    common = 0.5 * (waveform.vector(vectors, "tankp") + waveform.vector(vectors, "tankn"))[late].mean()
+    return float(time_axis[reached[0]] - release), float(final), float(common)
+
+
+def bias_deck(setup):
+    """Bias start after pd_bias, each output into its next stage."""
+    vdd = setup["vdd"]
+    release, stop = 0.1e-6, 2.1e-6
+    lines = header(setup, "naplo bias start-up after pd_bias")
+    lines += [
+        "vdd vdd 0 {vdd}",
+        f"vpdb pdbsource 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)",
+        "rpdb pdbsource pd_bias 200",
+        "xbias vdd 0 pd_bias ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
+        "vmcml ib_cml cml 0",
+        "vmgate ib_gate gate 0",
+        "vmobuf ib_obuf obuf 0",
+        "vmtail ib_tail tail 0",
+        "vmcp icp_ref cpref 0",
+        "* the CML stages as their input diodes, because their latches run free with a stopped clock",
+        "xdcml cml cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdgate gate gate 0 0 sg13_lv_nmos w=8u l=0.5u",
+        "xdobuf obuf obuf 0 0 sg13_lv_nmos w=4u l=0.5u",
+        "* the core with its tail off, its mirror diode on ib_tail",
+        "xcore vdd 0 vdd vdd vdd tail vdd naplo_vco_core",
+        "vhold hold 0 {vdd}",
+        "xcp vdd 0 0 vdd 0 vdd cpref vdd 0 0 hold 0 vpreset vctrl naplo_cp",
+        "vctrl vctrl 0 {vdd/2}",
+        ".options method=trap",
+        ".save i(vmcml) i(vmgate) i(vmobuf) i(vmtail) i(vmcp) v(vpreset) v(pd_bias)",
+        f".tran 1n {stop:.4e} 0 2n", ".end", ""]
+    return "\n".join(lines), release
+
+
+def bias_figures(vectors, vdd, release):
+    """Time after pd_bias until every bias current is within 2% of its final value, and vpreset."""
+    time_axis = vectors["time"]
+    released = waveform.crossings(time_axis, waveform.vector(vectors, "pd_bias"), vdd / 2, rising=False)
+    if len(released) == 0:
+        raise BenchError("pd_bias never falls in the bias run")
+    latest = 0.0
+    for name in ("i(vmcml)", "i(vmgate)", "i(vmobuf)", "i(vmtail)", "i(vmcp)"):
+        current = waveform.vector(vectors, name)
+        final = current[-1]
+        if abs(final) < 1e-6:
+            raise BenchError(f"{name} is {final * 1e6:.2f} uA at the end of the bias run")
+        outside = np.nonzero(np.abs(current - final) > 0.02 * abs(final))[0]
+        if len(outside) and outside[-1] + 1 < len(time_axis):
+            latest = max(latest, time_axis[outside[-1] + 1] - released[0])
+    return {"bias_start": float(latest), "vpreset_open": float(waveform.vector(vectors, "vpreset")[-1])}
+
+
+PUMP_STEP = 0.05
+
+
+def pump_deck(setup):
+    """DC currents of the pump by code against vctrl, hold leakage and the preset switch, vctrl forced."""
+    vdd = setup["vdd"]
+    lines = header(setup, "naplo pump currents against vctrl")
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
+        "* the other bias outputs into diodes of their next stages",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdgate ib_gate ib_gate 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdobuf ib_obuf ib_obuf 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdtail ib_tail ib_tail vdd vdd sg13_lv_pmos w=20u l=0.5u",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+        "vs0 s0 0 0", "vs1 s1 0 0", "vs2 s2 0 0", "vhold hold 0 0", "vpreset preset 0 0",
+        "xcp vdd 0 up upb dn dnb icp_ref s0 s1 s2 hold preset vpreset vctrl naplo_cp",
+        "* the filter and the tank's tuning input share the node, and their leakage with it",
+        "xlpf vctrl 0 naplo_lpf",
+        "vtank tankdc 0 0.5",
+        "xtank tankdc tankdc vctrl 0 0 0 0 0 0 naplo_tank",
+        "vforce vctrl 0 {vdd/2}",
+        ".control",
+    ]
+    # the grid ends exactly at vdd, where the pump runs out of headroom
+    sweep = f"dc vforce 0 {vdd:.4f} {vdd / round(vdd / PUMP_STEP):.6f}"
+    set_level = lambda source, on: f"alter {source} dc = {vdd if on else 0:g}"
+    for code in range(8):
+        lines += [set_level(f"vs{bit}", (code >> bit) & 1) for bit in range(3)]
+        lines += [set_level("vup", 1), set_level("vupb", 0), sweep, f"wrdata pump_up{code}.txt i(vforce)", "destroy all",
+                  set_level("vup", 0), set_level("vupb", 1), set_level("vdn", 1), set_level("vdnb", 0), sweep,
+                  f"wrdata pump_dn{code}.txt i(vforce)", "destroy all", set_level("vdn", 0), set_level("vdnb", 1)]
+    # standby: the pfd holds up high without feedback edges while the pump is on hold
+    lines += [set_level("vhold", 1), set_level("vup", 1), set_level("vupb", 0), sweep, "wrdata hold_leak.txt i(vforce)",
+              "destroy all", set_level("vpreset", 1), sweep, "wrdata preset.txt i(vforce)", "destroy all",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path):
+    """Columns of an ngspice wrdata file: sweep value and the current into the source (A)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no sweep file {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words[:2]])
+        except ValueError:
+            raise BenchError(f"{path.name}: garbled line {line!r}") from None
+    if len(rows) < 3 or any(len(row) != 2 for row in rows):
+        raise BenchError(f"{path.name}: too few points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def pump_figures(folder, vdd):
+    """Pump tables (magnitudes, A), hold leakage into vctrl, preset switch resistance and voltage."""
+    grid = None
+    up, dn = {}, {}
+    for code in range(8):
+        # i(vforce) is the current the pump delivers into vctrl: up sinks, dn sources
+        v, current = read_sweep(folder / f"pump_up{code}.txt")
+        up[code] = -current
+        grid = v
+        v, current = read_sweep(folder / f"pump_dn{code}.txt")
+        dn[code] = current
+    v, leak = read_sweep(folder / "hold_leak.txt")
+    v, preset = read_sweep(folder / "preset.txt")
+    window = (v >= 0.3 - 1e-9) & (v <= vdd - 0.3 + 1e-9)
+    slope, offset = np.polyfit(v[window], preset[window], 1)
+    if slope >= 0:
+        raise BenchError("the preset switch does not pull vctrl towards vpreset")
+    return {"grid": grid, "up": up, "dn": dn, "leak": leak, "preset_r": -1 / slope, "vpreset": -offset / slope}
+
+
+def subckt_lines(netlist_text, cell):
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)^\.ends", netlist_text)
+    if not match:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    joined = re.sub(r"\n\+", " ", match.group(1))
+    lines = [line.split("*")[0].strip() for line in joined.splitlines()]
+    return [line for line in lines if line]
+
+
+def gate_nodes(netlist_text):
+    """The varactor gate nodes of naplo_tank: each node reached from vctrl through an rppd, with the
+    coupling capacitors and varactors on it, as the netlist gives them."""
+    lines = subckt_lines(netlist_text, "naplo_tank")
+    ports = lines[0].split()
+    if "vctrl" not in ports:
+        raise BenchError("naplo_tank has no vctrl port")
+    devices = [line.split() for line in lines[1:] if line[0] in "xX"]
+    nodes = {}
+    for words in devices:
+        if words[-1] == "rppd" or "rppd" in words:
+            model = words.index("rppd")
+            terminals = words[1:3]
+            if "vctrl" in terminals:
+                node = terminals[1] if terminals[0] == "vctrl" else terminals[0]
+                nodes[node] = {"bias": " ".join(words[model + 1:]), "coupling": [], "varactors": []}
+    for words in devices:
+        if "cap_cmim" in words:
+            terminals = words[1:3]
+            for node in nodes:
+                if node in terminals and ({"tankp", "tankn"} & set(terminals)):
+                    nodes[node]["coupling"].append(" ".join(words[words.index("cap_cmim") + 1:]))
+        for model in ("sg13_lv_nmos", "sg13_hv_nmos"):
+            if model in words and words[2] in nodes:
+                nodes[words[2]]["varactors"].append(model + " " + " ".join(words[words.index(model) + 1:]))
+    if not nodes:
+        raise BenchError("naplo_tank has no gate node biased from vctrl through rppd")
+    for node, found in nodes.items():
+        if not found["coupling"] or not found["varactors"]:
+            raise BenchError(f"gate node {node} lacks its coupling capacitor or varactor")
+    return nodes
+
+
+def network_deck(setup, points):
+    """Small-signal impedance of the filter, and of the tank's tuning input with the tank nodes at AC ground."""
+    lines = header(setup, "naplo loop filter and varactor gate nodes, small signal")
+    lines += [
+        "vl lpfin 0 dc 0 ac 1",
+        "xlpf lpfin 0 naplo_lpf",
+        "vt tuning 0 dc 0.6 ac 1",
+        "* the coil holds the tank nodes at AC ground at loop frequencies",
+        "vtank tankdc 0 0.5",
+        "xtank tankdc tankdc tuning 0 0 0 0 0 0 naplo_tank",
+        ".control",
+        "ac lin 1 100k 100k",
+        "let z = -1/i(vl)",
+        "let r1 = real(z)",
+        "let c1 = -1/(2*pi*100k*imag(z))",
+        "echo filter_r1 = $&r1",
+        "echo filter_c1 = $&c1",
+        "destroy all",
+    ]
+    for index, vctrl in enumerate(points):
+        lines += [f"alter vt dc = {vctrl:.6f}", "ac lin 1 5meg 5meg", "let z = -1/i(vt)",
+                  "let rg = real(z)", "let cg = -1/(2*pi*5meg*imag(z))",
+                  f"echo gate_rg_{index} = $&rg", f"echo gate_cg_{index} = $&cg", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_echoes(log_path, names):
+    text = Path(log_path).read_text(errors="replace")
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if not match:
+            raise BenchError(f"{Path(log_path).name}: no line '{name} = number'")
+        try:
+            found[name] = float(match[-1])
+        except ValueError:
+            raise BenchError(f"{Path(log_path).name}: {name} = {match[-1]} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise BenchError(f"{Path(log_path).name}: {name} is not finite")
+    return found
+
+
+# the first cycle, at 280 ps, settles the PFD; the judged ones run from 210 to -210 ps, so that the
+# charge's slope is found on both sides of any balance within 140 ps
+BALANCE_START = 280e-12
+BALANCE_STEP = 70e-12
+BALANCE_CYCLES = 8
+BALANCE_MAX_STEP = 10e-12
+
+
+def balance_deck(setup, vctrl, count, latency):
+    """PFD, pump, filter and the tank's tuning input in lock, with the feedback delay swept slowly.
+
+    fb comes from the real divide-by-8 clocked through 200 ohm; count and latency (d4 edges after the
+    release to the first fb edge, and d4 to fb) come from the chain run and place the reference.
+    """
+    vdd = setup["vdd"]
+    release = 1.0e-9
+    d4_period = PERIOD / 8
+    first_d4 = release + 0.2e-9
+    first_fb = first_d4 + (count - 1) * d4_period + latency
+    reference_period = PERIOD + BALANCE_STEP
+    # the 50 ps source edge and the 200 ohm reach mid-swing about 35 ps after the pulse starts
+    first_reference = first_fb - BALANCE_START - 35e-12
+    stop = first_reference + (BALANCE_CYCLES + 0.6) * reference_period
+    lines = header(setup, "naplo pfd and pump balance against the feedback delay")
+    lines += [
+        f'.include "{STANDARD_CELLS}"',
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        "xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdgate ib_gate ib_gate 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdobuf ib_obuf ib_obuf 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdtail ib_tail ib_tail vddl vddl sg13_lv_pmos w=20u l=0.5u",
+        "* reference, divider clock and divider reset through 200 ohm with 50 ps edges",
+        f"vref refsource 0 pulse(0 {vdd:g} {first_reference:.6e} 50p 50p {reference_period / 2 - 50e-12:.6e} "
+        f"{reference_period:.6e})",
+        "rref refsource ref 200",
+        "xw_ref ref 0 cparasitic c=30f",
+        f"vd4 d4source 0 pulse(0 {vdd:g} {first_d4 - 35e-12:.6e} 50p 50p {d4_period / 2 - 50e-12:.6e} {d4_period:.6e})",
+        "rd4 d4source d4 200",
+        "xw_d4 d4 0 cparasitic c=6f",
+        f"vrst rstsource 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)",
+        "rrst rstsource divrst 200",
+        "xdiv8 vdd 0 d4 divrst fb fb2 naplo_div8",
+        "xw_fb fb 0 cparasitic c=30f",
+        "xw_fb2 fb2 0 cparasitic c=30f",
+        "xfb2load fb2q fb2qn 0 fb2 vddl vddl 0 sg13g2_dfrbp_1",
+        "vpeclr peclr 0 0",
+        "xpfd vdd 0 ref fb up upb dn dnb pe peclr divrst naplo_pfd",
+        "xw_up up 0 cparasitic c=4f",
+        "xw_upb upb 0 cparasitic c=4f",
+        "xw_dn dn 0 cparasitic c=4f",
+        "xw_dnb dnb 0 cparasitic c=4f",
+        "vs0 s0 0 0", "vs1 s1 0 0", f"vs2 s2 0 {vdd:g}", "vhold hold 0 0", "vpre preset 0 0",
+        "xcp vdd 0 up upb dn dnb icp_ref s0 s1 s2 hold preset vpreset pumpout naplo_cp",
+        "* ammeter for the charge into the filter",
+        "vq pumpout vctrl 0",
+        "xlpf vctrl 0 naplo_lpf",
+        "xw_vctrl vctrl 0 cparasitic c=20f",
+        "vtank tankdc 0 0.5",
+        "xtank tankdc tankdc vctrl 0 0 0 0 0 0 naplo_tank",
+        f".ic v(vctrl)={vctrl:.6f} v(xlpf.mid)={vctrl:.6f} v(pumpout)={vctrl:.6f}",
+        ".options method=trap",
+        ".save v(ref) v(fb) v(up) v(dn) v(xpfd.d5) i(vq) v(vctrl)",
+        f".tran 1p {stop:.6e} 0 {BALANCE_MAX_STEP:.3e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def balance_figures(vectors, vdd, first_cycle=1):
+    """Net charge a cycle against the feedback delay, its zero, and the PFD's pulse timing there."""
+    time_axis = vectors["time"]
+    half = vdd / 2
+    reference = waveform.crossings(time_axis, waveform.vector(vectors, "ref"), half)
+    feedback = waveform.crossings(time_axis, waveform.vector(vectors, "fb"), half)
+    if len(reference) < first_cycle + 4:
+        raise BenchError(f"{len(reference)} reference edges in the balance run")
+    current = waveform.vector(vectors, "i(vq)")
+    delays, charges = [], []
+    for edge in reference[first_cycle:]:
+        if edge + 3.75e-9 > time_axis[-1]:
+            break
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        window = (time_axis >= edge - 2.5e-9) & (time_axis <= edge + 3.75e-9)
+        delays.append(nearest - edge)
+        charges.append(np.trapezoid(current[window], time_axis[window]))
+    delays, charges = np.array(delays), np.array(charges)
+    zero = balance_zero(delays, charges)
+    # pulse timing at the cycle nearest the balance
+    edge = reference[first_cycle:][np.argmin(np.abs(delays - zero))]
+    fb_edge = feedback[np.argmin(np.abs(feedback - edge))]
+    window = (time_axis > min(edge, fb_edge) - 0.2e-9) & (time_axis < edge + 2.0e-9)
+    rises = lambda name: waveform.crossings(time_axis[window], waveform.vector(vectors, name)[window], half)
+    falls = lambda name: waveform.crossings(time_axis[window], waveform.vector(vectors, name)[window], half,
+                                            rising=False)
+    up_rise, up_fall, dn_rise = rises("up"), falls("up"), rises("dn")
+    sample = rises("xpfd.d5")
+    if not (len(up_rise) and len(up_fall) and len(dn_rise) and len(sample)):
+        raise BenchError("up, dn or the flag's sample clock has no edge at the balance")
+    return {
+        "balance": zero,
+        "reset_pulse": float(up_fall[0] - up_rise[0]),
+        "delay_up": float(up_rise[0] - edge),
+        "delay_dn": float(dn_rise[0] - fb_edge),
+        "pe_delay": float(sample[0] - min(edge, fb_edge)),
+        "slopes": side_slopes(delays, charges, zero),
+        "delays": delays, "charges": charges,
+    }
+
+
+def balance_zero(delays, charges):
+    """Feedback delay of zero net charge. The charge bends at the balance, where up's excess gives way to
+    dn's, so each side's two cycles nearest the sign change are extended to zero and the two meet halfway;
+    with one cycle on a side, the straddling pair is interpolated."""
+    delays, charges = np.asarray(delays, float), np.asarray(charges, float)
+    if len(delays) < 3 or len(delays) != len(charges):
+        raise BenchError("too few cycles to find the balance")
+    order = np.argsort(delays)
+    delays, charges = delays[order], charges[order]
+    sign = np.sign(charges)
+    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(change) == 0:
+        raise BenchError(f"the net charge does not change sign over {delays[0] * 1e12:.0f} to "
+                         f"{delays[-1] * 1e12:.0f} ps of feedback delay")
+    if charges[-1] > charges[0]:
+        raise BenchError("the net charge rises with the feedback delay: the pump's polarity is swapped")
+    k = change[0]
+    straddle = delays[k] - charges[k] * (delays[k + 1] - delays[k]) / (charges[k + 1] - charges[k])
+    if k < 1 or k + 2 >= len(delays):
+        return float(straddle)
+    below = delays[k] - charges[k] * (delays[k] - delays[k - 1]) / (charges[k] - charges[k - 1])
+    above = delays[k + 1] - charges[k + 1] * (delays[k + 2] - delays[k + 1]) / (charges[k + 2] - charges[k + 1])
+    return float(0.5 * (below + above))
+
+
+def side_slopes(delays, charges, zero):
+    """Charge a cycle lost per second of feedback delay above the balance (up's current in the pulses) and
+    gained per second below it (dn's), each a straight-line fit through the balance."""
+    delays, charges = np.asarray(delays, float), np.asarray(charges, float)
+    slopes = []
+    for side in (delays > zero, delays < zero):
+        if np.count_nonzero(side) < 2:
+            raise BenchError("fewer than two cycles on one side of the balance")
+        offset = delays[side] - zero
+        slopes.append(float(-np.sum(offset * charges[side]) / np.sum(offset ** 2)))
+    if min(slopes) <= 0:
+        raise BenchError("the net charge does not fall with the feedback delay on both sides of the balance")
+    return tuple(slopes)

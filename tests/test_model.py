@@ -1,0 +1,325 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import loopcalc  # noqa: E402
+import runs  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 6.25e-9
+
+
+def second_order(omega, zeta, c1=160e-12):
+    """A loop with G = wn^2 (1 + 2 zeta s / wn) / s^2: no gate nodes to speak of and no delay."""
+    return {"icp": omega ** 2 * c1, "kvco": -1.0, "divide": 1, "r1": 2 * zeta / omega / c1, "c1": c1,
+            "rg": 1.0, "cg": 1e-20, "delay": 0.0}
+
+
+# loop equations
+
+def test_crossover_of_a_known_loop():
+    omega, zeta = 2 * math.pi * 1e6, 1.0
+    loop = second_order(omega, zeta)
+    tau = loop["r1"] * loop["c1"]
+    gain = omega ** 2
+    # |G|^2 = 1: x^2 - gain^2 tau^2 x - gain^2 = 0 with x = w^2
+    x = (gain ** 2 * tau ** 2 + math.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2
+    expected = math.sqrt(x) / (2 * math.pi)
+    frequency, margin = loopcalc.crossover(loop)
+    assert frequency == pytest.approx(expected, rel=1e-6)
+    assert margin == pytest.approx(math.degrees(math.atan(math.sqrt(x) * tau)), abs=1e-4)
+
+
+def test_delay_takes_its_phase_from_the_margin():
+    loop = second_order(2 * math.pi * 1e6, 1.0)
+    frequency, margin = loopcalc.crossover(loop)
+    loop["delay"] = 10e-9
+    later, less = loopcalc.crossover(loop)
+    assert later == pytest.approx(frequency, rel=1e-9)
+    assert margin - less == pytest.approx(360 * frequency * 10e-9, rel=1e-6)
+
+
+def test_more_pump_current_raises_the_crossover():
+    loop = second_order(2 * math.pi * 1e6, 1.0)
+    low = loopcalc.crossover(loop)[0]
+    loop["icp"] *= 2
+    assert loopcalc.crossover(loop)[0] > 1.2 * low
+
+
+def test_gain_that_never_crosses_fails():
+    loop = second_order(2 * math.pi * 1e6, 1.0)
+    loop["icp"] = 1e-30
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.crossover(loop)
+
+
+def test_step_response_of_a_second_order_loop():
+    omega, zeta = 2 * math.pi * 1e6, 0.5
+    times = np.linspace(0, 3e-6, 300)
+    response = loopcalc.step_response(second_order(omega, zeta), times, 200e-12)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    expected = 200e-12 * np.exp(-zeta * omega * times) * (np.cos(damped * times)
+                                                          - zeta * omega / damped * np.sin(damped * times))
+    assert np.max(np.abs(response - expected)) < 0.2e-12
+    assert response[0] == pytest.approx(200e-12, rel=1e-3)
+
+
+def test_step_response_follows_the_sign_of_the_step():
+    loop = second_order(2 * math.pi * 1e6, 0.7)
+    times = np.linspace(0, 1e-6, 50)
+    assert np.allclose(loopcalc.step_response(loop, times, -1.0), -loopcalc.step_response(loop, times, 1.0))
+
+
+def test_unstable_loop_fails():
+    loop = second_order(2 * math.pi * 1e6, 1.0)
+    loop["delay"] = 300e-9
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.step_response(loop, np.linspace(0, 1e-6, 10), 1.0)
+
+
+# band table reading
+
+GRID = np.array([0.0, 0.6, 1.2])
+
+
+def linear_capacitance_row(f0=5.0e9, slope=0.1):
+    # 1/f^2 rises linearly with vctrl, so the model's interpolation is exact
+    return 1 / np.sqrt(1 / f0 ** 2 * (1 + slope * GRID))
+
+
+def test_table_reads_linear_in_inverse_square():
+    row = linear_capacitance_row()
+    expected = 1 / math.sqrt(1 / 5e9 ** 2 * (1 + 0.1 * 0.3))
+    assert loopcalc.interpolate_inverse(GRID, row, 0.3) == pytest.approx(expected, rel=1e-12)
+
+
+def test_gain_is_the_derivative_with_its_sign():
+    row = linear_capacitance_row()
+    exact = -0.5 * 5e9 * 0.1 / (1 + 0.1 * 0.6) ** 1.5
+    assert loopcalc.gain(GRID, row, 0.6) == pytest.approx(exact, rel=1e-3)
+
+
+def test_locked_voltage_known_and_unreachable():
+    row = linear_capacitance_row()
+    target = 1 / math.sqrt(1 / 5e9 ** 2 * (1 + 0.1 * 0.45))
+    assert loopcalc.locked_voltage(GRID, row, target, 0.3, 0.9) == pytest.approx(0.45, abs=1e-6)
+    assert loopcalc.locked_voltage(GRID, row, 5.1e9, 0.3, 0.9) is None
+
+
+def test_garbled_band_rows_fail():
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.interpolate_inverse(GRID[::-1], linear_capacitance_row(), 0.3)
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.interpolate_inverse(GRID, np.array([5e9, -1.0, 5e9]), 0.3)
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.interpolate_inverse(GRID, np.array([5e9, 5e9]), 0.3)
+
+
+def test_monotone_cubic_keeps_a_line_and_its_order():
+    x = [0.3, 0.45, 0.6, 0.75, 0.9]
+    assert np.allclose(blocks.monotone_cubic(x, [2 * v for v in x], [0.2, 0.5, 1.0]), [0.4, 1.0, 2.0])
+    y = [0.0, 0.0, 1.0, 1.0, 3.0]
+    values = blocks.monotone_cubic(x, y, np.linspace(0.3, 0.9, 61))
+    assert np.all(np.diff(values) >= -1e-12)
+
+
+# figures from runs
+
+def test_window_margin_either_edge_and_order():
+    assert loopcalc.window_margin([0.5, 0.35], 0.3, 0.9) == pytest.approx(0.05)
+    assert loopcalc.window_margin([0.35, 0.5], 0.3, 0.9) == pytest.approx(0.05)
+    assert loopcalc.window_margin([0.6, 0.88], 0.3, 0.9) == pytest.approx(0.02)
+    assert loopcalc.window_margin([0.95, 0.6], 0.3, 0.9) == pytest.approx(-0.05)
+
+
+def test_window_margin_without_voltages_fails():
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.window_margin([], 0.3, 0.9)
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.window_margin([0.5, float("nan")], 0.3, 0.9)
+
+
+def test_largest_difference_either_order():
+    assert loopcalc.largest_difference([0, 10, 5], [0, 2, 9], 20) == pytest.approx(40.0)
+    assert loopcalc.largest_difference([0, 2, 9], [0, 10, 5], -20) == pytest.approx(40.0)
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.largest_difference([], [1.0], 1.0)
+
+
+def test_settle_time_of_a_decay():
+    times = np.arange(1000) * PERIOD
+    errors = 300e-12 * np.exp(-times / 0.5e-6)
+    # outside 20 ps while 300 exp(-t/tau) > 20, so the first cycle inside is the next one after tau ln 15
+    expected = math.ceil(0.5e-6 * math.log(15) / PERIOD) * PERIOD
+    assert loopcalc.settle_time(times, errors) == pytest.approx(expected, abs=1e-12)
+    assert loopcalc.settle_time(times, -errors) == pytest.approx(expected, abs=1e-12)
+
+
+def test_settle_time_that_never_settles_and_too_few_samples():
+    times = np.arange(100) * PERIOD
+    assert loopcalc.settle_time(times, 100e-12 * (-1.0) ** np.arange(100)) == float("inf")
+    with pytest.raises(loopcalc.LoopError):
+        loopcalc.settle_time(times[:10], np.zeros(10))
+
+
+def test_balance_zero_between_cycles():
+    delays = np.array([40e-12, -10e-12, -60e-12, -110e-12])
+    charges = -0.6e-3 * (delays + 80e-12)
+    assert blocks.balance_zero(delays, charges) == pytest.approx(-80e-12, abs=1e-15)
+    assert blocks.balance_zero(delays[::-1], charges[::-1]) == pytest.approx(-80e-12, abs=1e-15)
+
+
+def test_balance_with_swapped_pump_or_no_zero_fails():
+    delays = np.array([40e-12, -10e-12, -60e-12, -110e-12])
+    with pytest.raises(blocks.BenchError):
+        blocks.balance_zero(delays, 0.6e-3 * (delays + 80e-12))
+    with pytest.raises(blocks.BenchError):
+        blocks.balance_zero(delays, -0.6e-3 * (delays + 300e-12))
+
+
+def test_side_slopes_of_a_bent_charge_curve():
+    delays = np.array([210e-12, 150e-12, 90e-12, 30e-12, -30e-12, -90e-12, -150e-12, -210e-12])
+    # 400 uA above a balance of -10 ps, 250 uA below it
+    charges = np.where(delays > -10e-12, -400e-6, -250e-6) * (delays + 10e-12)
+    zero = blocks.balance_zero(delays, charges)
+    assert zero == pytest.approx(-10e-12, abs=1e-15)
+    up, dn = blocks.side_slopes(delays, charges, zero)
+    assert up == pytest.approx(400e-6, rel=1e-9)
+    assert dn == pytest.approx(250e-6, rel=1e-9)
+    assert blocks.side_slopes(delays[::-1], charges[::-1], zero) == pytest.approx((up, dn))
+
+
+def test_side_slopes_need_two_cycles_a_side_and_the_right_sign():
+    delays = np.array([150e-12, 90e-12, 30e-12, -30e-12])
+    with pytest.raises(blocks.BenchError):
+        blocks.side_slopes(delays, -400e-6 * (delays + 0.0), -60e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.side_slopes(delays, 400e-6 * delays, 0.0)
+
+
+# files that the bench reads
+
+def test_sweep_file_known_and_garbled():
+    vctrl, current = blocks.read_sweep(CASES / "model_sweep_known.txt")
+    assert vctrl.tolist() == [0.0, 0.3, 0.6, 0.9]
+    assert current[1] == pytest.approx(70e-6)
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sweep(CASES / "model_sweep_garbled.txt")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_sweep(CASES / "model_sweep_missing.txt")
+
+
+def test_echoes_known_missing_and_garbled():
+    found = blocks.read_echoes(CASES / "model_echo_known.txt", ["filter_r1", "filter_c1"])
+    assert found == {"filter_r1": 2852.01, "filter_c1": 1.60109e-10}
+    with pytest.raises(blocks.BenchError):
+        blocks.read_echoes(CASES / "model_echo_known.txt", ["gate_rg_0"])
+    with pytest.raises(blocks.BenchError):
+        blocks.read_echoes(CASES / "model_echo_garbled.txt", ["filter_c1"])
+
+
+def test_gate_nodes_from_the_netlist():
+    nodes = blocks.gate_nodes((CASES / "model_tank.spice").read_text())
+    assert sorted(nodes) == ["gln", "glp"]
+    assert nodes["glp"]["coupling"] == ["w=22.6e-6 l=22.6e-6 m=1"]
+    assert nodes["gln"]["varactors"][0].startswith("sg13_lv_nmos w=14u")
+    with pytest.raises(blocks.BenchError):
+        blocks.gate_nodes((CASES / "model_tank_no_varactor.spice").read_text())
+    with pytest.raises(blocks.BenchError):
+        blocks.gate_nodes(".subckt nokit_tank a b\n.ends\n")
+
+
+def test_tank_frequency_of_a_sine():
+    time = np.arange(0, 4e-9, 1e-12)
+    vectors = {"time": time, "v(tankp)": 0.5 + 0.2 * np.sin(2 * math.pi * 5.12e9 * time),
+               "v(tankn)": 0.5 - 0.2 * np.sin(2 * math.pi * 5.12e9 * time)}
+    (frequency, amplitude), = blocks.tank_frequencies(vectors, [(1e-9, 3e-9)])
+    assert frequency == pytest.approx(5.12e9, rel=1e-5)
+    assert amplitude == pytest.approx(0.4, rel=1e-3)
+    with pytest.raises(blocks.BenchError):
+        blocks.tank_frequencies(vectors, [(3.5e-9, 3.6e-9)])
+
+
+def test_startup_time_of_a_growing_sine():
+    time = np.arange(0, 30e-9, 1e-12)
+    envelope = 0.4 / (1 + np.exp(-(time - 10e-9) / 1e-9))
+    swing = envelope * np.sin(2 * math.pi * 5e9 * time)
+    vectors = {"time": time, "v(tankp)": 0.5 + swing, "v(tankn)": 0.5 - swing}
+    start, final, common = blocks.startup_time(vectors, 1e-9)
+    # 90% of the final envelope at 10 ns + ln 9 ns, less the release
+    assert start == pytest.approx(10e-9 + math.log(9) * 1e-9 - 1e-9, abs=0.1e-9)
+    assert common == pytest.approx(0.5, abs=1e-6)
+
+
+# traces of the model's runs
+
+def test_cold_start_and_relock_from_a_known_trace():
+    trace = runs.read_trace(CASES / "model_trace_known.txt")
+    cold = runs.cold_start(trace, PERIOD)
+    # the error is 70 ps exp(-t/1 us) about -10 ps from 200 ns on, so it stays outside 20 ps until
+    # 1 us ln(70/20) after 200 ns; ready came earlier, at 1 us
+    first_inside = 200e-9 + math.ceil(1e-6 * math.log(70 / 20) / PERIOD) * PERIOD
+    assert cold["time"] == pytest.approx(first_inside - 100e-9, abs=1e-10)
+    assert cold["band"] == 15
+    assert cold["settled_error"] == pytest.approx(-10e-12, abs=0.2e-12)
+    relock, = runs.relocks(trace, PERIOD)
+    assert relock == pytest.approx(math.ceil(0.5e-6 * math.log(15) / PERIOD) * PERIOD, abs=1e-10)
+
+
+def test_cold_start_waits_for_ready_when_it_comes_later(tmp_path):
+    text = (CASES / "model_trace_known.txt").read_text().replace("ready 1000000.000 1", "ready 3000000.000 1")
+    (tmp_path / "trace.txt").write_text(text)
+    assert runs.cold_start(runs.read_trace(tmp_path / "trace.txt"), PERIOD)["time"] == pytest.approx(2.9e-6)
+
+
+def test_garbled_or_missing_trace_fails():
+    with pytest.raises(runs.RunError):
+        runs.read_trace(CASES / "model_trace_garbled.txt")
+    with pytest.raises(runs.RunError):
+        runs.read_trace(CASES / "model_trace_missing.txt")
+
+
+def test_cold_start_without_ready_never_locks(tmp_path):
+    text = (CASES / "model_trace_known.txt").read_text().replace("ready 1000000.000 1", "ready 1000000.000 0")
+    (tmp_path / "trace.txt").write_text(text)
+    assert runs.cold_start(runs.read_trace(tmp_path / "trace.txt"), PERIOD)["time"] == float("inf")
+
+
+# the model's own file checks, in Icarus
+
+def icarus_model(tmp_path, *plusargs):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    build = tmp_path / "step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model" / "naplo_analog.sv"),
+                    str(ROOT / "model" / "tb_step.sv")], check=True)
+    trace = tmp_path / "trace.txt"
+    return subprocess.run(["vvp", "-n", str(build), *plusargs, "+band=14", "+icp=4", "+release=25000",
+                           "+ref_start=25000", "+period=6250", "+cycles=40", f"+trace={trace}"],
+                          capture_output=True, text=True), trace
+
+
+def test_model_locks_on_the_example_files(tmp_path):
+    result, trace = icarus_model(tmp_path, f"+naplo_params={CASES / 'model_params.txt'}",
+                                 f"+naplo_band={CASES / 'model_band.txt'}", "+naplo_powered")
+    assert result.returncode == 0
+    assert "assertion_failures = 0" in result.stdout
+    edges = runs.read_trace(trace)
+    assert len(edges["fb"]) >= 38
+
+
+def test_model_stops_on_garbled_or_missing_parameters(tmp_path):
+    result, _ = icarus_model(tmp_path, f"+naplo_params={CASES / 'model_params_garbled.txt'}",
+                             f"+naplo_band={CASES / 'model_band.txt'}")
+    assert result.returncode != 0 and "not a number" in result.stdout
+    result, _ = icarus_model(tmp_path, f"+naplo_params={CASES / 'model_params.txt'}")
+    assert result.returncode != 0 and "naplo_band" in result.stdout
