@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it. Each
 fault below was shown by a failing case and fixed in the plan. A second round
 of cases came later from reading the plan and the requirements without
-simulation. "Pending" names the part that will carry the test while that part
-is not built.
+simulation. A third table holds the review of the first transistor loop.
+"Pending" names the part that will carry the test while that part is not
+built.
 
 First review
 ------------
@@ -27,31 +28,38 @@ First review
      - Oscillator powered and dividers released after the bias wait, before
        the first count; div_rst pulsed and released on a reference edge at the
        hand-over; a count that does not return within two windows sets cal_fail.
-     - Pending (logic bench cold start at 156, 160 and 164 MHz).
+     - Logic bench cases cold_156, cold_160 and cold_164 (model's divider
+       honours div_rst); model bench row cold_start at every corner.
    * - DR-2
      - fb2 sampled clk80 directly; both run at 80 MHz in lock, so loss of
        reference fired about 125 ns after the hand-over.
      - serious
      - A clk80/8 toggle crosses into fb2; the reference is lost after 16
        unchanged fb2 cycles.
-     - Pending (logic bench, 100 us of lock at several fb2 offsets; stopped
-       reference flagged within 250 ns).
+     - Logic bench case offsets (100 us of lock with fb2 at four fixed
+       offsets, the synchroniser's aperture among them) and lor_lock
+       (stopped reference flagged within 250 ns).
    * - DR-3
      - "Fast above 128" kept bands up to 66 MHz fast, and the slow corner then
        railed at 0.89 V against a window top of 0.84 V.
      - serious
      - Both edges of fb2 are counted (256 at the target) and the oscillator is
        fast at 256 or more.
-     - The loop bench's preset search uses this rule at each corner. Pending
-       (logic bench sweep of 33 references on each corner's band table).
+     - Model bench: the logic's search over 33 references from 156 to
+       164 MHz on the band table measured at each corner, worst margin of the
+       locked tuning voltage to the window printed for the project's row
+       search_margin (at least 50 mV); logic bench case sweep on its own
+       table.
    * - DR-4
      - Lock, loss of lock and cal_fail could not see a railed loop; a
        reference beyond the top band ended in ready.
      - serious
      - Lock judged on phase from the PFD's pe flag (up or dn sampled 400 ps
        after each edge); 64 clean cycles for lock, 4 flags in 64 for loss.
-     - naplo_pfd carries pe and pe_clr. Pending (logic bench cases for an
-       unreachable reference, a railed loop and a lost lock).
+     - Logic bench cases below_bands, above_bands, railed and lost_lock. The
+       railed case found the flag blind to a lag past half a period; the
+       flag's window now follows every up or dn pulse (naplo_pfd and the
+       model; bench pfd_flag at every corner).
    * - DR-5
      - One retiming latch gave runt pulses when an enable edge sat on its
        decision instant.
@@ -65,53 +73,57 @@ First review
      - serious
      - The fb2-domain flag gates out_en and ready directly, the reference's
        return is a wake, and a Gray count into pclk shows no_ref.
-     - Pending (logic bench: loss in lock, return, power-up without it, loss
-       in standby).
+     - Logic bench cases lor_lock, no_reference and standby_lor.
    * - DR-7
      - The bandwidth rows could not both be met with one varactor, whose
        averaged gain falls to a third at the window's edges.
      - serious
      - Crossover computed from abs(G(jw)) = 1 with every parasitic; varactor
        slices with spread thresholds flatten the gain.
-     - Pending (vco bench gain over the window at every corner; model rows
-       bandwidth_low, bandwidth_high, phase_margin).
+     - The vco bench prints the gain over quarter windows at codes 0, 8, 12,
+       14, 15 and 31 at every corner; the gain still spreads beyond 15%
+       (RV-5), which the pump code by band takes up. Model rows
+       bandwidth_low, bandwidth_high and phase_margin at every corner.
    * - DR-8
      - The varactor gate nodes load the tuning line as a second capacitor and
        took the phase margin to about 40 degrees.
      - serious
      - The gate nodes are the filter's second capacitor, Rb at most 2.5 kohm,
        R1 2.85 kohm, C1 160 pF, 630 uA.
-     - The loop bench closes the loop through the real tank. Pending (model
-       with the gate-node network; model_agreement).
+     - The model carries the gate-node network read from the tank's
+       netlist; the pump bench loads vctrl with the tank; row
+       model_agreement at every corner.
    * - DR-9
      - A 3 mA beta-multiplier tail gave 0.61 V of swing and drifted about
        2:1 over temperature.
      - serious
      - 4.5 mA tail from the vdd/rppd reference.
-     - naplo_bias sinks ib_tail from a vdd/rppd reference. Pending (vco bench
-       amplitude and gain at every corner).
+     - naplo_bias sinks ib_tail from a vdd/rppd reference. The vco bench
+       prints the smallest amplitude and the gain at every corner, and the
+       crossings in doc/crossings.md.
    * - DR-10
      - A standby during the search kept a half-built code and wake railed.
      - minor
      - band_valid; a wake without it runs the search.
-     - Pending (logic bench standby mid-search).
+     - Logic bench case standby_search.
    * - DR-11
      - One power-down could not keep the bias on in standby.
      - minor
      - pd_bias, driven by reset only.
-     - naplo_bias has its own pd_bias. Pending (model relock row with the
-       bias on).
+     - naplo_bias has its own pd_bias; the model's relock runs keep the bias
+       on through standby (row relock).
    * - DR-12
      - Register fields crossing bit by bit could show 11111 for one cycle on a
        write from 01111 to 10000.
      - minor
      - Words cross whole with a synchronised load strobe.
-     - Pending (logic bench forced-band writes at many pclk phases).
+     - Logic bench case forced_band.
    * - DR-13
      - Presetting to vdd/2 on every wake threw away the held voltage.
      - minor
      - C1 holds through standby; only a standby over 1 ms presets.
-     - Pending (model relock at 1 us, 100 us, 1 ms and 100 ms of standby).
+     - Model bench row relock: standby of 1 us, 100 us, 1 ms and 100 ms
+       with the leakage measured at the corner.
    * - DR-14
      - The transistor loop had no CPU margin when settling from 1 ns.
      - minor
@@ -138,21 +150,23 @@ Second review
      - serious
      - The same-code rule applies only when lock is lost again within 100 us
        of relocking; an older loss is forgotten.
-     - Pending (logic bench with two widely spaced upsets).
+     - Logic bench cases two_upsets (1 ms apart, no cal_fail) and
+       quick_upsets (inside 100 us, cal_fail).
    * - SR-2
      - A wake after the reference moved from 156 to 164 MHz cannot lock on the
        kept code, and neither lol nor cal_fail is ever set.
      - serious
      - A timer starts at every wake and reference return; without lock within
        4 us, band_valid is cleared and the search runs under its 8 us limit.
-     - Pending (logic bench case of a moved reference across standby).
+     - Logic bench case moved_reference (156 to 164 MHz across standby).
    * - SR-3
      - After a long standby, a 200 ns preset cannot recharge C1 through R1
        (456 ns time constant), and relock takes about 2.4 us.
      - serious
      - preset is asserted once standby reaches 1 ms and held until wake, since
        the bias stays on.
-     - Pending (model relock from C1 fully leaked to either rail).
+     - Logic bench case standby (preset from 1 ms until wake); model bench
+       row relock from C1 leaked to either rail.
    * - SR-4
      - On wake the PFD still holds UP from standby, so a feedback edge 0.3 ns
        early pairs with the wrong reference edge and slips a cycle.
@@ -160,5 +174,81 @@ Second review
      - naplo_pfd has a reset input (rst), tied to div_rst in naplo_pll, so
        the PFD is idle while the divider restarts and the first edges after
        the release are paired afresh.
-     - The loop bench starts every run from that reset. Pending (relock runs
-       sweeping the divider's restart phase across 0.78 ns).
+     - The loop bench starts every run from that reset. Model bench row
+       relock over the divider's restart phase across 0.78 ns.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-1
+     - The loop settled 60 to 130 ps off while the pump alone balanced at
+       -14 ps; that charge was also the reference spur.
+     - serious
+     - Charge a cycle measured by path (doc/static_phase_error.md). The
+       divide-by-8 drives fb through two inverters (a 320 ps edge had cost
+       about 85 ps), the pump's switches make before they break, and its
+       upper dump follower has two stages. The tank's common mode on vctrl
+       (+0.7 fC a cycle) and leakage were measured and left.
+     - Rows static_phase_error, static_phase_error_mismatch and ref_spur at
+       every corner; bench pump_paths; fault pump_swapped_drive. The
+       agreement with the loop's settled error is in
+       doc/static_phase_error.md.
+   * - RV-2
+     - The transistor loop settled three times slower than its filter, and
+       its preset was 8 MHz off.
+     - serious
+     - The preset is measured where the loop runs and lands within 0.3 MHz;
+       the gate nodes start charged. The slow tail is the loop's pole near
+       the filter zero, and the slow correction was the pump delivering a
+       fraction of its current in the PFD's pulses
+       (doc/failures/naplo_pll-slow-tail.md,
+       doc/failures/naplo_model-pump-pulse-share.md).
+     - Row model_agreement at every corner; loop bench runs recorded in the
+       README.
+   * - RV-3
+     - The sign-off took 55 minutes on 8 cores.
+     - serious
+     - Profile by block and time step (doc/loop_profile.md); KLU; runs stop
+       once settled; lock at ss_hot and ff_cold in the specification's two
+       runs.
+     - CPU seconds of every bench in the README, from the sign-off run.
+   * - RV-4
+     - The output gate still makes runts at ss_hot over an 18 ps window of
+       enable timing.
+     - serious
+     - A CML flip-flop ahead of the gating latch, sized at ss_hot.
+     - Pending (gate bench, rows output_pulse and output_pulse_mismatch).
+   * - RV-5
+     - The oscillator's gain spreads from -206 to -345 MHz/V over bands and
+       corners.
+     - serious
+     - The logic sets icp_sel from the band it found (ICP_BY_BAND).
+     - Rows bandwidth_low, bandwidth_high and phase_margin at every corner,
+       over every band and locked tuning voltage of the 33-reference sweep.
+   * - RV-6
+     - The schematics cannot be read as circuits.
+     - minor
+     - Each leaf drawn in its topology with its netlist unchanged.
+     - Pending (redrawn schematics, netlists compared before and after).
+   * - RV-7
+     - A debug deck with machine paths sat in the root.
+     - minor
+     - Removed.
+     - The tree holds no deck outside benches/.
+   * - RV-8
+     - The tail's mirror noise and the tank's amplitude at ss_hot were
+       unassessed.
+     - minor
+     - The divider's input margin shown at the smallest swing; the tail's
+       share waits for the jitter budget.
+     - doc/crossings.md (margin at least 1.3 at every corner and crossing).
+       Pending (jitter budget's table by source).
