@@ -39,8 +39,15 @@ WINDOW = 2e-9
 # loop runs start from the preset with the gate nodes charged as the swing leaves them
 RELEASE = 8e-9
 START_STOP = RELEASE + PERIOD + 1e-9
-PRESET_TOLERANCE = 1e6
-PRESET_TRIES = 3
+# a locked start holds the phase about 5 ps off for each mV of tuning error, through the slow pole's 300 ns
+PRESET_TOLERANCE = 0.1e6
+PRESET_TRIES = 6
+# the slow nodes of the tank (gate nodes through R1, off bank switches through 100 kohm) start where the swing
+# leaves them; the start run's window still sees about this share of a start error, until two runs give a secant
+GATE_TOLERANCE = 0.3e-3
+# for bit 4; a lower bit switches less capacitance and gets a tolerance as much wider
+SWITCH_TOLERANCE = 2e-3
+SEEN = {"gates": 0.5, "switches": 0.8}
 
 # lock at the corners: behavioural settling run, then transistors started in lock
 SINGLE_RUN_CORNERS = ("tt",)
@@ -127,7 +134,8 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
         lines += ["* tuning line held by the bench", f"vtune xpll.vctrl 0 pwl({' '.join(points)})",
                   f".ic v(xpll.xlpf.mid)={tuning[0][1]:.6f} {kick}"]
     else:
-        gates = " ".join(f"v(xpll.xtank.{gate})={start['gates'][gate]:.6f}" for gate in GATES) if oscillator else ""
+        gates = " ".join(f"v(xpll.xtank.{node})={value:.6f}"
+                         for node, value in {**start["gates"], **start.get("switches", {})}.items()) if oscillator else ""
         lines += ["* preset tuning voltage, gate nodes where the swing will leave them",
                   f".ic v(xpll.vctrl)={start['vctrl']:.6f} v(xpll.xlpf.mid)={start['vctrl']:.6f} {gates} {kick}"]
     lines += ["", *extra, ".options method=trap klu", f".save {' '.join(saved)}", ".end", ""]
@@ -271,7 +279,8 @@ def preset(setup):
     """Band code as the logic's search keeps it, and the tuning voltage that puts the loaded oscillator on target.
 
     The code is the largest whose frequency at vdd/2 is at or above the target. The tuning voltage comes from
-    two held levels and is then checked, and corrected, in the loop's own start-up."""
+    two held levels and is then checked, and corrected, in the loop's own start-up, together with the start
+    voltages of the tank's slow nodes, so that the frequency read 14 ns in is the one that the loop keeps."""
     swept = band_sweep(setup)
     if any(later >= earlier for earlier, later in zip(swept, swept[1:])):
         raise BenchError(f"frequency does not fall with the band code: {swept}")
@@ -287,35 +296,64 @@ def preset(setup):
         raise BenchError(f"the oscillator does not slow down as the tuning voltage rises at code {code}: {points}")
     low, high = 0.3, setup["vdd"] - 0.3
     vctrl = float(np.clip(v0 + (TARGET - f0) / gain, low, high))
-    tries = []
+    tries, runs, switches = [], [], None
     for _ in range(PRESET_TRIES):
-        start = starting(setup, code, vctrl, offsets)
-        tries.append((vctrl, start["frequency"]))
-        if abs(start["frequency"] - TARGET) <= PRESET_TOLERANCE:
+        start = starting(setup, code, vctrl, offsets, switches, fresh=True)
+        runs.append(start)
+        errors = start["errors"]
+        tries.append((vctrl, start["frequency"], max(map(abs, errors["gates"].values())),
+                      max((abs(error) * 2 ** (int(node[1]) - 4) for node, error in errors["switches"].items()),
+                          default=0.0)))
+        if (abs(start["frequency"] - TARGET) <= PRESET_TOLERANCE and tries[-1][2] <= GATE_TOLERANCE
+                and tries[-1][3] <= SWITCH_TOLERANCE):
             break
         vctrl = float(np.clip(vctrl + (TARGET - start["frequency"]) / gain, low, high))
+        offsets = {gate: next_start(runs, "gates", gate) for gate in GATES}
+        switches = {node: next_start(runs, "switches", node) for node in start["switches"]}
     else:
-        raise BenchError(f"the preset did not land within {PRESET_TOLERANCE / 1e6:g} MHz: {tries}")
+        raise BenchError(f"the preset did not land within {PRESET_TOLERANCE / 1e6:g} MHz with its tank nodes "
+                         f"settled: {tries}")
     # frequency against the mean gate-node voltage: the held levels' gain through the loop's own start-up
     fit = np.array([gain, start["frequency"] - gain * start["gate_mean"]])
-    setup["preset"] = {"code": code, "vctrl": vctrl, "offsets": offsets, "fit": fit, "swept": swept,
+    setup["preset"] = {"code": code, "vctrl": vctrl, "offsets": offsets, "switches": start["switches"], "fit": fit,
+                       "swept": swept,
                        "points": points, "tries": tries}
     return setup["preset"]
 
 
-def starting(setup, code, vctrl, offsets=None):
+def off_switches(code):
+    return [f"s{bit}{side}" for bit in range(5) if not (code >> bit) & 1 for side in "pn"]
+
+
+def next_start(runs, kind, node):
+    """Start of a slow tank node for the next start run, the gate nodes' against the tuning voltage."""
+    return waveform.next_start([run["initial"][kind][node] for run in runs], [run["errors"][kind][node] for run in runs],
+                               SEEN[kind])
+
+
+def starting(setup, code, vctrl, offsets=None, switches=None, fresh=False):
     """The loop run without its reference: frequency with the dividers running and the pump idle before the
     first feedback edge after the release, and that edge. The loop run is the same deck until its first
-    reference edge, which comes before that feedback edge."""
+    reference edge, which comes before that feedback edge. Also the error of each slow tank node in the window,
+    against the level that it settles to: the filter capacitor for the gate nodes, the tank's common mode for the
+    switch nodes of the bank's off bits (switches gives their start voltages; without it they start from the
+    operating point)."""
     key = (code, round(vctrl, 6))
-    if key in setup["starts"]:
+    if key in setup["starts"] and not fresh:
         return setup["starts"][key]
     if offsets is None:
         offsets = setup["preset"]["offsets"] if "preset" in setup else tuning(setup, code)[1]
     start = {"vctrl": vctrl, "gates": {gate: vctrl + offsets[gate] for gate in GATES}}
-    saved = ["v(fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.d4)", "v(xpll.d2ip)", "v(xpll.d2in)"]
-    saved += [f"v(xpll.xtank.{gate})" for gate in GATES]
-    vectors = simulate(setup, f"start_{len(setup['starts'])}", deck(setup, code=code, release=RELEASE, start=start,
+    if switches is None and "preset" in setup:
+        switches = setup["preset"]["switches"]
+    if switches:
+        start["switches"] = dict(switches)
+    nodes = off_switches(code)
+    saved = ["v(fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.xlpf.mid)", "v(xpll.d4)", "v(xpll.d2ip)",
+             "v(xpll.d2in)"]
+    saved += [f"v(xpll.xtank.{node})" for node in GATES + tuple(nodes)]
+    runs = sum(name.startswith("start_") for name, _ in setup["cpu"])
+    vectors = simulate(setup, f"start_{runs}", deck(setup, code=code, release=RELEASE, start=start,
                                                                     saved=saved), START_STOP)
     time = vectors["time"]
     edges = tank_edges(vectors)
@@ -338,6 +376,19 @@ def starting(setup, code, vctrl, offsets=None):
         "rise": waveform.edge_time(time, waveform.vector(vectors, "fb"), 0.0, setup["vdd"], feedback[0]),
         "tank_dc": waveform.mean_between(time, common, RELEASE, START_STOP),
     })
+    # whole periods of the tank, since the nodes swing by some 100 mV
+    periods = edges[(edges >= end - WINDOW) & (edges <= end)]
+    first, last = periods[0], periods[-1]
+    level = {"gates": waveform.mean_between(time, waveform.vector(vectors, "xpll.xlpf.mid"), first, last),
+             "switches": waveform.mean_between(time, common, first, last)}
+    members = {"gates": GATES, "switches": nodes}
+    initial = {node: float(waveform.vector(vectors, f"xpll.xtank.{node}")[0]) for node in GATES + tuple(nodes)}
+    start["initial"] = {"gates": {gate: initial[gate] - vctrl for gate in GATES},
+                        "switches": {node: initial[node] for node in nodes}}
+    start["errors"] = {kind: {node: level[kind] - waveform.mean_between(time, waveform.vector(vectors, f"xpll.xtank.{node}"),
+                                                                       first, last) for node in members[kind]}
+                       for kind in members}
+    start["switches"] = start["initial"]["switches"]
     setup["starts"][key] = start
     return start
 

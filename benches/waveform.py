@@ -224,6 +224,25 @@ def charge_offset(time, value, edges, first_level, second_level, first_end, seco
     return float((moved + left[0] * constant) / constant)
 
 
+def next_start(starts, errors, guess, apart=0.2e-3, low=0.2, high=1.5):
+    """Start voltage that should bring a node's error in a later window to zero, from the runs so far.
+
+    The last start moves by its error over the share of a start error that the window still sees. That share
+    is the secant of the last two runs where their starts lie at least apart, if it lies between low and high,
+    else the guess."""
+    starts, errors = np.asarray(starts, float), np.asarray(errors, float)
+    if len(starts) == 0 or starts.shape != errors.shape or not np.all(np.isfinite(np.append(starts, errors))):
+        raise WaveformError("starts and errors must be equal, finite and not empty")
+    if not 0 < guess:
+        raise WaveformError("the share of a start error that the window sees must be positive")
+    seen = guess
+    if len(starts) > 1 and abs(starts[-1] - starts[-2]) >= apart:
+        secant = (errors[-2] - errors[-1]) / (starts[-1] - starts[-2])
+        if low < secant < high:
+            seen = secant
+    return float(starts[-1] + errors[-1] / seen)
+
+
 def mean_over_last_period(time, value, edges, end):
     edges = np.asarray(edges, float)
     before = edges[edges <= end]

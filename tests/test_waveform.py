@@ -308,3 +308,27 @@ def test_charge_offset_corrects_a_short_segment():
     node = relaxing_node(time, 4e-9, 0.07, 0.6, 0.66, 10e-9) + wave
     assert waveform.charge_offset(time, node, edges, 0.6, 0.66, 10e-9, 20e-9) == pytest.approx(0.07, rel=0.01)
 
+
+
+def test_next_start_of_a_linear_node():
+    # the window sees 60% of a start error, and the node settles where it started 5 mV higher
+    error = lambda start: 0.6 * (0.605 - start)
+    assert waveform.next_start([0.6], [error(0.6)], 0.6) == pytest.approx(0.605)
+    # a guess of 1 undershoots; the secant of two runs then lands
+    second = waveform.next_start([0.6], [error(0.6)], 1.0)
+    assert second == pytest.approx(0.603)
+    assert waveform.next_start([0.6, second], [error(0.6), error(second)], 1.0) == pytest.approx(0.605)
+    assert waveform.next_start([second, 0.6], [error(second), error(0.6)], 1.0) == pytest.approx(0.605)
+
+
+def test_next_start_keeps_the_guess_for_close_or_odd_runs():
+    # starts 0.1 mV apart, or a secant of the wrong sign, give no share to trust
+    assert waveform.next_start([0.6, 0.6001], [0.003, 0.0029], 0.5) == pytest.approx(0.6001 + 0.0029 / 0.5)
+    assert waveform.next_start([0.6, 0.61], [0.003, 0.004], 0.5) == pytest.approx(0.61 + 0.004 / 0.5)
+
+
+@pytest.mark.parametrize("starts, errors, guess", [([], [], 0.5), ([0.6, 0.61], [0.003], 0.5),
+                                                   ([0.6], [float("nan")], 0.5), ([0.6], [0.003], 0.0)])
+def test_next_start_of_garbled_runs_fails(starts, errors, guess):
+    with pytest.raises(waveform.WaveformError):
+        waveform.next_start(starts, errors, guess)

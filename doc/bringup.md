@@ -54,4 +54,6 @@ not isolated.
 The whole loop on transistors (loop bench, sign-off run at tt) locks in
 0.331 us and settles at -80 ps. Its phase error closes about 10 ps a cycle
 and then creeps for about 40 more cycles (`doc/plots/lock_transient.png`),
-which is why the bench runs 100 reference cycles.
+which is why the first loop bench ran 100 reference cycles. The loop bench
+now starts from a settled preset with a 50 ps step and stops once the step has
+settled (doc/loop_profile.md).

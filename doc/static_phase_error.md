@@ -106,20 +106,30 @@ The pump's currents at code 4, the mismatch of up and down over the window
 | ss_hot | 512 / 536 / 541 uA | 531 / 527 / 493 uA | -3.6% to +9.1% | 2.6 nA |
 | ff_cold | 719 / 760 / 768 uA | 762 / 760 / 743 uA | -5.9% to +3.3% | 73 pA |
 
-## The closed loop
+## The closed loop against the bench
 
-The loop bench's transistor part at tt (`signoff sim signoff/naplo.toml
-loop_transistor --corner tt`, 1705 CPU seconds) locked, but its last 20
-cycles still moved by 4.3 ps: their mean was -22.0 ps and the phase error
-was rising by about 0.25 ps a cycle from -25 ps after an undershoot, with
-vctrl still rising. A second run (`closed_loop` of benches/loop.py at tt,
-50 cycles from 0.7066 V and -5 ps, 1199 CPU seconds) started above the lock
-voltage and settled from the other side, to +24 ps at its end. In that run
-the charge a cycle into C1, read from C1's voltage half a period after each
-reference edge, and the pump bench's slope put the loop's zero of charge at
--6.3 ps over cycles 30 to 48 (-9.7 to -2.3 ps for slopes of 0.40 to 0.50
-fC/ps), within 1 ps of the pump bench's -5.4 ps. The loop's own settled
-error will agree only once the loop runs until its slow tail has settled.
+A locked start with C1 off by a millivolt holds the phase about 5 ps off
+through the slow pole's 300 ns, so the loop bench's preset now starts the
+tank's slow nodes (the varactor gate nodes and the switch nodes of the bank's
+off bits) where the swing leaves them and lands within 0.1 MHz
+(doc/failures/naplo_pll-locked-start-off-lock.md). Short transistor runs of
+the loop started at the pump bench's figure then held their phase within
+3.3 ps of it: -3.4 ps at tt, -5.5 ps at ss_hot and -1.1 ps at ff_cold over
+15 cycles, with the pump's charge a cycle crossing zero there.
+
+The loop bench's own settled error (`signoff sim signoff/naplo.toml
+loop_transistor --corner tt,ss_hot,ff_cold`, pump of commit c63eaba) agrees
+with the pump bench within 10 ps at every corner:
+
+| corner | pump bench | loop bench, settled | run of the loop bench | CPU |
+|---|---|---|---|---|
+| tt | -5.4 ps | -8.2 ps | transistor step run, 46 cycles | 920 s |
+| ss_hot | -9.1 ps | -8.6 ps | behavioural settling run, 120 cycles | 893 s |
+| ff_cold | -2.0 ps | -5.6 ps | behavioural settling run, 120 cycles | 1220 s |
+
+At tt the judged 20 cycles still move by 6.9 ps, because the 46-cycle run
+ends in the loop's slow return. The behavioural runs move by 0.7 ps
+(ss_hot) and 2.1 ps (ff_cold) over their last 20 cycles.
 
 ## Crossings
 
