@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump_code  # noqa: E402
 import waveform  # noqa: E402
 
 REFERENCE = 160e6
@@ -21,7 +22,6 @@ INITIAL_ERROR = 200e-12
 # the bench's own step: with the loop's slow pole a 200 ps step needs about 70 cycles before it meets lock
 PHASE_STEP = 50e-12
 MAX_STEP = 1 / TARGET / 50
-ICP_CODE = 4
 JUDGED_CYCLES = 20
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -86,7 +86,8 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
     (preset runs). Otherwise the pump runs and start gives the initial tuning, filter and gate-node voltages."""
     vdd = setup["vdd"]
     steps = code if isinstance(code, list) else [(0.0, code)]
-    icp = [(ICP_CODE >> bit) & 1 for bit in range(3)]
+    # the pump code that the logic sets for the band where the run ends
+    icp = [(pump_code.for_band(steps[-1][1]) >> bit) & 1 for bit in range(3)]
     level = lambda on: f"{vdd * on:g}"
     reference = "0" if reference_start is None else (
         f"pulse(0 {vdd:g} {reference_start:.6e} 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})")
@@ -562,7 +563,7 @@ def figures(setup):
     state = preset(setup)
     code, vctrl = state["code"], state["vctrl"]
     start = setup["starts"][(code, round(vctrl, 6))]
-    out = {"band_code": code, "vctrl_preset_v": vctrl, "preset_error_mhz": (start["frequency"] - TARGET) / 1e6,
+    out = {"band_code": code, "pump_code": pump_code.for_band(code), "vctrl_preset_v": vctrl, "preset_error_mhz": (start["frequency"] - TARGET) / 1e6,
            "preset_tries": len(state["tries"]), "kvco_mhz_per_v": state["fit"][0] / 1e6,
            "start_vctrl_drift_mv": start["drift"] * 1e3, "divider_delay_ns": start["delay"] * 1e9,
            "feedback_rise_ps": start["rise"] * 1e12}
@@ -615,6 +616,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError) as problem:
+    except (BenchError, waveform.WaveformError, pump_code.TableError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

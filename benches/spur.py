@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump_code  # noqa: E402
 import waveform  # noqa: E402
 
 REFERENCE = 160e6
@@ -27,7 +28,6 @@ TANK_GUESS = 0.5  # tank's mean level for the stepped run, V
 TUNING_POINTS = (0.06, 0.12)  # first two points above vdd/2, V; the kept band locks in between at the corners
 NEAR = 0.03  # a lock point this far outside the two points gets a third point of its own, V
 MAX_STEP = 1 / TARGET / 50
-ICP_CODE = 4
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -146,7 +146,7 @@ def oscillator(setup, name, steps, vctrl, stop, runs, tank):
         "vrefsource refsource 0 0",
         "rref refsource ref 200",
         *[f"vb{bit} b{bit} 0 {band_source(steps, bit, vdd)}" for bit in range(5)],
-        *[f"vs{bit} s{bit} 0 {vdd * ((ICP_CODE >> bit) & 1):g}" for bit in range(3)],
+        *[f"vs{bit} s{bit} 0 0" for bit in range(3)],
         "vpdbias pdbias 0 0",
         "vpd pdn 0 0",
         f"vhold hold 0 {vdd:g}",
@@ -207,9 +207,16 @@ def tuning(setup, runs):
     return code, lock, gain, swept, near, tank
 
 
-def locked_pump(setup, lock, runs):
-    """The pump bench's own deck and search, started at this lock voltage; the last run's waveform is kept."""
+def locked_pump(setup, code, lock, runs):
+    """The pump bench's own deck and search, started at this lock voltage with the pump code that the logic sets
+    for this band; the last run's waveform is kept."""
     deck = (ROOT / "benches" / "pump.sp").read_text()
+    selected = pump_code.for_band(code)
+    for bit in range(3):
+        level = "{vdd}" if selected >> bit & 1 else "0"
+        deck, count = re.subn(rf"(?m)^vsel{bit} sel{bit} 0 .*$", f"vsel{bit} sel{bit} 0 {level}", deck)
+        if count != 1:
+            raise BenchError(f"the pump bench has no single source vsel{bit}")
     begin = deck.index("* tuning voltage where the loop locks")
     end = deck.index("alterparam vlock")
     deck = deck[:begin] + f'set locks = "{lock:.6f}"\n' + deck[end:]
@@ -236,10 +243,11 @@ def main():
     setup = corner()
     runs = []
     code, lock, gain, swept, near, tank = tuning(setup, runs)
-    spe, amplitude = locked_pump(setup, lock, runs)
+    spe, amplitude = locked_pump(setup, code, lock, runs)
     for swept_code, frequency in zip(SWEPT_CODES, swept):
         print(f"f_code{swept_code}_mid_ghz = {frequency / 1e9:.4f}")
     print(f"band_code = {code}")
+    print(f"pump_code = {pump_code.for_band(code)}")
     print(f"tank_level_v = {tank:.4f}")
     for index, (vctrl, frequency) in enumerate(near):
         print(f"gain_point{index}_v = {vctrl:.4f}")
@@ -255,6 +263,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waveform.WaveformError) as problem:
+    except (BenchError, waveform.WaveformError, pump_code.TableError) as problem:
         print(f"spur bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -199,15 +199,18 @@ Review of the first loop
        upper dump follower has two stages. The tank's common mode on vctrl
        (+0.7 fC a cycle) and leakage were measured and left.
      - Rows static_phase_error, static_phase_error_mismatch and ref_spur at
-       every corner; bench pump_paths; fault pump_swapped_drive. The
-       agreement with the loop's settled error is in
-       doc/static_phase_error.md.
+       every corner; bench pump_paths; fault pump_swapped_drive. The loop
+       bench's settled error agrees with the pump bench within 3.6 ps at
+       every corner (doc/static_phase_error.md, section The closed loop
+       against the bench).
    * - RV-2
      - The transistor loop settled three times slower than its filter, and
        its preset was 8 MHz off.
      - serious
-     - The preset is measured where the loop runs and lands within 0.3 MHz;
-       the gate nodes start charged. The slow tail is the loop's pole near
+     - The preset is measured where the loop runs and lands within 0.1 MHz,
+       with the varactor gate nodes and the bank's off switch nodes started
+       where the swing leaves them
+       (doc/failures/naplo_pll-locked-start-off-lock.md). The slow tail is the loop's pole near
        the filter zero, and the slow correction was the pump delivering a
        fraction of its current in the PFD's pulses
        (doc/failures/naplo_pll-slow-tail.md,

@@ -2,7 +2,6 @@
 """NAPLO's model bench: the blocks measured at this corner, the loop equations, and the real-number model
 around the logic RTL. `loop` goes on to the transistor closed loop and compares it with the model."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -163,18 +162,6 @@ def write_files(folder, parameters, found, name="naplo", symmetric=False):
     rows = [f"{code} " + " ".join(f"{f:.6e}" for f in found["table"][code]) for code in range(32)]
     (folder / f"{name}_band.txt").write_text("\n".join(rows) + "\n")
     return folder / f"{name}_params.txt", folder / f"{name}_band.txt"
-
-
-def logic_icp_table():
-    """ICP_BY_BAND of the logic, code 31 first in the RTL, as a list by band code."""
-    text = (ROOT / "logic" / "rtl" / "naplo_logic.sv").read_text()
-    match = re.search(r"ICP_BY_BAND\s*=\s*\{(.*?)\};", text, re.S)
-    if not match:
-        raise blocks.BenchError("the logic has no ICP_BY_BAND table")
-    values = [int(value) for value in re.findall(r"3'd(\d)", match.group(1))]
-    if len(values) != 32:
-        raise blocks.BenchError(f"ICP_BY_BAND has {len(values)} entries")
-    return values[::-1]
 
 
 def loop_at(found, parameters, code, vctrl, icp_code):
@@ -381,7 +368,7 @@ def main(mode):
     if found["lock_vctrl"] is not None:
         print(f"lock_vctrl_160mhz_v = {found['lock_vctrl']:.4f}")
 
-    icp_by_band = logic_icp_table()
+    icp_by_band = blocks.pump_code.by_band()
     rows = bandwidths(found, parameters, vdd, icp_by_band)
     print(f"bw_window_min_mhz = {min(row[3] for row in rows) / 1e6:.3f}")
     print(f"bw_window_max_mhz = {max(row[3] for row in rows) / 1e6:.3f}")
@@ -484,8 +471,8 @@ def compare_with_transistors(setup, found):
     failures = 0
     results = {}
     for name, voltage in (("model", corrected), ("preset_voltage", vctrl)):
-        times, errors, build = step_run(setup, files, code, loop.ICP_CODE, voltage, initial, cycles=count + 5,
-                                        name=f"compare_{name}")
+        times, errors, build = step_run(setup, files, code, blocks.pump_code.for_band(code), voltage, initial,
+                                        cycles=count + 5, name=f"compare_{name}")
         failures += build.failures
         results[name] = loopcalc.largest_difference(errors[:count], step["errors"][:count], initial)
         np.savetxt(setup["folder"] / f"compare_{name}.csv",
@@ -519,6 +506,7 @@ def compare_with_transistors(setup, found):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "model"))
-    except (blocks.BenchError, loopcalc.LoopError, runs.RunError, blocks.waveform.WaveformError) as problem:
+    except (blocks.BenchError, loopcalc.LoopError, runs.RunError, blocks.waveform.WaveformError,
+            blocks.pump_code.TableError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import pump_code  # noqa: E402
 import waveform  # noqa: E402
 
 REFERENCE = 160e6
