@@ -326,11 +326,11 @@ C {lab_pin.sym} 1220 3030 0 0 {name=l215 lab=upg}
 C {lab_pin.sym} 1180 3000 0 0 {name=l216 lab=upb}
 C {lab_pin.sym} 1220 2970 0 0 {name=l217 lab=nu1}
 C {lab_pin.sym} 1220 3000 0 0 {name=l218 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* up switch off, slow so that the dump switch is on first}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MNU1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* up switch off, in series with MNU3}
 C {lab_pin.sym} 1620 2970 0 0 {name=l219 lab=upg}
 C {lab_pin.sym} 1580 3000 0 0 {name=l220 lab=upb}
-C {lab_pin.sym} 1620 3030 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1620 3030 0 0 {name=l221 lab=nu3}
 C {lab_pin.sym} 1620 3000 0 0 {name=l222 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MNU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * off in hold}
@@ -350,14 +350,14 @@ C {lab_pin.sym} 2820 3030 0 0 {name=l231 lab=upbg}
 C {lab_pin.sym} 2780 3000 0 0 {name=l232 lab=holdb}
 C {lab_pin.sym} 2820 2970 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 2820 3000 0 0 {name=l234 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MNV1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* sink dump switch off, slow so that the up switch is on first}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MNV1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off, in series with MNV3}
 C {lab_pin.sym} 20 3270 0 0 {name=l235 lab=upbg}
 C {lab_pin.sym} -20 3300 0 0 {name=l236 lab=up}
-C {lab_pin.sym} 20 3330 0 0 {name=l237 lab=nu2}
+C {lab_pin.sym} 20 3330 0 0 {name=l237 lab=nu4}
 C {lab_pin.sym} 20 3300 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNV2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-* sink dump switch off, slow}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=MNV2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* sink dump switch off}
 C {lab_pin.sym} 420 3270 0 0 {name=l239 lab=nu2}
 C {lab_pin.sym} 380 3300 0 0 {name=l240 lab=holdb}
 C {lab_pin.sym} 420 3330 0 0 {name=l241 lab=vss}
@@ -374,11 +374,11 @@ C {lab_pin.sym} 1220 3270 0 0 {name=l247 lab=nd1}
 C {lab_pin.sym} 1180 3300 0 0 {name=l248 lab=holdb}
 C {lab_pin.sym} 1220 3330 0 0 {name=l249 lab=vss}
 C {lab_pin.sym} 1220 3300 0 0 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=MPD1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* down switch off, slow so that the dump switch is on first}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=MPD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* down switch off, in series with MPD3}
 C {lab_pin.sym} 1620 3330 0 0 {name=l251 lab=dnbg}
 C {lab_pin.sym} 1580 3300 0 0 {name=l252 lab=dn}
-C {lab_pin.sym} 1620 3270 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 1620 3270 0 0 {name=l253 lab=nd3}
 C {lab_pin.sym} 1620 3300 0 0 {name=l254 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3300 0 0 {name=MPD2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * off in hold}
@@ -398,17 +398,17 @@ C {lab_pin.sym} 2820 3270 0 0 {name=l263 lab=dng}
 C {lab_pin.sym} 2780 3300 0 0 {name=l264 lab=hold}
 C {lab_pin.sym} 2820 3330 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 2820 3300 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPE1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* source dump switch off, slow so that the down switch is on first}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MPE1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off}
 C {lab_pin.sym} 20 3630 0 0 {name=l267 lab=nd2}
 C {lab_pin.sym} -20 3600 0 0 {name=l268 lab=hold}
 C {lab_pin.sym} 20 3570 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 20 3600 0 0 {name=l270 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3600 0 0 {name=MPE2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* source dump switch off, slow}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3600 0 0 {name=MPE2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* source dump switch off, in series with MPE3}
 C {lab_pin.sym} 420 3630 0 0 {name=l271 lab=dng}
 C {lab_pin.sym} 380 3600 0 0 {name=l272 lab=dnb}
-C {lab_pin.sym} 420 3570 0 0 {name=l273 lab=nd2}
+C {lab_pin.sym} 420 3570 0 0 {name=l273 lab=nd4}
 C {lab_pin.sym} 420 3600 0 0 {name=l274 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3600 0 0 {name=MO l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * second stage, four times the load mirror for no systematic offset}
@@ -432,3 +432,31 @@ C {sg13g2_pr/cap_cmim.sym} 2000 3600 0 0 {name=CC model=cap_cmim w=10.5e-6 l=10.
 * miller compensation, 170 fF}
 C {lab_pin.sym} 2000 3570 0 0 {name=l287 lab=o1}
 C {lab_pin.sym} 2000 3630 0 0 {name=l288 lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MNU3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* lets the up switch turn off only once the sink dump switch is on}
+C {lab_pin.sym} 20 3870 0 0 {name=l289 lab=nu3}
+C {lab_pin.sym} -20 3900 0 0 {name=l290 lab=upbg}
+C {lab_pin.sym} 20 3930 0 0 {name=l291 lab=vss}
+C {lab_pin.sym} 20 3900 0 0 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=MNV3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* lets the sink dump switch turn off only once the up switch is on}
+C {lab_pin.sym} 420 3870 0 0 {name=l293 lab=nu4}
+C {lab_pin.sym} 380 3900 0 0 {name=l294 lab=upg}
+C {lab_pin.sym} 420 3930 0 0 {name=l295 lab=nu2}
+C {lab_pin.sym} 420 3900 0 0 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3900 0 0 {name=MPD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* lets the down switch turn off only once the source dump switch is on}
+C {lab_pin.sym} 820 3930 0 0 {name=l297 lab=nd3}
+C {lab_pin.sym} 780 3900 0 0 {name=l298 lab=dng}
+C {lab_pin.sym} 820 3870 0 0 {name=l299 lab=vdd}
+C {lab_pin.sym} 820 3900 0 0 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=MPE3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* lets the source dump switch turn off only once the down switch is on}
+C {lab_pin.sym} 1220 3930 0 0 {name=l301 lab=nd4}
+C {lab_pin.sym} 1180 3900 0 0 {name=l302 lab=dnbg}
+C {lab_pin.sym} 1220 3870 0 0 {name=l303 lab=nd2}
+C {lab_pin.sym} 1220 3900 0 0 {name=l304 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1600 3900 0 0 {name=CD model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X
+* about 3.9 pF, so that the followers carry only the average of the steered currents}
+C {lab_pin.sym} 1600 3870 0 0 {name=l305 lab=dump}
+C {lab_pin.sym} 1600 3930 0 0 {name=l306 lab=vss}

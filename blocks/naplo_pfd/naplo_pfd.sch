@@ -267,8 +267,8 @@ C {lab_pin.sym} 420 1770 0 0 {name=l165 lab=n4}
 C {lab_pin.sym} 380 1800 0 0 {name=l166 lab=qd}
 C {lab_pin.sym} 420 1830 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 420 1800 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPR3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-* reset driver}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* reset driver, weak pull-up for a reset pulse of about 205 ps, so that the pump's currents settle in it}
 C {lab_pin.sym} 820 1830 0 0 {name=l169 lab=reset}
 C {lab_pin.sym} 780 1800 0 0 {name=l170 lab=rn}
 C {lab_pin.sym} 820 1770 0 0 {name=l171 lab=vdd}

@@ -29,13 +29,14 @@ module naplo_logic #(
   output logic      pd_bias, pd, hold, preset, div_rst, out_en, pe_clr, ready
 );
 
-  // Pump current code by band code, code 31 first. Every entry is 4 (630 uA)
-  // until the model gives the loop's bandwidth at each band.
+  // Pump current code by band code, code 31 first (90 uA x (code + 3)), set from
+  // the model bench's bandwidths at the bands each corner locks in. Bands that no
+  // corner locks in repeat their neighbours' codes.
   localparam logic [3*32-1:0] ICP_BY_BAND = {
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,   // 31 .. 24
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,   // 23 .. 16
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,   // 15 .. 8
-    3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4    // 7 .. 0
+    3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd4,   // 31 .. 24
+    3'd5, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,   // 23 .. 16
+    3'd4, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd3, 3'd3,   // 15 .. 8
+    3'd3, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2    // 7 .. 0
   };
 
   logic ref_half, clk80;

@@ -280,7 +280,8 @@ module tb_naplo_logic;
           t_preset_fall == t_div_rst_fall && t_hold_fall == t_div_rst_fall,
           $sformatf("div_rst %0.2f ns wide, released on a reference edge %b, preset and hold released with it %b",
                     div_rst_width / NS, div_rst_on_ref, t_preset_fall == t_div_rst_fall && t_hold_fall == t_div_rst_fall));
-    check({name, " out_en with ready"}, out_en === 1'b1 && t_out_en_rise == t_ready_rise && icp_sel == 3'd4,
+    check({name, " out_en with ready"}, out_en === 1'b1 && t_out_en_rise == t_ready_rise &&
+          icp_sel == dut.ICP_BY_BAND[3 * band +: 3],
           $sformatf("out_en %b at ready, icp_sel %0d", out_en, icp_sel));
     #(3.0 * US);
     offset = 285.0 * (vctrl - 0.6);
@@ -394,13 +395,15 @@ module tb_naplo_logic;
     cold_start(160.0, "registers", ok);
     if (!ok) return;
     apb_write(CTRL, 8'h07);
-    apb_write(ICP, 8'h02);
+    // code 7 is in no entry of the band table, so the two checks below tell the sources apart
+    apb_write(ICP, 8'h07);
     #(1.0 * US);
     apb_read(ICP, value);
-    check("ICP chosen by the register", icp_sel == 3'd2 && value === 8'h22, $sformatf("icp_sel %0d, ICP %h", icp_sel, value));
+    check("ICP chosen by the register", icp_sel == 3'd7 && value === 8'h77, $sformatf("icp_sel %0d, ICP %h", icp_sel, value));
     apb_write(CTRL, 8'h17);
     #(1.0 * US);
-    check("ICP from the band table", icp_sel == 3'd4, $sformatf("icp_sel %0d", icp_sel));
+    check("ICP from the band table", icp_sel == dut.ICP_BY_BAND[3 * band +: 3],
+          $sformatf("icp_sel %0d at band %0d", icp_sel, band));
     apb_write(CTRL, 8'h13);
     #(1.0 * US);
     check("out_en_req cleared", out_en === 1'b0 && ready === 1'b0 && dut.locked === 1'b1,

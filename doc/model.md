@@ -138,8 +138,9 @@ and the output gate on the tank, and the wire loads of `naplo_pll`.
 The pump tables are the DC currents of the pump run scaled by the pump's share of them in the PFD's
 pulses. The balance run gives the net charge a cycle against the feedback delay; its slope above the
 balance is up's current in the pulses and its slope below is dn's, and each divided by the DC current of
-code 4 at that tuning voltage is the share applied to every code and voltage. The pump's currents build
-up over about 200 ps, so the reset pulse delivers almost no net charge; the bench sets pump_delay to the
+code 4 at that tuning voltage is the share applied to every code and voltage. The shares are 0.89 (up)
+and 1.05 (dn) at tt, 1.10 and 1.07 at ss_hot, and 0.82 and 0.85 at ff_cold. The equal currents of the
+reset pulse deliver no net charge, so the bench sets pump_delay to the
 reset pulse's width, which puts the model's balance where up's and dn's edges meet.
 
 The runs start the tank at its oscillating common level with 20 mV across the coil, so that the coupling
@@ -185,8 +186,8 @@ count has ended by then.
 `model/bench.py loop` does the same, then runs the loop bench's transistor loop (`benches/loop.py`) at
 the corner from its preset band code and tuning voltage with its phase step (50 ps in the loop bench as
 it stands), and the model from the same code and step. The balance run is repeated at the preset's
-tuning voltage first, because the pump's share of its DC current moves with vctrl (0.55 for up at 0.63 V
-and 0.63 at 0.70 V at tt), and the model of the comparison takes its pump tables and balance from there.
+tuning voltage first, because the pump's share of its DC current moves with vctrl (0.89 for up at 0.63 V
+and 0.96 at 0.70 V at tt), and the model of the comparison takes its pump tables and balance from there.
 The model starts where its band table gives the frequency that the transistor start run measured at the
 preset, because the table's error of a few MHz would otherwise add a frequency step to the phase step;
 the run from the preset's own voltage is printed beside it (model_error_preset_voltage_pct). The bench

@@ -4,8 +4,8 @@ In lock the pump must deliver no net charge to the tuning line over a
 reference cycle. The static phase error is the delay from the reference edge
 to the feedback edge, at mid-swing at the PFD's inputs, at which that holds.
 Any charge that reaches vctrl besides the up and down pulses moves it by that
-charge divided by the pump's charge-against-delay slope, which is 0.38 to
-0.46 fC a cycle per ps over the corners. The first closed loop on transistors
+charge divided by the pump's charge-against-delay slope, which is 0.81 to
+1.00 fC a cycle per ps over the corners. The first closed loop on transistors
 settled with the feedback edge 80 ps ahead of the reference at tt (129 ps at
 ss_hot, 59 ps at ff_cold), against the specification's 40 ps. Every figure
 here is from the schematics; none is from the model or an extracted layout.
@@ -44,24 +44,25 @@ common mode on vctrl at 10.3 GHz) in place of the held coil. Each variant is
 also searched to its zero of charge. The first cut was measured by the same
 bench on a copy of the project with the first-cut schematics of naplo_cp and
 naplo_div8 (`signoff sim signoff/naplo.toml pump_paths --corner tt`, 781 CPU
-seconds there and 436 here).
+seconds there and 491 here, with the interlocked switch drivers of
+doc/failures/naplo_cp-pulse-share.md).
 
 | path | first cut (fC a cycle) | now (fC a cycle) | fix |
 |---|---|---|---|
-| feedback edge: the divider's slow edge against a 50 ps edge | -61.3 | -1.8 | fb buffered by two inverters in naplo_div8 |
-| dump offset: the followers against dump held at vctrl | -5.0 | -1.6 | two-stage upper follower in naplo_cp |
-| pump switches and currents, with a sharp edge and an ideal dump | -7.1 | +1.4 | switch drivers that make before they break |
+| feedback edge: the divider's slow edge against a 50 ps edge | -61.3 | -4.3 | fb buffered by two inverters in naplo_div8 |
+| dump offset: the followers against dump held at vctrl | -5.0 | +2.2 | two-stage upper follower in naplo_cp |
+| pump switches and currents, with a sharp edge and an ideal dump | -7.1 | +2.9 | interlocked switch drivers that make before they break |
 | of which the up and down currents' difference, 10 uA over about 200 ps (estimate from the DC currents) | -2.0 | -2.0 | none |
 | tank's common mode through the bias resistors | +1.8 | +0.7 | none, below a tenth of the budget |
 | leakage, hold leakage times a period (8 pA at tt, 1.8 nA at ss_hot) | under 0.02 | under 0.02 | none |
-| total with the edges aligned | -73.3 | -1.9 | |
+| total with the edges aligned | -73.3 | +0.9 | |
 
 | variant | first cut: zero-charge delay (ps) | now: zero-charge delay (ps) |
 |---|---|---|
-| as built | -103.8 | -5.4 |
-| feedback from a 50 ps source | -18.0 | -1.9 |
-| and dump held at vctrl | -9.7 | +0.6 |
-| as built, tank oscillating | -102.5 | -4.0 |
+| as built | -103.8 | -0.3 |
+| feedback from a 50 ps source | -18.0 | +4.1 |
+| and dump held at vctrl | -9.7 | +1.9 |
+| as built, tank oscillating | -102.5 | +0.1 |
 
 The failure notes give each cause and its fix:
 `naplo_div8-slow-feedback-edge.md`, `naplo_cp-switch-break-before-make.md`,
@@ -75,26 +76,27 @@ Static phase error from the locked pump bench, with the slope of its search
 
 | corner | static phase error | slope | first closed loop |
 |---|---|---|---|
-| tt | -5.4 ps | -0.44 fC/ps | -79.7 ps |
-| ss_hot | -9.1 ps | -0.39 fC/ps | -128.7 ps |
-| ff_cold | -2.0 ps | -0.38 fC/ps | -59.4 ps |
+| tt | -0.3 ps | -0.88 fC/ps | -79.7 ps |
+| ss_hot | -5.1 ps | -0.81 fC/ps | -128.7 ps |
+| ff_cold | +3.9 ps | -1.00 fC/ps | -59.4 ps |
 
 The 20 fixed-seed mismatch samples at tt (`static_phase_error_mismatch`,
-`signoff sim signoff/naplo.toml pump --corner tt`) give a mean of -6.1 ps and
-a standard deviation of 7.4 ps, so the mean plus and minus three sigma spans
--28.3 to +16.0 ps. The samples range from -18.7 to +4.6 ps.
+`signoff sim signoff/naplo.toml pump --corner tt`) give a mean of +0.3 ps and
+a standard deviation of 6.5 ps, so the mean plus and minus three sigma spans
+-19.3 to +19.8 ps. The samples range from -10.6 to +13.7 ps.
 
 The reference spur from `benches/spur.py` (bench `spur`,
 `signoff sim signoff/naplo.toml spur --corner tt,ss_hot,ff_cold`) runs the
 same locked bench at the tuning voltage where the loaded oscillator gives
-5.12 GHz in the band that the search keeps, and the oscillator's gain there
+5.12 GHz in the band that the search keeps, with the pump code that the
+logic's ICP_BY_BAND sets for that band, and the oscillator's gain there
 from two points 60 mV apart:
 
-| corner | band | lock voltage | gain | ripple at 160 MHz | spur | CPU |
-|---|---|---|---|---|---|---|
-| tt | 14 | 0.712 V | -279 MHz/V | 225 uV | -74.1 dBc | 194 s |
-| ss_hot | 9 | 0.684 V | -295 MHz/V | 619 uV | -64.9 dBc | 182 s |
-| ff_cold | 19 | 0.712 V | -251 MHz/V | 151 uV | -78.5 dBc | 212 s |
+| corner | band | pump code | lock voltage | gain | ripple at 160 MHz | spur | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 14 | 2 | 0.712 V | -279 MHz/V | 112 uV | -80.2 dBc | 179 s |
+| ss_hot | 9 | 3 | 0.684 V | -296 MHz/V | 91 uV | -81.5 dBc | 114 s |
+| ff_cold | 19 | 4 | 0.712 V | -251 MHz/V | 142 uV | -79.1 dBc | 137 s |
 
 The pump's currents at code 4, the mismatch of up and down over the window
 (0.3 V to vdd-0.3 V) and the leakage into vctrl on hold
@@ -138,15 +140,17 @@ crossings of the specification's ranges, from a configuration file that
 includes signoff/naplo.toml and adds four corners, kept in the build folder
 and not committed (`signoff sim build/pump/crossings.toml pump pump_survey
 bias --corner ss_cold,ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`, 286 CPU
-seconds in all). The locked pump bench starts at
+seconds in all). The pump and pump_survey benches were run there again after
+the pump's interlocked switch drivers (doc/failures/naplo_cp-pulse-share.md),
+which moved only the static phase error. The locked pump bench starts at
 0.712 V below 75 C and 0.684 V above it there too.
 
 | corner | process, vdd, temperature, passives | static phase error | up and down mismatch over the window | hold leakage, worst | CML bias / tail / pump reference |
 |---|---|---|---|---|---|
-| ss_cold | ss, 1.14 V, -40 C, wcs | -21.1 ps | -0.2% to +7.8% | 6 pA | 31.7 / 86.6 / 43.3 uA |
-| ff_hot_low | ff, 1.14 V, 125 C, bcs | +4.3 ps | -6.6% to +4.8% | 3.2 nA | 74.8 / 103.6 / 52.0 uA |
-| ss_hot_bcs | ss, 1.14 V, 125 C, bcs | -7.1 ps | -2.4% to +13.7% | 2.6 nA | 62.6 / 100.6 / 50.6 uA |
-| ff_cold_wcs | ff, 1.26 V, -40 C, wcs | -3.8 ps | -6.2% to +2.7% | 71 pA | 36.2 / 96.4 / 48.2 uA |
+| ss_cold | ss, 1.14 V, -40 C, wcs | -15.0 ps | -0.2% to +7.8% | 6 pA | 31.7 / 86.6 / 43.3 uA |
+| ff_hot_low | ff, 1.14 V, 125 C, bcs | +4.6 ps | -6.6% to +4.8% | 3.2 nA | 74.8 / 103.6 / 52.0 uA |
+| ss_hot_bcs | ss, 1.14 V, 125 C, bcs | -6.7 ps | -2.4% to +13.7% | 2.6 nA | 62.6 / 100.6 / 50.6 uA |
+| ff_cold_wcs | ff, 1.26 V, -40 C, wcs | +3.6 ps | -6.2% to +2.7% | 71 pA | 36.2 / 96.4 / 48.2 uA |
 
 Every block kept working and the static phase error stayed inside 40 ps.
 The bias starts with its supply at every crossing. Its CML current follows
