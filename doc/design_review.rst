@@ -214,9 +214,12 @@ Review of the first loop
        the filter zero, and the slow correction was the pump delivering a
        fraction of its current in the PFD's pulses
        (doc/failures/naplo_pll-slow-tail.md,
-       doc/failures/naplo_model-pump-pulse-share.md).
-     - Row model_agreement at every corner; loop bench runs recorded in the
-       README.
+       doc/failures/naplo_model-pump-pulse-share.md). The pump's switch
+       drivers are interlocked so that it delivers its current in the
+       pulses (doc/failures/naplo_cp-pulse-share.md).
+     - Row model_agreement at every corner. The loop bench at tt settles
+       from its step in 16 cycles and its judged 20 cycles move by 0.2 ps
+       (README, results).
    * - RV-3
      - The sign-off took 55 minutes on 8 cores.
      - serious
@@ -234,7 +237,9 @@ Review of the first loop
      - The oscillator's gain spreads from -206 to -345 MHz/V over bands and
        corners.
      - serious
-     - The logic sets icp_sel from the band it found (ICP_BY_BAND).
+     - The logic sets icp_sel from the band it found (ICP_BY_BAND, codes 2
+       to 5 from the model bench's bandwidths by band); the loop, spur and
+       model benches run the pump at that code.
      - Rows bandwidth_low, bandwidth_high and phase_margin at every corner,
        over every band and locked tuning voltage of the 33-reference sweep.
    * - RV-6

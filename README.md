@@ -19,7 +19,10 @@ ref 160M ─────►│ PFD ├──────►│ pump    ├──
              └────┼──────┤ ÷8 ÷16 │◄──────┤ TSPC ÷2 │◄──────┤ CML ÷2   │◄───┘
                   │      └───┬────┘       └─────────┘       └──────────┘
                   ▼          ▼ fb2 80M
-           to the logic (band search, lock, standby), not built yet
+        ┌───────────────────────────────────────────────────────────────┐
+        │ logic on clk80 = ref / 2: start-up, band search, lock, loss   │──► band, icp_sel, hold,
+        │ of lock and reference, standby, registers (APB)               │    preset, pd, div_rst, out_en
+        └───────────────────────────────────────────────────────────────┘
 ```
 
 ## Blocks
@@ -33,20 +36,30 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | cell | ports | contents |
 |---|---|---|
 | naplo_bias | vdd vss pd_bias ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset | beta multiplier on rppd with start-up for the CML stages (50 uA each), vdd/rppd reference for the oscillator tail (100 uA) and the pump (50 uA), vdd/2 preset divider |
-| naplo_pfd | vdd vss ref fb up upb dn dnb pe pe_clr rst | tri-state PFD of two ratioed static flip-flops, reset pulse about 180 ps, phase-error flag pe sampled about 480 ps after each edge; rst (driven by div_rst) holds it idle |
-| naplo_cp | vdd vss up upb dn dnb icp_ref icp_sel0 icp_sel1 icp_sel2 hold preset vpreset vctrl | current-steering pump, rppd degeneration, followers holding the dump node at vctrl, 90 uA x (code + 3), hold and preset |
+| naplo_pfd | vdd vss ref fb up upb dn dnb pe pe_clr rst | tri-state PFD of two ratioed static flip-flops, reset pulse about 210 ps, phase-error flag pe sampled about 615 ps after the first up or dn edge of a pair, so a lag of half a period or more is flagged; rst (driven by div_rst) holds it idle |
+| naplo_cp | vdd vss up upb dn dnb icp_ref icp_sel0 icp_sel1 icp_sel2 hold preset vpreset vctrl | current-steering pump, 90 uA x (code + 3), rppd degeneration, interlocked switch drivers that make before they break, dump node held at vctrl by a two-stage follower and 3.9 pF, hold and preset |
 | naplo_lpf | vctrl vss | R1 2.85 kohm rppd and C1 160 pF cmim |
 | naplo_coil | tankp tankn ct vss | 1.0 nH differential, Q 10 at 5.12 GHz, SPICE pi model |
 | naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap |
 | naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, two varactor slices (lv and hv NMOS, junctions and bulk at vss) each coupled by cmim of about 7.7 times its capacitance and biased through 2.4 kohm rppd |
 | naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
 | naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
-| naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed |
+| naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
 | naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by two CML latches, glitch-free CML AND |
 | naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
 
 The schematics are maintained as xschem files. Their first versions were
-placed by short throwaway scripts, which are not kept.
+placed by short throwaway scripts, which are not kept, and they are still
+placed as grids of devices joined by labels; drawing each in its topology is
+an open item in `signoff/pending`.
+
+The logic (`logic/rtl`, synthesisable SystemVerilog, `doc/logic.md`) starts
+the loop, searches the band by counting fb2 against clk80, judges lock on the
+PFD's flag, watches lock and the reference, runs standby and holds the
+registers. It sets the pump code from the band it found (`ICP_BY_BAND`),
+because the oscillator's gain spreads over the bands. The real-number model
+(`model/`, `doc/model.md`) wraps the logic's RTL with the analog blocks,
+their parameters measured by the same bench at the same corner.
 
 ## Results
 
@@ -92,45 +105,45 @@ What is not met or not built is listed, each with its reason, in
 ## Building and checking
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice,
-Python 3 (make installs NumPy, pytest and Matplotlib with pip), and
-`signoff`, the project's sign-off tool. `signoff run signoff/naplo.toml`
-judges every row of the specification (`signoff/naplo.limits.toml`, a copy
-of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list.
+Icarus Verilog and Verilator (for the logic and the model), Python 3 (make
+installs NumPy, pytest and Matplotlib with pip), and `signoff`, the
+project's sign-off tool. `signoff run signoff/naplo.toml` judges every row of
+the specification (`signoff/naplo.limits.toml`, a copy of the locked
+limits), and `signoff run signoff/naplo_tank.toml` the tank's own row. The
+last line of each run is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every leaf cell, runs the closed loop at typical and draws `doc/plots/lock_transient.png` |
 | `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run` on every configuration in `signoff/` (the whole IP and the tank) |
-| `make benches` | the block benches at every corner (`make doc/plots/tuning.png` then redraws the tuning plot) |
-| `make bringup` | the bring-up sequence of `doc/bringup.md`, behavioural stand-ins swapped for transistor blocks at typical |
+| `make` | netlists every leaf cell, runs the loop bench at typical and draws `doc/plots/lock_transient.png` |
+| `make benches` | the block benches at every corner: bias, pump_survey, pump, spur, vco, divider, output, pfd_flag |
+| `make loop_transistor` | the transistor part of the loop bench at every corner |
+| `make logic` | the logic bench (Icarus and Verilator) |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, once outside CI (`doc/crossings.md`) |
+| `make bringup` | the bring-up sequence of `doc/bringup.md` |
+| `make doc/plots/tuning.png` | the tuning plot from the vco bench |
+
+## Benches
+
+| bench | what it runs | rows |
+|---|---|---|
+| `vco` | the loaded oscillator stepped over all 32 codes at both ends of the tuning window | range_low, range_high, band_overlap |
+| `pump` | PFD, pump and filter locked on the divider's feedback, the reference through 200 ohm with 50 ps edges, searched for the delay that holds vctrl; 20 mismatch samples at tt | static_phase_error, static_phase_error_mismatch |
+| `spur` | the locked pump bench at the tuning voltage where the loaded oscillator gives 5.12 GHz in the band that the search keeps, with that band's pump code | ref_spur |
+| `model` | the blocks measured at the corner, the loop equations over every band that can lock, and the real-number model around the logic's RTL: search at 156, 160 and 164 MHz, 33 references, relock after standby | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, model_assertions, search_margin (the project's own) |
+| `loop` | the model bench, then the whole transistor loop from a measured preset and a 50 ps phase step, and the model from the same start | lock_typical, lock_corners, power, model_agreement |
+| `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
 
 The loop bench (`benches/loop.py`) finds the band code by the binary search
-that the logic will run and the tuning voltage for 5.12 GHz from short runs
-of the loaded oscillator, then starts the whole transistor loop there with
-the first feedback edge about 200 ps behind the reference and runs 100
-reference cycles. It is locked when the phase error of the last 20 reference
-cycles stays within 20 ps of its mean and the output's mean frequency is
-within 100 ppm of 5.12 GHz.
+that the logic runs and presets the tuning voltage from short runs of the
+loaded oscillator, with the varactor gate nodes and the bank's switch nodes
+started where the swing leaves them. It then starts the whole transistor
+loop there with the reference 50 ps ahead of the first feedback edge. At tt
+one run of 46 reference cycles judges lock: the last 20 cycles within 20 ps
+of their mean and the output within 100 ppm of 5.12 GHz. At ss_hot and
+ff_cold the specification's two runs stand in: a settling run with the
+oscillator and dividers behavioural, fitted at that corner, and ten
+reference cycles on transistors started in lock. Where the CPU time goes is
+in `doc/loop_profile.md`.
 
-## Simulation time
-
-The transistor loop is the longest run. It simulates about 13 ns of loop
-time a CPU minute, and every corner runs 30 ns of start-up and 100
-reference cycles after four short oscillator runs that find the band code
-and tuning voltage. The plot `doc/plots/lock_transient.png` is drawn from
-the typical run by `benches/plot_lock.py` (`make plots` after `make loop`),
-and `doc/plots/tuning.png` from the vco bench by `benches/plot_tuning.py`.
-
-| corner | CPU time of the loop bench | run |
-|---|---|---|
-| tt | 3115 s | sign-off run of `make check` |
-| ss_hot | 3020 s | sign-off run of `make check` |
-| ff_cold | 3267 s | sign-off run of `make check` |
-
-Every corner takes more than 20 minutes, so the specification's two-run form
-(a settling run with behavioural oscillator and dividers fitted at that
-corner, and ten reference cycles on transistors started in lock) is the next
-step for the corners. The three corners run side by side, and the whole
-sign-off run took 55 minutes on 8 cores.

@@ -119,19 +119,22 @@ the loop started at the pump bench's figure then held their phase within
 3.3 ps of it: -3.4 ps at tt, -5.5 ps at ss_hot and -1.1 ps at ff_cold over
 15 cycles, with the pump's charge a cycle crossing zero there.
 
-The loop bench's own settled error (`signoff sim signoff/naplo.toml
-loop_transistor --corner tt,ss_hot,ff_cold`, pump of commit c63eaba) agrees
-with the pump bench within 10 ps at every corner:
+The loop bench's own settled error agrees with the pump bench within 10 ps
+at every corner. The first set of runs was made with the pump of commit
+c63eaba at code 4, the second with the interlocked pump at the code that the
+logic sets for the band (`signoff sim signoff/naplo.toml loop_transistor
+--corner C`, and `loop --corner tt` for the second tt run):
 
-| corner | pump bench | loop bench, settled | run of the loop bench | CPU |
-|---|---|---|---|---|
-| tt | -5.4 ps | -8.2 ps | transistor step run, 46 cycles | 920 s |
-| ss_hot | -9.1 ps | -8.6 ps | behavioural settling run, 120 cycles | 893 s |
-| ff_cold | -2.0 ps | -5.6 ps | behavioural settling run, 120 cycles | 1220 s |
+| corner | pump bench, first / now | loop bench, first | loop bench, now | run of the loop bench | judged cycles move by, now | CPU, now |
+|---|---|---|---|---|---|---|
+| tt | -5.4 / -0.3 ps | -8.2 ps | -4.1 ps | transistor step run, 46 cycles | 0.2 ps | 1182 s |
+| ss_hot | -9.1 / -5.1 ps | -8.6 ps | -3.6 ps | behavioural settling run, 120 cycles | 0.3 ps | 862 s |
+| ff_cold | -2.0 / +3.9 ps | -5.6 ps | +3.7 ps | behavioural settling run, 120 cycles | 0.3 ps | 968 s |
 
-At tt the judged 20 cycles still move by 6.9 ps, because the 46-cycle run
-ends in the loop's slow return. The behavioural runs move by 0.7 ps
-(ss_hot) and 2.1 ps (ff_cold) over their last 20 cycles.
+With the pump at code 4 delivering half its current in the pulses, the
+46-cycle run at tt ended in the loop's slow return and its judged cycles
+moved by 6.9 ps. With the pump's current delivered in the pulses the step
+settles in 16 cycles at tt and in 14 at the corners.
 
 ## Crossings
 
