@@ -226,7 +226,9 @@ Review of the first loop
      - Profile by block and time step (doc/loop_profile.md); KLU; runs stop
        once settled; lock at ss_hot and ff_cold in the specification's two
        runs.
-     - CPU seconds of every bench in the README, from the sign-off run.
+     - CPU seconds of the command benches in the README, from the CI run
+       (the deck benches print none, so theirs come from runs outside CI);
+       the CI run took 36 minutes on 8 cores and 164 CPU minutes.
    * - RV-4
      - The output gate still makes runts at ss_hot over an 18 ps window of
        enable timing.

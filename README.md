@@ -63,44 +63,89 @@ their parameters measured by the same bench at the same corner.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names
-the run that made it.
+Every figure below is from the schematics (no layout is drawn yet) or from
+the real-number model whose parameters the same bench measured on the
+schematics at that corner, as the source column says. The specification's
+rows are from one CI run (`.ci/run` in a fresh clone with an empty HOME, on
+commit bd3d2f1, whose circuits, benches and logic are those of this
+README's commit), which ended SIGNOFF OPEN on both configurations. The
+figures give tt, ss_hot and ff_cold in that order.
 
-Block benches (`make benches` runs them at every corner) were read at
-typical from `signoff sim signoff/naplo.toml BENCH --corner tt`, which
-simulates the schematics. The closed loop is from the sign-off run of the
-loop bench (`benches/loop.py`) at each corner, also on the schematics.
+| row | limit | tt / ss_hot / ff_cold | bench | source |
+|---|---|---|---|---|
+| range_low | at most 4.99 GHz | 4.684 / 4.531 / 4.827 GHz | vco | schematic |
+| range_high | at least 5.25 GHz | 5.646 / 5.512 / 5.742 GHz | vco | schematic |
+| band_overlap | at least 10% | 71.2 / 68.1 / 73.5% | vco | schematic |
+| ref_spur | at most -42 dBc | -80.2 / -81.5 / -79.1 dBc | spur | schematic |
+| static_phase_error | within 40 ps | -0.3 / -5.1 / +3.9 ps | pump | schematic |
+| static_phase_error_mismatch | within 40 ps | -19.3 to +19.8 ps (mean +-3 sigma, 20 samples at tt) | pump | schematic |
+| power | at most 36 mW | 16.97 mW (13.98 and 20.46 mW at ss_hot and ff_cold, not judged) | loop | schematic |
+| lock_typical | locked | locked, one run of 46 cycles | loop | schematic |
+| lock_corners | locked | locked / locked (two runs) / locked (two runs) | loop | schematic |
+| model_agreement | at most 20% | 14.4 / 12.5 / 9.6% | loop | model against schematic |
+| bandwidth_low | at least 1.5 MHz | 1.693 / 1.880 / 1.762 MHz | model | model |
+| bandwidth_high | at most 3 MHz | 2.581 / 2.520 / 2.701 MHz | model | model |
+| phase_margin | at least 55 deg | 64.0 / 62.4 / 64.6 deg | model | model |
+| cold_start | at most 20 us | 11.28 / 11.22 / 11.33 us | model | model |
+| relock | at most 2 us | 1.166 / 1.322 / 1.147 us | model | model |
+| model_assertions | 0 | 0 / 0 / 0 | model | model |
+| logic_bench | 0 | 0 failures (Icarus and Verilator) | logic | RTL |
+| logic_reset | 0 | 0 unknown outputs | logic | RTL |
+| search_margin (the project's own, DR-3) | at least 50 mV | 126.4 / 88.5 / 238.6 mV | model | model |
+| output_pulse, output_pulse_mismatch | at least 40% | not built | | pending |
+| jitter | at most 1.5 ps | not built | | pending |
+| logic_setup_slack, logic_hold_slack, logic_routed | | not built | | pending |
+| naplo_tank: coupling_ratio | | not drawn | | pending |
 
-| figure | value | run | source |
+The same CI run's loop bench gives these figures of the closed loop on
+transistors (`benches/loop.py` inside the `loop` bench, schematic):
+
+| figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked (1); last 20 cycles within 3.2 ps of their mean | loop, tt | schematic |
-| lock time from a 200 ps phase step | 0.331 us | loop, tt | schematic |
-| settled phase error in the closed loop | -79.7 ps (feedback edge ahead) | loop, tt | schematic |
-| output frequency error over the judged cycles | +52 ppm | loop, tt | schematic |
-| supply power in lock, output loaded (`power`) | 16.85 mW (13.83 at ss_hot, 19.70 at ff_cold) | loop, tt | schematic |
-| lock at ss_hot and ff_cold (`lock_corners`) | locked at both; lock time 0.325 and 0.319 us, settled error -128.7 and -59.4 ps | loop, ss_hot and ff_cold | schematic |
-| band code and tuning voltage for 5.12 GHz | code 14, 0.744 V, -285 MHz/V (codes 9 and 19 at ss_hot and ff_cold) | loop, tt | schematic |
-| oscillator, code 0 at 0.3 V and code 31 at 0.9 V | 5.661 and 4.696 GHz (tt), 5.529 and 4.535 GHz (ss_hot), 5.755 and 4.846 GHz (ff_cold) | vco, each corner | schematic |
-| oscillator gain, codes 0 to 31 | -320 to -238 MHz/V (tt) | vco, tt | schematic |
-| band step, overlap of band 16 | 25.8 MHz, 84% | vco, tt | schematic |
-| smallest tank amplitude over the swept points | 0.68 V differential peak | vco, tt | schematic |
-| bias outputs | 50.0 uA (CML), 99.6 uA (tail), 49.8 uA (pump), 0.40 mW | bias, tt | schematic |
-| pump current, 0.3 / 0.6 / 0.9 V, code 4 | up 607 / 638 / 644 uA, down 635 / 633 / 613 uA | pump_survey, tt | schematic |
-| up and down mismatch over the window | -4.5% to +4.8% | pump_survey, tt | schematic |
-| PFD reset pulse | 182 ps | pump_survey, tt | schematic |
-| delay from reference to feedback edge for zero net charge (a first look, not the `static_phase_error` bench) | -14.1 ps | pump_survey, tt | schematic |
-| divider, tank to fb | 0.554 ns, fb 160 MHz, fb2 80 MHz | divider, tt | schematic |
-| output swing and shortest pulse over 8 enable phases (a first look, not the `output_pulse` bench) | 0.63 V peak to peak, 45.9% | output, tt | schematic |
+| band code found, pump code that the logic sets | 14, 2 | 9, 3 | 19, 4 |
+| preset tuning voltage, its frequency error | 0.6982 V, -0.06 MHz | 0.6454 V, -0.08 MHz | 0.7100 V, -0.01 MHz |
+| oscillator gain at the preset | -296 MHz/V | -308 MHz/V | -268 MHz/V |
+| cycles until the 50 ps step settles | 16 | 14 | 14 |
+| settled phase error (at ss_hot and ff_cold from the behavioural settling run) | -4.1 ps | -3.6 ps | +3.7 ps |
+| movement of the settled error over the judged 20 cycles | 0.2 ps | 0.3 ps | 0.3 ps |
+| lock time from the step | 0.075 us | | |
 
-The loop locks with the feedback edge about 80 ps ahead of the reference
-(60 to 129 ps over the corners), beyond the specification's 40 ps of static
-phase error. The pump alone balances at -14 ps. What adds the rest in the
-closed loop has not been found yet, and the bench that judges this row is
-not built. At ss_hot the top of the tuning window is 0.84 V, so the vco
-bench's 0.9 V points there lie outside it.
+Block figures from `signoff sim signoff/naplo.toml BENCH --corner tt`
+(schematic) are collected in `doc/static_phase_error.md` (pump, spur, pump
+survey and pump paths), `doc/crossings.md` (the crossings of the
+specification's ranges), `doc/model.md` (the blocks that the model
+measures) and `doc/loop_profile.md`. The bias gives 50.0 uA (CML), 99.6 uA
+(tail) and 49.8 uA (pump) at tt. The PFD's reset pulse is 211 ps at tt
+(pump_survey). The divider's delay from tank to fb is 0.49 ns at tt and
+0.75 ns at ss_hot (loop_transistor). The oscillator's gain spreads from -206 to
+-345 MHz/V over the bands and corners (vco), which the pump code by band
+takes up.
+The plots are `doc/plots/tuning.png` (vco bench, every corner) and
+`doc/plots/lock_transient.png` (the CI run's loop bench at tt).
 
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
+
+## CPU time
+
+The same CI run took 36 minutes on 8 cores and 164 CPU minutes in all
+(netlists, tests, both sign-offs and the three faults). The specification's
+rows took 1782 s and the faults 372 s of wall time. CPU seconds of each
+bench at each corner, from the figures that each command bench prints in
+that run:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (model bench, transistor loop, comparison) | 1367 | 1243 | 1364 |
+| of which the transistor loop | 1043 | 944 | 1024 |
+| model | 266 | 253 | 255 |
+| spur | 189 | 179 | 193 |
+| logic (no corner) | 169 | | |
+
+The deck benches print no CPU figure. Outside CI the vco bench took about
+545 s at tt, and the pump bench 44, 82 and 84 s at tt, ss_hot and ff_cold,
+with about 1000 s for its 20 mismatch samples (read from the run folders'
+time stamps, not from CPU counters).
 
 ## Building and checking
 

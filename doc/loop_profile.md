@@ -124,3 +124,23 @@ budget of the transistor part by 3.5 minutes, because its loop closes the step
 slowest (at most 1.8 ps a cycle) and its step run needs 41 cycles to settle.
 The machine ran five to eight simulations at once throughout, so an idle
 machine takes fewer seconds.
+
+The same bench after the preset that starts the tank's slow nodes settled
+and the interlocked pump at the band's own code (`signoff sim
+signoff/naplo.toml loop_transistor --corner ss_hot,ff_cold --out
+build/lead/lt2_CORNER`, leaf netlists of commit 4a3863e, five to eight
+simulations at once):
+
+| run | ss_hot | ff_cold |
+|---|---|---|
+| band sweep | 59 | 66 |
+| tuning levels | 67 | 63 |
+| start runs | 98 (three) | 145 (four) |
+| step run (50 ps step, settle_stop) | 318 (19 cycles) | 334 (19 cycles) |
+| behavioural settling run (120 cycles) | 111 | 114 |
+| ten cycles on transistors started in lock | 208 | 246 |
+| total | 862 | 968 |
+
+The step now settles in 14 cycles at both corners, so ff_cold is inside the
+20-minute budget of the transistor part.
+
