@@ -120,8 +120,10 @@ measures) and `doc/loop_profile.md`. The bias gives 50.0 uA (CML), 99.6 uA
 0.75 ns at ss_hot (loop_transistor). The oscillator's gain spreads from -206 to
 -345 MHz/V over the bands and corners (vco), which the pump code by band
 takes up.
-The plots are `doc/plots/tuning.png` (vco bench, every corner) and
-`doc/plots/lock_transient.png` (the CI run's loop bench at tt).
+The plots are generated and committed: `doc/plots/tuning.png` by
+`benches/plot_tuning.py` from the vco bench at every corner, and
+`doc/plots/lock_transient.png` by `benches/plot_lock.py` from the CI run's
+loop bench at tt.
 
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
