@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop of NAPLO at one corner: preset, phase step, settling and lock."""
 
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_code  # noqa: E402
+import spice_run  # noqa: E402
 import waveform  # noqa: E402
+from spice_run import BenchError, cpu_seconds, staircase  # noqa: E402
 
 REFERENCE = 160e6
 DIVIDE = 32
@@ -61,21 +61,10 @@ BEHAVIOURAL_STEP = 20e-12
 GATES = ("glp", "gln", "ghp", "ghn")
 SAVED = ["v(ref)", "v(fb)", "v(xpll.tankp)", "v(xpll.tankn)", "v(xpll.vctrl)", "v(xpll.xlpf.mid)", "i(vdd)"]
 SAVED += [f"v(xpll.xtank.{gate})" for gate in GATES]
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted.*|no such command.*|"
-                    r"unable to open.*|undefined parameter.*|too (few|many) parameters.*")
-
-
-class BenchError(Exception):
-    pass
 
 
 def corner():
-    try:
-        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "folder": Path(os.environ.get("SIGNOFF_DIR", ".")), "vdd": float(os.environ["SIGNOFF_VDD"]),
-                "name": os.environ.get("SIGNOFF_CORNER", "tt"), "starts": {}, "cpu": []}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
+    return spice_run.corner(starts={}, cpu=[])
 
 
 # decks
@@ -143,17 +132,6 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
     return "\n".join(lines)
 
 
-def staircase(steps, bit, vdd):
-    """A band bit as a constant, or as a staircase with 50 ps edges for a stepped run."""
-    levels = [((code >> bit) & 1) * vdd for _, code in steps]
-    if len(steps) == 1:
-        return f"{levels[0]:g}"
-    points = [f"0 {levels[0]:g}"]
-    for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
-        points.append(f"{time:.6e} {before:g} {time + 50e-12:.6e} {after:g}")
-    return f"pwl({' '.join(points)})"
-
-
 # ngspice in pipe mode, so that a run can be watched cycle by cycle and stopped
 
 class Spice:
@@ -174,7 +152,7 @@ class Spice:
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == marker:
-                failed = FAILED.search("".join(lines))
+                failed = spice_run.FAILED.search("".join(lines))
                 if failed:
                     self.abort(f"ngspice failed in {self.name}: {failed[0].strip()}")
                 return lines
@@ -202,11 +180,6 @@ class Spice:
         if not setup.get("keep"):
             (self.folder / f"{self.name}.raw").unlink()
         return vectors
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def transient(stop, step=MAX_STEP):

@@ -6,20 +6,17 @@ the feedback from a 50 ps source through 200 ohm in place of the divider, the du
 controlled source in place of the followers, and the tank oscillating on its core in place of the held coil.
 """
 
-import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP = 20e-12  # largest time step of the held-tank runs
 OSCILLATING_STEP = 4e-12  # 50 steps a cycle at 5.12 GHz
-
-
-class BenchError(Exception):
-    pass
 
 
 def ideal_dump(netlist):
@@ -92,15 +89,8 @@ def one_run(deck, offset):
 
 
 def simulate(folder, name, text, runs):
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    runs.append(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"(?im)^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted|^.*\bfailed!", log)
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {name}: {failed[0].strip() if failed else 'exit ' + str(result.returncode)}")
+    log, cpu = spice_run.batch(folder, name, text, raw=False)
+    runs.append(cpu)
     figures = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log))
     if "run_delay_ps" not in figures or "run_charge_fc" not in figures:
         raise BenchError(f"{name} printed no delay or charge")
@@ -126,11 +116,8 @@ def zero_charge(folder, name, deck, runs, tries=6):
 
 
 def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    setup = spice_run.corner()
+    header, netlist, folder = setup["header"], setup["netlist"], setup["folder"]
     cells = Path(netlist).read_text()
     (folder / "ideal_dump.spice").write_text(ideal_dump(cells))
     lines = (ROOT / "benches" / "pump.sp").read_text().split("\n")

@@ -2,10 +2,7 @@
 """Reference spur: the pump bench locked at the corner's tuning voltage, and the loaded oscillator's gain there."""
 
 import math
-import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_code  # noqa: E402
+import spice_run  # noqa: E402
 import waveform  # noqa: E402
+from spice_run import BenchError, corner, staircase  # noqa: E402
 
 REFERENCE = 160e6
 TARGET = 32 * REFERENCE
@@ -29,10 +28,6 @@ TUNING_POINTS = (0.06, 0.12)  # first two points above vdd/2, V; the kept band l
 NEAR = 0.03  # a lock point this far outside the two points gets a third point of its own, V
 MAX_STEP = 1 / TARGET / 50
 ROOT = Path(__file__).resolve().parents[1]
-
-
-class BenchError(Exception):
-    pass
 
 
 def fundamental(time, value, frequency, start, cycles):
@@ -93,39 +88,11 @@ def crossing(points, target=TARGET):
     return v0 + (target - f0) / gain, gain
 
 
-def corner():
-    try:
-        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "folder": Path(os.environ.get("SIGNOFF_DIR", ".")), "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
-
-
 def simulate(setup, name, text, runs, raw=True):
     """Run a deck in the bench's folder; raw=False leaves the raw file to the deck's own write command."""
-    folder = setup["folder"]
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    # ngspice's -r at exit would replace a raw file that the deck wrote itself
-    command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), f"{name}.sp"]
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    runs.append(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    failed = re.search(r"(?im)^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted|^.*\bfailed!", log)
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {name}: {failed[0].strip() if failed else 'exit ' + str(result.returncode)}")
+    log, cpu = spice_run.batch(setup["folder"], name, text, raw)
+    runs.append(cpu)
     return log
-
-
-def band_source(steps, bit, vdd):
-    levels = [((code >> bit) & 1) * vdd for _, code in steps]
-    if len(steps) == 1:
-        return f"{levels[0]:g}"
-    points = [f"0 {levels[0]:g}"]
-    for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
-        points.append(f"{time:.6e} {before:g} {time + 50e-12:.6e} {after:g}")
-    return f"pwl({' '.join(points)})"
 
 
 def oscillator(setup, name, steps, vctrl, stop, runs, tank):
@@ -145,7 +112,7 @@ def oscillator(setup, name, steps, vctrl, stop, runs, tank):
         "vdd vdd 0 {vdd}",
         "vrefsource refsource 0 0",
         "rref refsource ref 200",
-        *[f"vb{bit} b{bit} 0 {band_source(steps, bit, vdd)}" for bit in range(5)],
+        *[f"vb{bit} b{bit} 0 {staircase(steps, bit, vdd)}" for bit in range(5)],
         *[f"vs{bit} s{bit} 0 0" for bit in range(3)],
         "vpdbias pdbias 0 0",
         "vpd pdn 0 0",

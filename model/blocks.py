@@ -11,7 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import pump_code  # noqa: E402
+import spice_run  # noqa: E402
 import waveform  # noqa: E402
+from spice_run import BenchError, corner, staircase  # noqa: E402
 
 REFERENCE = 160e6
 PERIOD = 1 / REFERENCE
@@ -23,19 +25,6 @@ START = 2.5e-9  # start of a stepped run
 CHECK_CODE = 12
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CURVE_CODES = (0, 10, 21, 31)
-
-
-class BenchError(Exception):
-    pass
-
-
-def corner():
-    try:
-        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "folder": Path(os.environ.get("SIGNOFF_DIR", ".")), "vdd": float(os.environ["SIGNOFF_VDD"]),
-                "name": os.environ.get("SIGNOFF_CORNER", "")}
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
 
 
 def header(setup, title):
@@ -76,29 +65,12 @@ class Runner:
     def _finish(self, name, code):
         folder = self.setup["folder"]
         text = (folder / f"{name}.log").read_text(errors="replace")
-        failed = re.search(r"(?im)^(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted", text)
-        if code != 0 or failed:
-            raise BenchError(f"ngspice failed in {name}: {failed[0] if failed else 'exit ' + str(code)}")
+        spice_run.check(name, text, code)
         raw = folder / f"{name}.raw"
         vectors = waveform.read_raw(raw) if raw.is_file() else {}
         if raw.is_file():
             raw.unlink()
         return vectors
-
-
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
-def staircase(steps, bit, vdd):
-    """A band bit as a constant or a staircase with 50 ps edges; steps are (time, code)."""
-    levels = [bits(code)[bit] * vdd for _, code in steps]
-    if len(steps) == 1:
-        return f"{levels[0]:g}"
-    points = [f"0 {levels[0]:g}"]
-    for (when, _), before, after in zip(steps[1:], levels, levels[1:]):
-        points.append(f"{when:.6e} {before:g} {when + 50e-12:.6e} {after:g}")
-    return f"pwl({' '.join(points)})"
 
 
 def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
