@@ -228,7 +228,8 @@ Review of the first loop
        runs.
      - CPU seconds of the command benches in the README, from the CI run
        (the deck benches print none, so theirs come from runs outside CI);
-       the CI run took 36 minutes on 8 cores and 164 CPU minutes.
+       the CI run took 36 minutes on 8 cores and 164 CPU minutes (44 and
+       188 in a later run that shared the machine).
    * - RV-4
      - The output gate still makes runts at ss_hot over an 18 ps window of
        enable timing.

@@ -67,8 +67,10 @@ Every figure below is from the schematics (no layout is drawn yet) or from
 the real-number model whose parameters the same bench measured on the
 schematics at that corner, as the source column says. The specification's
 rows are from one CI run (`.ci/run` in a fresh clone with an empty HOME, on
-commit bd3d2f1, whose circuits, benches and logic are those of this
-README's commit), which ended SIGNOFF OPEN on both configurations. The
+commit 39f8267, whose circuits, benches and logic are those of this
+README's commit), which ended SIGNOFF OPEN on both configurations. An
+earlier CI run on bd3d2f1, before the benches' ngspice runs were gathered
+into one module, gave the same figure for every row. The
 figures give tt, ss_hot and ff_cold in that order.
 
 | row | limit | tt / ss_hot / ff_cold | bench | source |
@@ -130,19 +132,24 @@ What is not met or not built is listed, each with its reason, in
 
 ## CPU time
 
-The same CI run took 36 minutes on 8 cores and 164 CPU minutes in all
-(netlists, tests, both sign-offs and the three faults). The specification's
-rows took 1782 s and the faults 372 s of wall time. CPU seconds of each
-bench at each corner, from the figures that each command bench prints in
-that run:
+CPU seconds of each bench at each corner, from the figures that each command
+bench prints, in the two CI runs. The run on bd3d2f1 had the machine to
+itself. The run on 39f8267 shared it for its first 20 minutes with a
+transistor loop run at tt, which slowed every simulation, so its figures are
+the higher ones.
 
-| bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| loop (model bench, transistor loop, comparison) | 1367 | 1243 | 1364 |
-| of which the transistor loop | 1043 | 944 | 1024 |
-| model | 266 | 253 | 255 |
-| spur | 189 | 179 | 193 |
-| logic (no corner) | 169 | | |
+| bench | bd3d2f1: tt / ss_hot / ff_cold | 39f8267: tt / ss_hot / ff_cold |
+|---|---|---|
+| loop (model bench, transistor loop, comparison) | 1367 / 1243 / 1364 | 1730 / 1562 / 1724 |
+| of which the transistor loop | 1043 / 944 / 1024 | 1371 / 1190 / 1348 |
+| model | 266 / 253 / 255 | 310 / 293 / 293 |
+| spur | 189 / 179 / 193 (user time only) | 192 / 183 / 194 |
+| logic (no corner) | 169 | 207 |
+
+The run on bd3d2f1 took 36 minutes on 8 cores and 164 CPU minutes in all
+(netlists, tests, both sign-offs and the three faults), the run on 39f8267
+44 minutes and 188 CPU minutes. The loop bench at tt came within 70 s of the
+30-minute budget in the slowed run.
 
 The deck benches print no CPU figure. Outside CI the vco bench took about
 545 s at tt, and the pump bench 44, 82 and 84 s at tt, ss_hot and ff_cold,
