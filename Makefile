@@ -103,3 +103,27 @@ crossings: netlists build/python.stamp build/crossings/crossings.toml
 loop_transistor: netlists build/python.stamp
 	signoff sim signoff/naplo.toml loop_transistor -j 2 --out build/loop_transistor
 	$(PYTHON) benches/plot_lock.py build/loop_transistor/spec/loop_transistor/tt doc/plots/lock_transient.png
+
+# the redrawn schematics against their netlists before the redraw, device lines sorted;
+# REDRAW_BASE is the revision before the redraw, and a cell whose devices changed on
+# purpose since then names its own in REDRAW_BASE_cell
+REDRAW_BASE ?= 0f1dc66
+REDRAW_BASE_naplo_tank ?= $(REDRAW_BASE)
+
+.PHONY: compare_netlists
+compare_netlists: netlists
+	@mkdir -p build/redraw $(HOME)/.xschem
+	status=0; for cell in $(CELLS); do \
+	    base=$(REDRAW_BASE); [ "$$cell" = naplo_tank ] && base=$(REDRAW_BASE_naplo_tank); \
+	    rm -rf build/redraw/$$cell && mkdir -p build/redraw/$$cell || exit 1; \
+	    git show $$base:blocks/$$cell/$$cell.sch > build/redraw/$$cell/$$cell.sch || exit 1; \
+	    git show $$base:blocks/$$cell/$$cell.sym > build/redraw/$$cell/$$cell.sym || exit 1; \
+	    (cd build/redraw/$$cell && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	        -o . -N before.spice $$cell.sch) || exit 1; \
+	    sed -e 's/^\*\*\.subckt /.subckt /' build/redraw/$$cell/before.spice | grep -v '^\*' \
+	        | grep -v -e '^\.end$$' -e '^\*\*\.ends' | sort > build/redraw/$$cell/before.sorted; \
+	    grep -v -e '^\*' -e '^\.ends' build/netlist/$$cell.spice | sort > build/redraw/$$cell/after.sorted; \
+	    if [ ! -s build/redraw/$$cell/after.sorted ]; then echo "$$cell: empty netlist"; status=1; \
+	    elif cmp -s build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted; then echo "$$cell: same devices"; \
+	    else echo "$$cell: netlist differs from $$base"; diff build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted | head -20; status=1; fi; \
+	done; exit $$status

@@ -201,10 +201,6 @@ C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=Rblp w=1e-6 l=9e-6 model=rppd body=vss
 * 2.4 kohm gate bias}
 C {lab_pin.sym} 400 1170 0 0 {name=l109 lab=vctrl}
 C {lab_pin.sym} 400 1230 0 0 {name=l110 lab=glp}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=Cwlp model=cparasitic C=2f spiceprefix=X
-* gate node wiring}
-C {lab_pin.sym} 600 1170 0 0 {name=l111 lab=glp}
-C {lab_pin.sym} 600 1230 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=Ccln model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X
 * 0.77 pf coupling, about 8x the varactor}
 C {lab_pin.sym} 800 1170 0 0 {name=l113 lab=tankn}
@@ -219,10 +215,6 @@ C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=Rbln w=1e-6 l=9e-6 model=rppd body=vs
 * 2.4 kohm gate bias}
 C {lab_pin.sym} 1200 1170 0 0 {name=l119 lab=vctrl}
 C {lab_pin.sym} 1200 1230 0 0 {name=l120 lab=gln}
-C {sg13g2_pr/cap_cpara.sym} 1400 1200 0 0 {name=Cwln model=cparasitic C=2f spiceprefix=X
-* gate node wiring}
-C {lab_pin.sym} 1400 1170 0 0 {name=l121 lab=gln}
-C {lab_pin.sym} 1400 1230 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cchp model=cap_cmim w=30.8e-6 l=30.8e-6 m=1 spiceprefix=X
 * 1.4 pf coupling, about 8x the varactor}
 C {lab_pin.sym} 0 1370 0 0 {name=l123 lab=tankp}
@@ -237,10 +229,6 @@ C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=Rbhp w=1e-6 l=9e-6 model=rppd body=vss
 * 2.4 kohm gate bias}
 C {lab_pin.sym} 400 1370 0 0 {name=l129 lab=vctrl}
 C {lab_pin.sym} 400 1430 0 0 {name=l130 lab=ghp}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=Cwhp model=cparasitic C=2f spiceprefix=X
-* gate node wiring}
-C {lab_pin.sym} 600 1370 0 0 {name=l131 lab=ghp}
-C {lab_pin.sym} 600 1430 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=Cchn model=cap_cmim w=30.8e-6 l=30.8e-6 m=1 spiceprefix=X
 * 1.4 pf coupling, about 8x the varactor}
 C {lab_pin.sym} 800 1370 0 0 {name=l133 lab=tankn}
@@ -255,19 +243,3 @@ C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=Rbhn w=1e-6 l=9e-6 model=rppd body=vs
 * 2.4 kohm gate bias}
 C {lab_pin.sym} 1200 1370 0 0 {name=l139 lab=vctrl}
 C {lab_pin.sym} 1200 1430 0 0 {name=l140 lab=ghn}
-C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=Cwhn model=cparasitic C=2f spiceprefix=X
-* gate node wiring}
-C {lab_pin.sym} 1400 1370 0 0 {name=l141 lab=ghn}
-C {lab_pin.sym} 1400 1430 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=Cwp model=cparasitic C=8f spiceprefix=X
-* tank rail along bank and varactors}
-C {lab_pin.sym} 0 1570 0 0 {name=l143 lab=tankp}
-C {lab_pin.sym} 0 1630 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=Cwn model=cparasitic C=8f spiceprefix=X
-* tank rail along bank and varactors}
-C {lab_pin.sym} 200 1570 0 0 {name=l145 lab=tankn}
-C {lab_pin.sym} 200 1630 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=Cwc model=cparasitic C=5f spiceprefix=X
-* tuning line inside the tank}
-C {lab_pin.sym} 400 1570 0 0 {name=l147 lab=vctrl}
-C {lab_pin.sym} 400 1630 0 0 {name=l148 lab=vss}
