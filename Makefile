@@ -108,7 +108,7 @@ loop_transistor: netlists build/python.stamp
 # REDRAW_BASE is the revision before the redraw, and a cell whose devices changed on
 # purpose since then names its own in REDRAW_BASE_cell
 REDRAW_BASE ?= 0f1dc66
-REDRAW_BASE_naplo_tank ?= $(REDRAW_BASE)
+REDRAW_BASE_naplo_tank ?= e1fa7bf
 
 .PHONY: compare_netlists
 compare_netlists: netlists
