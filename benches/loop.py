@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_code  # noqa: E402
 import spice_run  # noqa: E402
 import waveform  # noqa: E402
-from spice_run import BenchError, cpu_seconds, staircase  # noqa: E402
+from spice_run import BenchError, band_sources, cpu_seconds  # noqa: E402
 
 REFERENCE = 160e6
 DIVIDE = 32
@@ -93,7 +93,7 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
         "rref refsource ref 200",
         "",
         "* controls that the logic drives",
-        *[f"vb{bit} b{bit} 0 {staircase(steps, bit, vdd)}" for bit in range(5)],
+        *band_sources(steps, vdd),
         *[f"vs{bit} s{bit} 0 {level(value)}" for bit, value in enumerate(icp)],
         "vpdbias pdbias 0 0",
         "vpd pdn 0 0",

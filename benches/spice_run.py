@@ -61,3 +61,11 @@ def staircase(steps, bit, vdd):
     for (when, _), before, after in zip(steps[1:], levels, levels[1:]):
         points.append(f"{when:.6e} {before:g} {when + 50e-12:.6e} {after:g}")
     return f"pwl({' '.join(points)})"
+
+
+def band_sources(steps, vdd):
+    """The five band bits, each a staircase behind 200 ohm as a logic output drives the tank's bit lines."""
+    lines = []
+    for bit in range(5):
+        lines += [f"vb{bit} b{bit}src 0 {staircase(steps, bit, vdd)}", f"rb{bit} b{bit}src b{bit} 200"]
+    return lines

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_code  # noqa: E402
 import spice_run  # noqa: E402
 import waveform  # noqa: E402
-from spice_run import BenchError, corner, staircase  # noqa: E402
+from spice_run import BenchError, band_sources, corner  # noqa: E402
 
 REFERENCE = 160e6
 TARGET = 32 * REFERENCE
@@ -112,7 +112,7 @@ def oscillator(setup, name, steps, vctrl, stop, runs, tank):
         "vdd vdd 0 {vdd}",
         "vrefsource refsource 0 0",
         "rref refsource ref 200",
-        *[f"vb{bit} b{bit} 0 {staircase(steps, bit, vdd)}" for bit in range(5)],
+        *band_sources(steps, vdd),
         *[f"vs{bit} s{bit} 0 0" for bit in range(3)],
         "vpdbias pdbias 0 0",
         "vpd pdn 0 0",

@@ -19,8 +19,8 @@ xw_ib_tail ib_tail 0 cparasitic c=30f
 * tuning line at a steady level, as the loop holds it in lock
 vctrl vctrl 0 {0.3 + wpos*(vdd - 0.6)}
 
-* band code as logic levels with 50 ps edges, code sj from ej on
-vb0 b0 0 pwl(0 {vdd*bit(s0, 0)}
+* band code as logic levels with 50 ps edges behind 200 ohm, code sj from ej on
+vb0 b0src 0 pwl(0 {vdd*bit(s0, 0)}
 + {e1} {vdd*bit(s0, 0)} {e1 + tedge} {vdd*bit(s1, 0)}
 + {e2} {vdd*bit(s1, 0)} {e2 + tedge} {vdd*bit(s2, 0)}
 + {e3} {vdd*bit(s2, 0)} {e3 + tedge} {vdd*bit(s3, 0)}
@@ -30,7 +30,7 @@ vb0 b0 0 pwl(0 {vdd*bit(s0, 0)}
 + {e7} {vdd*bit(s6, 0)} {e7 + tedge} {vdd*bit(s7, 0)}
 + {e8} {vdd*bit(s7, 0)} {e8 + tedge} {vdd*bit(s8, 0)}
 + {e9} {vdd*bit(s8, 0)} {e9 + tedge} {vdd*bit(s9, 0)})
-vb1 b1 0 pwl(0 {vdd*bit(s0, 1)}
+vb1 b1src 0 pwl(0 {vdd*bit(s0, 1)}
 + {e1} {vdd*bit(s0, 1)} {e1 + tedge} {vdd*bit(s1, 1)}
 + {e2} {vdd*bit(s1, 1)} {e2 + tedge} {vdd*bit(s2, 1)}
 + {e3} {vdd*bit(s2, 1)} {e3 + tedge} {vdd*bit(s3, 1)}
@@ -40,7 +40,7 @@ vb1 b1 0 pwl(0 {vdd*bit(s0, 1)}
 + {e7} {vdd*bit(s6, 1)} {e7 + tedge} {vdd*bit(s7, 1)}
 + {e8} {vdd*bit(s7, 1)} {e8 + tedge} {vdd*bit(s8, 1)}
 + {e9} {vdd*bit(s8, 1)} {e9 + tedge} {vdd*bit(s9, 1)})
-vb2 b2 0 pwl(0 {vdd*bit(s0, 2)}
+vb2 b2src 0 pwl(0 {vdd*bit(s0, 2)}
 + {e1} {vdd*bit(s0, 2)} {e1 + tedge} {vdd*bit(s1, 2)}
 + {e2} {vdd*bit(s1, 2)} {e2 + tedge} {vdd*bit(s2, 2)}
 + {e3} {vdd*bit(s2, 2)} {e3 + tedge} {vdd*bit(s3, 2)}
@@ -50,7 +50,7 @@ vb2 b2 0 pwl(0 {vdd*bit(s0, 2)}
 + {e7} {vdd*bit(s6, 2)} {e7 + tedge} {vdd*bit(s7, 2)}
 + {e8} {vdd*bit(s7, 2)} {e8 + tedge} {vdd*bit(s8, 2)}
 + {e9} {vdd*bit(s8, 2)} {e9 + tedge} {vdd*bit(s9, 2)})
-vb3 b3 0 pwl(0 {vdd*bit(s0, 3)}
+vb3 b3src 0 pwl(0 {vdd*bit(s0, 3)}
 + {e1} {vdd*bit(s0, 3)} {e1 + tedge} {vdd*bit(s1, 3)}
 + {e2} {vdd*bit(s1, 3)} {e2 + tedge} {vdd*bit(s2, 3)}
 + {e3} {vdd*bit(s2, 3)} {e3 + tedge} {vdd*bit(s3, 3)}
@@ -60,7 +60,7 @@ vb3 b3 0 pwl(0 {vdd*bit(s0, 3)}
 + {e7} {vdd*bit(s6, 3)} {e7 + tedge} {vdd*bit(s7, 3)}
 + {e8} {vdd*bit(s7, 3)} {e8 + tedge} {vdd*bit(s8, 3)}
 + {e9} {vdd*bit(s8, 3)} {e9 + tedge} {vdd*bit(s9, 3)})
-vb4 b4 0 pwl(0 {vdd*bit(s0, 4)}
+vb4 b4src 0 pwl(0 {vdd*bit(s0, 4)}
 + {e1} {vdd*bit(s0, 4)} {e1 + tedge} {vdd*bit(s1, 4)}
 + {e2} {vdd*bit(s1, 4)} {e2 + tedge} {vdd*bit(s2, 4)}
 + {e3} {vdd*bit(s2, 4)} {e3 + tedge} {vdd*bit(s3, 4)}
@@ -70,6 +70,11 @@ vb4 b4 0 pwl(0 {vdd*bit(s0, 4)}
 + {e7} {vdd*bit(s6, 4)} {e7 + tedge} {vdd*bit(s7, 4)}
 + {e8} {vdd*bit(s7, 4)} {e8 + tedge} {vdd*bit(s8, 4)}
 + {e9} {vdd*bit(s8, 4)} {e9 + tedge} {vdd*bit(s9, 4)})
+rb0 b0src b0 200
+rb1 b1src b1 200
+rb2 b2src b2 200
+rb3 b3src b3 200
+rb4 b4src b4 200
 
 * oscillator
 xcore vdd 0 ct tankp tankn ib_tail pd naplo_vco_core

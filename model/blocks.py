@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump_code  # noqa: E402
 import spice_run  # noqa: E402
 import waveform  # noqa: E402
-from spice_run import BenchError, corner, staircase  # noqa: E402
+from spice_run import BenchError, band_sources, corner  # noqa: E402
 
 REFERENCE = 160e6
 PERIOD = 1 / REFERENCE
@@ -85,7 +85,7 @@ def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
         "xw_ib_gate ib_gate 0 cparasitic c=30f",
         "xw_ib_tail ib_tail 0 cparasitic c=30f",
         f"vctrl vctrl 0 {vctrl:.6f}",
-        *[f"vb{bit} b{bit} 0 {staircase(steps, bit, vdd)}" for bit in range(5)],
+        *band_sources(steps, vdd),
         "xcore vdd 0 ct tankp tankn ib_tail pd naplo_vco_core",
         "xcoil tankp tankn ct 0 naplo_coil",
         "xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank",

@@ -66,3 +66,12 @@ def test_batch_runs_a_deck_and_fails_on_a_failed_measure(tmp_path):
     assert (tmp_path / "kept.raw").is_file()
     with pytest.raises(spice_run.BenchError, match="failed in bad"):
         spice_run.batch(tmp_path, "bad", deck.format(".meas tran never when v(out)=5 rise=1"), raw=False)
+
+
+def test_band_sources_drive_each_bit_through_200_ohm():
+    lines = spice_run.band_sources([(0.0, 5), (1e-9, 18)], 1.2)
+    assert len(lines) == 10
+    assert lines[0].startswith("vb0 b0src 0 pwl(0 1.2 ")
+    assert lines[1] == "rb0 b0src b0 200"
+    assert lines[8].startswith("vb4 b4src 0 pwl(0 0 ")
+    assert lines[9] == "rb4 b4src b4 200"
