@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import jitter  # noqa: E402
 import loopcalc  # noqa: E402
 import runs  # noqa: E402
 
@@ -435,6 +436,17 @@ def main(mode):
         label = f"relock_{length * 1e6:g}us_phase{phase * 1e12:.0f}ps" + (f"_rail{rail:.2f}v" if rail >= 0 else "")
         print(f"{label.replace('.', 'p')}_us = {time * 1e6:.3f}")
     print(f"relock_us = {max(time for *_, time in relock) * 1e6:.3f}")
+
+    # jitter budget at the 160 MHz lock point, at typical only, where the specification states it
+    if mode == "model" and setup["name"] == "tt":
+        code = found["lock_code"]
+        if found["lock_vctrl"] is None:
+            raise jitter.JitterError("160 MHz cannot lock inside the window, so the budget has no lock point")
+        locked = loop_at(found, parameters, code, found["lock_vctrl"], icp_by_band[code])
+        result = jitter.budget(setup, found, parameters, locked, icp_by_band[code])
+        jitter.write_table(setup["folder"] / "phase_noise.csv", result)
+        print("\n".join(jitter.report(result)))
+
     print(f"model_runs = {build.runs}")
     print(f"cpu_model_s = {build.cpu + check['cpu']:.1f}")
     failures = build.failures
@@ -507,6 +519,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "model"))
     except (blocks.BenchError, loopcalc.LoopError, runs.RunError, blocks.waveform.WaveformError,
-            blocks.pump_code.TableError) as problem:
+            blocks.pump_code.TableError, jitter.JitterError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

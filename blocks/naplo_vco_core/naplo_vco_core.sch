@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M4 l=0.3u w=12u ng=2 m=45 model=sg13_lv_pmos spiceprefix=X
 * tail, 45 units of the diode for 4.5 ma}
 C {lab_pin.sym} 220 230 0 0 {name=l13 lab=ct}
-C {lab_pin.sym} 180 200 0 0 {name=l14 lab=ib}
+C {lab_pin.sym} 180 200 0 0 {name=l14 lab=ibf}
 C {lab_pin.sym} 220 170 0 0 {name=l15 lab=ts}
 C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M5 l=0.13u w=5u ng=1 m=45 model=sg13_lv_pmos spiceprefix=X
@@ -67,3 +67,11 @@ C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C6 model=cparasitic C=5f spicepref
 * tail source strap}
 C {lab_pin.sym} 800 370 0 0 {name=l33 lab=ts}
 C {lab_pin.sym} 800 430 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R1 w=2u l=38u model=rppd body=vss spiceprefix=X b=0 m=1
+* 5 kohm into the gate filter, corner near 800 khz}
+C {lab_pin.sym} 800 170 0 0 {name=l40 lab=ib}
+C {lab_pin.sym} 800 230 0 0 {name=l41 lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C1 model=cap_cmim w=41u l=41u m=16 spiceprefix=X
+* 40 pf to vdd, holds the tail's gate against the mirror's 1/f noise}
+C {lab_pin.sym} 1000 170 0 0 {name=l42 lab=ibf}
+C {lab_pin.sym} 1000 230 0 0 {name=l43 lab=vdd}
