@@ -29,15 +29,15 @@ test: build/python.stamp
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-signoff: netlists build/python.stamp
+signoff: netlists build/python.stamp build/merged/naplo_tank.spice
 	status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
 # typical closed loop on transistors, kept for the plot
-loop: netlists build/python.stamp
+loop: netlists build/python.stamp build/merged/naplo_tank.spice
 	signoff sim signoff/naplo.toml loop --corner tt --out build/loop
 
 # block benches at every corner; the sign-off run skips those without rows
-benches: netlists build/python.stamp
+benches: netlists build/python.stamp build/merged/naplo_tank.spice
 	signoff sim signoff/naplo.toml bias pump_survey pump spur vco divider output pfd_flag --out build/benches
 
 plots: doc/plots/lock_transient.png
@@ -92,7 +92,7 @@ build/crossings/crossings.toml:
 	    'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $@
 
 .PHONY: crossings
-crossings: netlists build/python.stamp build/crossings/crossings.toml
+crossings: netlists build/python.stamp build/merged/naplo_tank.spice build/crossings/crossings.toml
 	status=0; for corner in $(CROSSINGS); do \
 	    signoff sim build/crossings/crossings.toml vco divider output bias pump pump_survey -j 1 --corner $$corner \
 	        --out build/crossings/$$corner || status=1; done; exit $$status
@@ -100,7 +100,7 @@ crossings: netlists build/python.stamp build/crossings/crossings.toml
 # whole transistor loop on its own at every corner, two corners at a time,
 # and the lock plot from its typical run
 .PHONY: loop_transistor
-loop_transistor: netlists build/python.stamp
+loop_transistor: netlists build/python.stamp build/merged/naplo_tank.spice
 	signoff sim signoff/naplo.toml loop_transistor -j 2 --out build/loop_transistor
 	$(PYTHON) benches/plot_lock.py build/loop_transistor/spec/loop_transistor/tt doc/plots/lock_transient.png
 
@@ -109,12 +109,14 @@ loop_transistor: netlists build/python.stamp
 # purpose since then names its own in REDRAW_BASE_cell
 REDRAW_BASE ?= 0f1dc66
 REDRAW_BASE_naplo_tank ?= e1fa7bf
+REDRAW_BASE_naplo_vco_core ?= ff26089
 
 .PHONY: compare_netlists
 compare_netlists: netlists
 	@mkdir -p build/redraw $(HOME)/.xschem
 	status=0; for cell in $(CELLS); do \
 	    base=$(REDRAW_BASE); [ "$$cell" = naplo_tank ] && base=$(REDRAW_BASE_naplo_tank); \
+	    [ "$$cell" = naplo_vco_core ] && base=$(REDRAW_BASE_naplo_vco_core); \
 	    rm -rf build/redraw/$$cell && mkdir -p build/redraw/$$cell || exit 1; \
 	    git show $$base:blocks/$$cell/$$cell.sch > build/redraw/$$cell/$$cell.sch || exit 1; \
 	    git show $$base:blocks/$$cell/$$cell.sym > build/redraw/$$cell/$$cell.sym || exit 1; \
@@ -127,3 +129,31 @@ compare_netlists: netlists
 	    elif cmp -s build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted; then echo "$$cell: same devices"; \
 	    else echo "$$cell: netlist differs from $$base"; diff build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted | head -20; status=1; fi; \
 	done; exit $$status
+
+# naplo_tank layout: the script places the kit's pcells and wires them; the plot is a picture of its GDS
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout
+layout: build/gds/naplo_tank.gds
+
+build/gds/naplo_tank.gds: layout/naplo_tank/naplo_tank.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd output=$@
+
+# the simulated tank: Magic's extraction (capacitance only) with each device's fingers merged,
+# because Magic writes every finger as a device and the benches would run three times as long
+# (the extraction runs from a configuration without the extracted key, which names this file)
+build/merged/naplo_tank.spice: build/gds/naplo_tank.gds build/netlist/naplo_tank.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	printf '%s\n' 'include = "signoff/naplo_tank.limits.toml"' '[library]' 'cells = ["naplo_tank"]' \
+	    'schematic = "build/netlist/{cell}.spice"' 'layout = "build/gds/naplo_tank.gds"' > $(@D)/extract.toml
+	signoff extract $(@D)/extract.toml naplo_tank
+	$(PYTHON) layout/merge_fingers.py build/extracted/naplo_tank.spice $@
+
+doc/plots/layout.png: layout/naplo_tank/render.py build/gds/naplo_tank.gds
+	$(KLAYOUT) -r $< -rd gds=build/gds/naplo_tank.gds -rd output=$@
+
+# jitter budget: phase noise by source from the model bench at typical, run into build/model_tt
+doc/plots/phase_noise.png: benches/plot_phase_noise.py netlists build/python.stamp build/merged/naplo_tank.spice
+	signoff sim signoff/naplo.toml model --corner tt --out build/model_tt
+	$(PYTHON) benches/plot_phase_noise.py build/model_tt/spec/model/tt/phase_noise.csv $@

@@ -248,8 +248,14 @@ Review of the first loop
    * - RV-6
      - The schematics cannot be read as circuits.
      - minor
-     - Each leaf drawn in its topology with its netlist unchanged.
-     - Pending (redrawn schematics, netlists compared before and after).
+     - Each leaf drawn in its topology (rails at the top and bottom,
+       signal left to right, devices joined by wires, the reasons for the
+       sizes beside the devices) with its netlist unchanged. The pump's two
+       fault patches were cut again against the redrawn naplo_cp.
+     - ``make compare_netlists`` netlists every leaf and compares its sorted
+       device lines with the netlist before the redraw: "same devices" for
+       all eleven. The pump's patched netlists equal those of the old
+       schematic with the old patches.
    * - RV-7
      - A debug deck with machine paths sat in the root.
      - minor
@@ -259,7 +265,10 @@ Review of the first loop
      - The tail's mirror noise and the tank's amplitude at ss_hot were
        unassessed.
      - minor
-     - The divider's input margin shown at the smallest swing; the tail's
-       share waits for the jitter budget.
+     - The divider's input margin shown at the smallest swing. The tail's
+       mirror led the jitter budget (194 of 229 fs at tt), so the tail's
+       gate is filtered by 5 kohm and 40 pF, which cut its share to 62 fs
+       (doc/failures/naplo_vco_core-tail-mirror-noise.md).
      - doc/crossings.md (margin at least 1.3 at every corner and crossing).
-       Pending (jitter budget's table by source).
+       Row jitter at tt from the model bench, with the table by source in
+       doc/jitter.md and doc/plots/phase_noise.png.

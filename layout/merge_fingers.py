@@ -6,7 +6,10 @@ the tank's 19 transistors come out as about 400. Fingers that share gate, bulk,
 model, length and options and join the same two diffusion nets are one device
 with ng fingers: the merged line carries their total width, their count as ng,
 and each diffusion net's summed area and perimeter (the kit's model takes given
-areas as totals, with no adjustment for ng). Every other line is kept as it is.
+areas as totals, with no adjustment for ng). A device whose drain, source and bulk
+are one net (a varactor) has its junctions shorted, and Magic gives it the whole
+net's diffusion, substrate ties included; it keeps no areas, so the kit's model
+takes its own estimate from w, l and ng. Every other line is kept as it is.
 """
 import re
 import sys
@@ -71,15 +74,11 @@ def merged_line(devices):
         for node, area_key, perimeter_key in ((device["nodes"][0], "ad", "pd"), (device["nodes"][2], "as", "ps")):
             area[node] = area.get(node, 0.0) + value(parameters.get(area_key, "0"))
             perimeter[node] = perimeter.get(node, 0.0) + value(parameters.get(perimeter_key, "0"))
-    if drain == source:
-        drain_area = source_area = area[drain] / 2
-        drain_perimeter = source_perimeter = perimeter[drain] / 2
-    else:
-        drain_area, source_area = area[drain], area[source]
-        drain_perimeter, source_perimeter = perimeter[drain], perimeter[source]
-    words = [first["name"], drain, gate, source, bulk, first["model"],
-             f"ad={drain_area:.6g}", f"pd={drain_perimeter:.6g}", f"as={source_area:.6g}",
-             f"ps={source_perimeter:.6g}", f"w={width:.6g}", f"ng={fingers}"]
+    words = [first["name"], drain, gate, source, bulk, first["model"]]
+    if not drain == source == bulk:
+        words += [f"ad={area[drain]:.6g}", f"pd={perimeter[drain]:.6g}",
+                  f"as={area[source]:.6g}", f"ps={perimeter[source]:.6g}"]
+    words += [f"w={width:.6g}", f"ng={fingers}"]
     words += [f"{key}={text}" for key, text in first["parameters"].items()
               if key not in DIFFUSION + ("w", "ng", "m")]
     return " ".join(words)

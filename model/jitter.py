@@ -233,6 +233,9 @@ def instance_of(generator):
     if not path:
         head = re.sub(r"_(thermal|1overf)$", "", words[-1])
         return head
+    if len(path) == 1 and words[0] == "r" and words[-1] != path[0]:
+        # a plain resistor inside a subcircuit, such as an extraction's tie of a floating net
+        return f"{path[0]}.{words[-1]}"
     return ".".join(path[:2]) if len(path) > 1 else path[0]
 
 
@@ -305,6 +308,11 @@ def tank_groups(netlist_text):
     names = dict(zip(["tankp", "tankn", "vctrl", "b0", "b1", "b2", "b3", "b4", "vss"], ports))
     gates = blocks.gate_nodes(netlist_text)
     groups = {}
+    for line in blocks.subckt_lines(netlist_text, "naplo_tank")[1:]:
+        words = line.split()
+        if words[0][0] in "rR":
+            # Magic ties each floating wiring piece to ground through 1e15 ohm
+            groups[f"xtank.{words[0].lower()}"] = "floating wiring ties"
     for name, words in devices.items():
         if "rppd" in words and names["vctrl"] in words[1:3]:
             groups[f"xtank.{name}"] = "varactor bias resistors"

@@ -281,3 +281,8 @@ def test_pump_noise_gated_by_its_duty():
     white = 1e-22 + 1e-16 / 160e6
     expected = 0.05 * white + 0.05 ** 2 * (1e-16 / jitter.OFFSETS - 1e-16 / 160e6)
     assert gated == pytest.approx(expected, rel=1e-3)
+
+
+def test_tie_resistor_in_the_tank_is_its_own_instance():
+    assert jitter.instance_of("r.xtank.rfloat0") == "xtank.rfloat0"
+    assert jitter.instance_of("r.xtank.xrblp.rrppd") == "xtank.xrblp"

@@ -21,7 +21,7 @@ def devices(text):
 
 def test_alternating_fingers_become_one_device_with_areas_by_net():
     text, fingers, merged = merge_fingers.merge((CASES / "merge_fingers_switch.spice").read_text())
-    assert (fingers, merged) == (4, 2)
+    assert (fingers, merged) == (6, 3)
     found = devices(text)
     nodes, parameters = found["X1"]
     assert nodes == ["a", "g", "b", "vss"]
@@ -42,6 +42,12 @@ def test_other_gate_or_nets_and_other_lines_are_kept():
     assert "X5 a b cap_cmim l=4u w=4u" in text
     assert "Cw0 a vss 1.5e-15" in text
     assert "X2 " not in text and "X3 " not in text
+
+
+def test_shorted_varactor_keeps_no_areas():
+    text, _, _ = merge_fingers.merge((CASES / "merge_fingers_switch.spice").read_text())
+    line = next(line for line in text.splitlines() if line.startswith("X6 "))
+    assert line == "X6 vss b vss vss sg13_hv_nmos w=4e-06 ng=2 l=0.75u pre_layout=0 rfmode=1"
 
 
 def test_garbled_width_fails():
