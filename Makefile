@@ -29,8 +29,14 @@ test: build/python.stamp
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
+# the configurations run side by side, each into its own log, printed whole when all have ended
 signoff: netlists build/python.stamp build/merged/naplo_tank.spice
-	status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	status=0; pids=""; for config in $(SIGNED); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNED); do cat build/logs/signoff-$$(basename $$config .toml).log; done; exit $$status
 
 # typical closed loop on transistors, kept for the plot
 loop: netlists build/python.stamp build/merged/naplo_tank.spice
