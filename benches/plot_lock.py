@@ -29,7 +29,7 @@ def main(folder, output):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after the first reference edge (us)")
     bottom.grid(True, linewidth=0.3)
-    top.set_title(f"NAPLO closed loop on transistors from a {phase[0, 1] * 1e12:.0f} ps step, typical (schematic)",
+    top.set_title(f"NAPLO closed loop on transistors from a {phase[0, 1] * 1e12:.0f} ps step, typical (extracted tank)",
                   fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)

@@ -50,7 +50,7 @@ def main(table, output):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, loc="lower left", ncol=2)
     axis.set_title("NAPLO closed-loop phase noise by source at tt, model bench jitter budget\n"
-                   "an estimate from charge kicks and .noise of the schematic's devices", fontsize=8)
+                   "an estimate from charge kicks and .noise, schematic blocks with the extracted tank", fontsize=8)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -36,7 +36,7 @@ def main(folder, output):
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=5, loc="upper right")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("NAPLO oscillator tuning over 0.3 V to vdd-0.3 V, vco bench (schematic); shaded: 4.99 to 5.25 GHz",
+    figure.suptitle("NAPLO oscillator tuning over 0.3 V to vdd-0.3 V, vco bench (extracted tank); shaded: 4.99 to 5.25 GHz",
                     fontsize=8)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)

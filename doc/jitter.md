@@ -106,6 +106,16 @@ rms jitter alone in fs, 10 kHz to 80 MHz, closed loop.
 | assumed reference alone | 26.3 | 26.4 |
 | jitter_with_reference_ps | 0.2307 ps | 0.1410 ps |
 
+On the drawn tank (extracted, with its fingers merged, the netlist that the configuration simulates), the
+same bench at tt (`signoff sim signoff/naplo.toml model --corner tt`, on the circuits of the CI run that
+the README cites) gives the following shares in fs: tail mirror 91.4, pump 65.7, loop filter R1 53.8, core
+pair 45.7, dividers 42.9, coil 33.4, varactor bias resistors 29.4, tail 26.6, bias 23.7, varactors 16.2,
+bank switches 11.0, and 0.0 for the extraction's 1e15 ohm ties of floating wiring. jitter_rms_ps is
+0.1522 ps and jitter_with_reference_ps 0.1542 ps (the assumed reference alone 25.1 fs). The band that
+locks at tt moved with the extraction, and the tuning sensitivities by gate node are -39.6, -37.7, -118.2
+and -100.7 MHz/V. The tail mirror's share rose from 62 to 91 fs because the dc sensitivity rose to
+-6.2e-5 rad/fC at the new band.
+
 Figures of the same runs (with the filter):
 
 | figure | value |
@@ -162,4 +172,6 @@ The budget adds about 306 CPU seconds to the model bench at tt with the filter: 
 isf_ct 74, the four split runs 47, divider_edges 15, divider_noise 5 and the three `.noise` runs 5. The
 whole bench at tt took 578 s of user time, against 260 s for the same bench without the budget, and about
 6.5 minutes on a shared machine instead of 3.5. The runs use the schematic tank. The drawn tank's
-extraction, with each finger a device, made isf_tankp alone run past 600 CPU seconds.
+extraction, with each finger a device, made isf_tankp alone run past 600 CPU seconds. With the fingers
+merged the budget took about 540 CPU seconds at tt on a machine shared with seven other simulations
+(isf_none 147, isf_tankp 142, isf_ct 139).

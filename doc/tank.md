@@ -1,6 +1,6 @@
 # Tank network benches
 
-The varactors of naplo_tank keep their source, drain and bulk at vss. Each gate node (glp, gln, ghp, ghn) reaches its tank rail through a cap_cmim coupling capacitor and vctrl through a 1 by 9 um rppd, so charge collected by a varactor junction flows to ground and not onto the tuning line. Two benches check this network. The tank bench measures how strongly each varactor is coupled to the tank, and the charge bench measures what one ionizing strike does to the running oscillator. Both run on whichever tank netlist signoff supplies, the schematic or the flat extraction of the drawn tank, because they only use its ports, the gate node names and the kit's device names.
+The varactors of naplo_tank keep their source, drain and bulk at vss. Each gate node (glp, gln, ghp, ghn) reaches its tank rail through a cap_cmim coupling capacitor and vctrl through a 1 by 9 um rppd, so charge collected by a varactor junction flows to ground and not onto the tuning line. Two benches check this network. The tank bench measures how strongly each varactor is coupled to the tank, and the charge bench measures what one ionizing strike does to the running oscillator. Both run on whichever tank netlist signoff supplies, the schematic or the extraction of the drawn tank, because they only use its ports, the gate node names and the kit's device names.
 
 ## Coupling ratio
 
@@ -14,15 +14,15 @@ The tank bench (`benches/coupling.py`, bench `tank` of `signoff/naplo_tank.toml`
 | varactor side (Cg) | the varactor, the rppd's capacitance to the substrate, wiring to vss, to the other rail and to the other gate nodes |
 | bias side | the rppd and any capacitance from the gate node to vctrl (0.8 fF on each high gate node in the extraction) |
 
-The bench prints `coupling_ratio` four times (glp, gln, ghp, ghn in that order), each judged, and the same values under `coupling_ratio_NODE` with the tuning voltage where each falls (`coupling_worst_vctrl_NODE`). Every slice has its largest capacitance at the top of the window. Its ngspice run takes about 2 CPU seconds on the schematic and 25 on the extraction.
+The bench prints `coupling_ratio` four times (glp, gln, ghp, ghn in that order), each judged, and the same values under `coupling_ratio_NODE` with the tuning voltage where each falls (`coupling_worst_vctrl_NODE`). Every slice has its largest capacitance at the top of the window. Its ngspice run takes about 2 CPU seconds on the schematic and 3 on the merged extraction (25 on Magic's finger-by-finger netlist).
 
 | corner | schematic: lv / hv slices | extracted: lv / hv slices |
 |---|---|---|
-| tt | 7.638 / 8.875 | 6.847 / 7.315 |
-| ss_hot | 9.016 / 11.017 | 8.028 / 8.852 |
-| ff_cold | 6.474 / 7.251 | 5.828 / 6.087 |
+| tt | 7.638 / 8.875 | 7.542 / 7.883 |
+| ss_hot | 9.016 / 11.017 | 8.840 / 9.633 |
+| ff_cold | 6.474 / 7.251 | 6.428 / 6.516 |
 
-The limits are 6 and 10. The p and n slices of each kind agree to the fourth digit. An AC run of the low varactor with its bias resistor alone, and of its coupling capacitor alone, at tt and 0.9 V gave 7.641 against the bench's 7.638 on the schematic. The schematic figures come from `signoff sim signoff/naplo_tank.toml tank --corner CORNER --schematic`, and the extracted figures from the same command without `--schematic`, on the drawn tank as it stood during this work. On the schematic the high-threshold slices miss at ss_hot (`doc/failures/naplo_tank-hv-coupling-ss-hot.md`). The extraction adds wiring to every gate node (26 fF from each high gate node to vss), which raises Cg by about 12% on the low slices and 21% on the high ones at tt. The high slices therefore pass at ss_hot there, and the low slices miss at ff_cold instead (5.83). The coupling capacitors' sizes are set in the tank, and the ratio spreads 1.38 to 1 (low) and 1.45 to 1 (high) over the corners in the extraction, inside the row's 1.67 to 1 only when centred.
+The limits are 6 and 10. The p and n slices of each kind agree to the fourth digit. An AC run of the low varactor with its bias resistor alone, and of its coupling capacitor alone, at tt and 0.9 V gave 7.641 against the bench's 7.638 on the schematic. The schematic figures come from `signoff sim signoff/naplo_tank.toml tank --corner CORNER --schematic`, and the extracted figures from the same command without `--schematic`, on the drawn tank with its fingers merged (the netlist that both configurations simulate). On the schematic the high-threshold slices miss at ss_hot (`doc/failures/naplo_tank-hv-coupling-ss-hot.md`). The extraction adds wiring to every gate node (9.9 fF from each low gate node and 26 fF from each high one to vss), which brings the high slices inside the row at ss_hot. Magic's own netlist, finger by finger, gave 5.83 for the low slices at ff_cold, because the kit's model corrects every single-finger rfmode device (`doc/failures/naplo_tank-layout-gate-node-load.md`). The narrowest margins are the high slices at ss_hot (3.7% under 10) and the low slices at ff_cold (7% over 6).
 
 ## Charge pulse
 
