@@ -29,7 +29,8 @@ ref 160M ─────►│ PFD ├──────►│ pump    ├──
 
 Leaf cells are xschem schematics on the kit's devices, netlisted at build
 time. `blocks/naplo_pll.spice` is the hand-written top that connects them with
-estimated wire loads. The coil is a SPICE pi model (`blocks/naplo_coil.spice`)
+estimated wire loads. The tank's capacitive network is drawn (see Layout), and
+every bench simulates its extraction in place of its schematic. The coil is a SPICE pi model (`blocks/naplo_coil.spice`)
 because the kit has no inductor model. Junction areas and perimeters of every
 MOS device are the kit model's own pre-layout estimate from w, l and ng.
 
@@ -40,18 +41,52 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_cp | vdd vss up upb dn dnb icp_ref icp_sel0 icp_sel1 icp_sel2 hold preset vpreset vctrl | current-steering pump, 90 uA x (code + 3), rppd degeneration, interlocked switch drivers that make before they break, dump node held at vctrl by a two-stage follower and 3.9 pF, hold and preset |
 | naplo_lpf | vctrl vss | R1 2.85 kohm rppd and C1 160 pF cmim |
 | naplo_coil | tankp tankn ct vss | 1.0 nH differential, Q 10 at 5.12 GHz, SPICE pi model |
-| naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap |
-| naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, two varactor slices (lv and hv NMOS, junctions and bulk at vss) each coupled by cmim of about 7.7 times its capacitance and biased through 2.4 kohm rppd |
+| naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap, the tail's gate filtered by 5 kohm and 40 pF against the mirror's noise |
+| naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, Cf, and four varactor slices (an lv and an hv NMOS on each side, junctions and bulk at vss), each coupled by cmim of 6.4 to 9.6 times its capacitance and biased through 2.4 kohm rppd; drawn |
 | naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
 | naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
 | naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by two CML latches, glitch-free CML AND |
 | naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
 
-The schematics are maintained as xschem files. Their first versions were
-placed by short throwaway scripts, which are not kept, and they are still
-placed as grids of devices joined by labels; drawing each in its topology is
-an open item in `signoff/pending`.
+The schematics are maintained as xschem files, each drawn in its topology
+with its rails at the top and bottom, the signal from left to right and the
+reasons for the sizes beside the devices. They were redrawn from device
+grids with their netlists unchanged: `make compare_netlists` netlists every
+leaf and compares its sorted device lines with those before the redraw, and
+says "same devices" for all eleven.
+
+## Layout
+
+The tank's network is the one drawn block. `layout/naplo_tank/naplo_tank.py`
+(KLayout Python, run by `make layout`) places the kit's PCells (cap_cmim,
+rppd, sg13_lv_nmos, sg13_hv_nmos and ptap1) and wires them, with the tankp
+half mirrored onto tankn about the tank's axis. The TopMetal2 rails run down
+both sides of the bank, the bank's bits sit between them with the series
+switches on the axis and Cf above them, and the varactor slices sit outboard
+under their coupling capacitors. Each 200 um bias resistor of the bank is
+four 50 um segments. The coil stays a pi model outside the cell.
+
+| figure | value | from |
+|---|---|---|
+| area | 24 770 um² (249.2 x 99.4 um) | signoff's lvs (naplo_tank.area_um2) |
+| DRC | no errors in the kit's KLayout deck | `signoff run signoff/naplo_tank.toml` |
+| LVS | match, 48 devices and 9 ports (Magic and netgen) | the same |
+| wiring capacitance | 785 fF in all | pex (naplo_tank.wiring_fF) |
+| layout fault | tank_bias_contact, the vctrl contact of each varactor bias resistor left out, caught by lvs | the same |
+
+Magic writes every gate finger as a device, so the tank's 19 transistors come
+back as 407 and the oscillator bench ran past its 30 minutes. With rfmode=1
+the kit's model also corrects the length and width of every device with fewer
+than three fingers, so 26 single fingers simulate a different varactor from
+one device of 26 fingers. `make build/merged/naplo_tank.spice` therefore runs
+`signoff extract` and merges each device's fingers back into one
+(`layout/merge_fingers.py`: total width, ng, and each diffusion net's summed
+area), and both configurations name that netlist as the tank's `extracted`.
+Signoff's lvs matches it against the schematic. The extraction is
+capacitance only. `doc/plots/layout.png` is drawn from the built GDS by
+`layout/naplo_tank/render.py`. Failures met on the way are in
+`doc/failures/naplo_tank-layout-*.md`.
 
 The logic (`logic/rtl`, synthesisable SystemVerilog, `doc/logic.md`) starts
 the loop, searches the band by counting fb2 against clk80, judges lock on the
@@ -171,6 +206,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make check` | what CI runs (`.ci/run`): netlists, the tests in `tests/`, then `signoff run` on every configuration in `signoff/` (the whole IP and the tank) |
 | `make` | netlists every leaf cell, runs the loop bench at typical and draws `doc/plots/lock_transient.png` |
+| `make layout` | the tank's GDS in `build/gds`, from its drawing script |
+| `make compare_netlists` | every leaf's netlist against the one before the schematics were redrawn |
+| `make doc/plots/layout.png`, `make doc/plots/phase_noise.png` | the layout plot from the GDS, and the phase noise by source from the model bench at tt |
 | `make benches` | the block benches at every corner: bias, pump_survey, pump, spur, vco, divider, output, pfd_flag |
 | `make loop_transistor` | the transistor part of the loop bench at every corner |
 | `make logic` | the logic bench (Icarus and Verilator) |
@@ -188,6 +226,16 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `model` | the blocks measured at the corner, the loop equations over every band that can lock, and the real-number model around the logic's RTL: search at 156, 160 and 164 MHz, 33 references, relock after standby | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, model_assertions, search_margin (the project's own) |
 | `loop` | the model bench, then the whole transistor loop from a measured preset and a 50 ps phase step, and the model from the same start | lock_typical, lock_corners, power, model_agreement |
 | `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
+| `charge` | one 0.5 pC strike into a varactor junction of the running oscillator, the drawn network against the same varactor with its junction on the tuning line (`doc/tank.md`) | varactor_upset (stretch) |
+| `tank` (naplo_tank.toml) | AC at 5.12 GHz on the extracted network alone over the tuning window, each slice's coupling capacitor over its gate node's largest capacitance (`doc/tank.md`) | coupling_ratio |
+
+The model bench at tt also runs the jitter budget (`model/jitter.py`,
+`doc/jitter.md`): the oscillator's impulse sensitivity from 24 charge kicks
+in one transient against an unkicked run, each device's noise from `.noise`
+at 16 points of the cycle, and the pump, bias, R1, varactor bias resistors
+and dividers from `.noise`, each through the loop's transfer function with
+the parameters that the bench measured, integrated from 10 kHz to 80 MHz.
+It is an estimate, and it never uses the jitter of a noiseless transient.
 
 The loop bench (`benches/loop.py`) finds the band code by the binary search
 that the logic runs and presets the tuning voltage from short runs of the
