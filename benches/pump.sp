@@ -50,12 +50,18 @@ vq vcp vctrl 0
 xlpf vctrl 0 naplo_lpf
 xw_vctrl vctrl 0 cparasitic c=20f
 
-* tank with its nodes held by the coil, as at loop frequencies, at the core's mean level
-vb0 b0 0 0
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 {vdd}
-vb4 b4 0 0
+* tank with its nodes held by the coil, as at loop frequencies, at the core's mean level,
+* and its band bits behind 200 ohm as a logic output drives them
+vb0 b0src 0 0
+vb1 b1src 0 {vdd}
+vb2 b2src 0 {vdd}
+vb3 b3src 0 {vdd}
+vb4 b4src 0 0
+rb0 b0src b0 200
+rb1 b1src b1 200
+rb2 b2src b2 200
+rb3 b3src b3 200
+rb4 b4src b4 200
 xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
 xcoil tankp tankn ct 0 naplo_coil
 vct ct 0 {vct}

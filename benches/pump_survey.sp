@@ -52,11 +52,16 @@ xcp2 vdd_c2 0 up2 upb2 dn2 dnb2 icp_ref2 sel0 sel1 sel2 hold2 preset vpreset2 vc
 vq vcp2out vctrl 0
 xlpf vctrl 0 naplo_lpf
 xw_vctrl vctrl 0 cparasitic c=20f
-vb0 b0 0 0
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 {vdd}
-vb4 b4 0 0
+vb0 b0src 0 0
+vb1 b1src 0 {vdd}
+vb2 b2src 0 {vdd}
+vb3 b3src 0 {vdd}
+vb4 b4src 0 0
+rb0 b0src b0 200
+rb1 b1src b1 200
+rb2 b2src b2 200
+rb3 b3src b3 200
+rb4 b4src b4 200
 xtank tankp tankn vctrl b0 b1 b2 b3 b4 0 naplo_tank
 xcoil tankp tankn ct 0 naplo_coil
 vct ct 0 0.5

@@ -7,9 +7,11 @@ model, length and options and join the same two diffusion nets are one device
 with ng fingers: the merged line carries their total width, their count as ng,
 and each diffusion net's summed area and perimeter (the kit's model takes given
 areas as totals, with no adjustment for ng). A device whose drain, source and bulk
-are one net (a varactor) has its junctions shorted, and Magic gives it the whole
-net's diffusion, substrate ties included; it keeps no areas, so the kit's model
-takes its own estimate from w, l and ng. Every other line is kept as it is.
+are one net (a varactor) is written as the schematic writes it (w, l, ng and its
+options, without areas or pre_layout=0): its junctions are shorted, Magic gives
+one of its fingers the whole net's diffusion, substrate ties included, and the
+kit's rfmode=1 model with pre_layout=0 stalls ngspice's first time step in
+mismatch samples. Every other line is kept as it is.
 """
 import re
 import sys
@@ -75,10 +77,13 @@ def merged_line(devices):
             area[node] = area.get(node, 0.0) + value(parameters.get(area_key, "0"))
             perimeter[node] = perimeter.get(node, 0.0) + value(parameters.get(perimeter_key, "0"))
     words = [first["name"], drain, gate, source, bulk, first["model"]]
-    if not drain == source == bulk:
-        words += [f"ad={area[drain]:.6g}", f"pd={perimeter[drain]:.6g}",
-                  f"as={area[source]:.6g}", f"ps={perimeter[source]:.6g}"]
-    words += [f"w={width:.6g}", f"ng={fingers}"]
+    if drain == source == bulk:
+        words += [f"w={width:.6g}", f"ng={fingers}"]
+        words += [f"{key}={text}" for key, text in first["parameters"].items()
+                  if key not in DIFFUSION + ("w", "ng", "m", "pre_layout")]
+        return " ".join(words)
+    words += [f"ad={area[drain]:.6g}", f"pd={perimeter[drain]:.6g}", f"as={area[source]:.6g}",
+              f"ps={perimeter[source]:.6g}", f"w={width:.6g}", f"ng={fingers}"]
     words += [f"{key}={text}" for key, text in first["parameters"].items()
               if key not in DIFFUSION + ("w", "ng", "m")]
     return " ".join(words)

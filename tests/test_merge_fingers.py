@@ -44,10 +44,11 @@ def test_other_gate_or_nets_and_other_lines_are_kept():
     assert "X2 " not in text and "X3 " not in text
 
 
-def test_shorted_varactor_keeps_no_areas():
+def test_shorted_varactor_is_written_as_the_schematic_writes_it():
     text, _, _ = merge_fingers.merge((CASES / "merge_fingers_switch.spice").read_text())
     line = next(line for line in text.splitlines() if line.startswith("X6 "))
-    assert line == "X6 vss b vss vss sg13_hv_nmos w=4e-06 ng=2 l=0.75u pre_layout=0 rfmode=1"
+    # neither the 1084p of the whole vss net nor pre_layout=0 is kept
+    assert line == "X6 vss b vss vss sg13_hv_nmos w=4e-06 ng=2 l=0.75u rfmode=1"
 
 
 def test_garbled_width_fails():

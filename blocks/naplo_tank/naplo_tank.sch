@@ -222,13 +222,13 @@ N 2640 250 2740 250 {}
 N 2740 250 3080 250 {}
 N 3080 250 3180 250 {}
 N 3180 250 3410 250 {}
-T {0.77 pf coupling,
+T {0.82 pf coupling,
 about 8x the varactor} 230 -152 0 1 0.2 0.2 {}
 T {lv slice, 100 ff
 in inversion, c-v step
 near 0.35 v} 355 -100 0 0 0.2 0.2 {}
 T {2.4 kohm gate bias} 230 -90 0 1 0.2 0.2 {}
-T {0.77 pf coupling,
+T {0.82 pf coupling,
 about 8x the varactor} 230 120 0 1 0.2 0.2 {}
 T {lv slice, 100 ff
 in inversion, c-v step
@@ -291,14 +291,14 @@ C {ipin.sym} 2000 330 0 0 {name=p5 lab=b2}
 C {ipin.sym} 2440 330 0 0 {name=p6 lab=b3}
 C {ipin.sym} 2880 330 0 0 {name=p7 lab=b4}
 C {iopin.sym} 60 330 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 -185 0 0 {name=Cclp model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X
-* 0.77 pf coupling, about 8x the varactor}
+C {sg13g2_pr/cap_cmim.sym} 250 -185 0 0 {name=Cclp model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X
+* 0.82 pf coupling, about 7.5x the varactor with its wiring}
 C {sg13g2_pr/rppd.sym} 250 -40 2 0 {name=Rblp w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * 2.4 kohm gate bias}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 270 -70 0 0 {name=Mvlp l=0.5u w=14u ng=7 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X
 * lv slice, 100 ff in inversion, c-v step near 0.35 v}
-C {sg13g2_pr/cap_cmim.sym} 250 185 2 1 {name=Ccln model=cap_cmim w=22.6e-6 l=22.6e-6 m=1 spiceprefix=X
-* 0.77 pf coupling, about 8x the varactor}
+C {sg13g2_pr/cap_cmim.sym} 250 185 2 1 {name=Ccln model=cap_cmim w=23.3e-6 l=23.3e-6 m=1 spiceprefix=X
+* 0.82 pf coupling, about 7.5x the varactor with its wiring}
 C {sg13g2_pr/rppd.sym} 250 40 0 1 {name=Rbln w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * 2.4 kohm gate bias}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 270 70 2 1 {name=Mvln l=0.5u w=14u ng=7 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X

@@ -44,12 +44,14 @@ AXIS_BAR_START = -38.0
 
 # varactor slices under their couplers
 HIGH_COUPLER = (-93.6, 64.0)
-LOW_COUPLER = (-118.4, 64.0)
+LOW_COUPLER = (-119.1, 64.0)
+HIGH_SIDE = 30.8
+LOW_SIDE = 23.3
 HIGH_SLICE = (-93.2, 66.2)
 LOW_SLICE = (-106.0, 66.2)
 VCTRL_EDGE = (-124.6, -124.0)
 BACKBONE = (-123.0, 61.0, 123.0, 62.0)
-COUPLER_TOOTH = (-118.6, 65.0, RAIL[0], 85.0)
+COUPLER_TOOTH = (-119.3, 65.0, RAIL[0], 85.0)
 RAIL_SPAN = (2.0, 85.0)
 
 # fixed capacitor on the axis
@@ -318,10 +320,10 @@ def tank_half(kit, layout):
     rect(half, "TopMetal2", RAIL[0], RAIL_SPAN[0], RAIL[1], RAIL_SPAN[1])
 
     # coupling capacitors
-    cmim(kit, half, 30.8, *HIGH_COUPLER)
-    cmim(kit, half, 22.6, *LOW_COUPLER)
+    cmim(kit, half, HIGH_SIDE, *HIGH_COUPLER)
+    cmim(kit, half, LOW_SIDE, *LOW_COUPLER)
     rect(half, "TopMetal2", *COUPLER_TOOTH)
-    for (x, y), side in ((HIGH_COUPLER, 30.8), (LOW_COUPLER, 22.6)):
+    for (x, y), side in ((HIGH_COUPLER, HIGH_SIDE), (LOW_COUPLER, LOW_SIDE)):
         via_array(half, "TopVia2", x + 0.3, COUPLER_TOOTH[1], x + side - 0.3, min(COUPLER_TOOTH[3], y + side - 0.3))
 
     _, high_end = varactor_slice(kit, half, "nmosHV", 52.0, 0.75, 26, *HIGH_SLICE, True)
