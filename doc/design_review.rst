@@ -229,7 +229,10 @@ Review of the first loop
      - CPU seconds of the command benches in the README, from the CI run
        (the deck benches print none, so theirs come from runs outside CI);
        the CI run took 36 minutes on 8 cores and 164 CPU minutes (44 and
-       188 in a later run that shared the machine).
+       188 in a later run that shared the machine). On the drawn tank, with
+       the jitter budget, the charge bench and the tank's configuration, it
+       took 43 minutes and 203 CPU minutes, still over the 30 minutes aimed
+       at.
    * - RV-4
      - The output gate still makes runts at ss_hot over an 18 ps window of
        enable timing.

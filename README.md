@@ -42,7 +42,7 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_lpf | vctrl vss | R1 2.85 kohm rppd and C1 160 pF cmim |
 | naplo_coil | tankp tankn ct vss | 1.0 nH differential, Q 10 at 5.12 GHz, SPICE pi model |
 | naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap, the tail's gate filtered by 5 kohm and 40 pF against the mirror's noise |
-| naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, Cf, and four varactor slices (an lv and an hv NMOS on each side, junctions and bulk at vss), each coupled by cmim of 6.4 to 9.6 times its capacitance and biased through 2.4 kohm rppd; drawn |
+| naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, Cf, and four varactor slices (an lv and an hv NMOS on each side, junctions and bulk at vss), each coupled by cmim (23.3 um square on the lv slices, 30.8 um on the hv) of 6.3 to 9.3 times the capacitance on its gate node, and biased through 2.4 kohm rppd; drawn |
 | naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
 | naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
@@ -83,6 +83,10 @@ one device of 26 fingers. `make build/merged/naplo_tank.spice` therefore runs
 `signoff extract` and merges each device's fingers back into one
 (`layout/merge_fingers.py`: total width, ng, and each diffusion net's summed
 area), and both configurations name that netlist as the tank's `extracted`.
+The four varactors, whose drain, source and bulk are one net, are written
+in the kit's pre-layout form as in the schematic, because with pre_layout=0
+the rfmode model stalled ngspice's first step in mismatch samples
+(`doc/failures/naplo_tank-extracted-varactor-first-step.md`).
 Signoff's lvs matches it against the schematic. The extraction is
 capacitance only. `doc/plots/layout.png` is drawn from the built GDS by
 `layout/naplo_tank/render.py`. Failures met on the way are in
@@ -98,98 +102,108 @@ their parameters measured by the same bench at the same corner.
 
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet) or from
-the real-number model whose parameters the same bench measured on the
-schematics at that corner, as the source column says. The specification's
-rows are from one CI run (`.ci/run` in a fresh clone with an empty HOME, on
-commit 39f8267, whose circuits, benches and logic are those of this
-README's commit), which ended SIGNOFF OPEN on both configurations. An
-earlier CI run on bd3d2f1, before the benches' ngspice runs were gathered
-into one module, gave the same figure for every row. The
-figures give tt, ss_hot and ff_cold in that order.
+Every figure below comes from one CI run (`.ci/run` in a fresh clone with an
+empty HOME, on commit 47112dc, whose circuits, layout, benches and logic are
+those of this README's commit), which ended SIGNOFF OPEN on the whole IP and
+SIGNOFF PASS on the tank. The source column says what was simulated:
+"extracted tank" is every block as its schematic with the tank as its
+extraction (the drawn network, capacitance only, fingers merged), which is
+what every bench of both configurations now simulates; "model" is the
+real-number model whose parameters the same bench measured on that netlist
+at that corner; "extracted" is the tank's network alone. Signoff's own
+table calls the first two "on the schematic", because not every cell is
+drawn. The figures give tt, ss_hot and ff_cold in that order.
 
 | row | limit | tt / ss_hot / ff_cold | bench | source |
 |---|---|---|---|---|
-| range_low | at most 4.99 GHz | 4.684 / 4.531 / 4.827 GHz | vco | schematic |
-| range_high | at least 5.25 GHz | 5.646 / 5.512 / 5.742 GHz | vco | schematic |
-| band_overlap | at least 10% | 71.2 / 68.1 / 73.5% | vco | schematic |
-| ref_spur | at most -42 dBc | -80.2 / -81.5 / -79.1 dBc | spur | schematic |
-| static_phase_error | within 40 ps | -0.3 / -5.1 / +3.9 ps | pump | schematic |
-| static_phase_error_mismatch | within 40 ps | -19.3 to +19.8 ps (mean +-3 sigma, 20 samples at tt) | pump | schematic |
-| power | at most 36 mW | 16.97 mW (13.98 and 20.46 mW at ss_hot and ff_cold, not judged) | loop | schematic |
-| lock_typical | locked | locked, one run of 46 cycles | loop | schematic |
-| lock_corners | locked | locked / locked (two runs) / locked (two runs) | loop | schematic |
-| model_agreement | at most 20% | 14.4 / 12.5 / 9.6% | loop | model against schematic |
-| bandwidth_low | at least 1.5 MHz | 1.693 / 1.880 / 1.762 MHz | model | model |
-| bandwidth_high | at most 3 MHz | 2.581 / 2.520 / 2.701 MHz | model | model |
-| phase_margin | at least 55 deg | 64.0 / 62.4 / 64.6 deg | model | model |
-| cold_start | at most 20 us | 11.28 / 11.22 / 11.33 us | model | model |
-| relock | at most 2 us | 1.166 / 1.322 / 1.147 us | model | model |
+| range_low | at most 4.99 GHz | 4.637 / 4.488 / 4.777 GHz | vco | extracted tank |
+| range_high | at least 5.25 GHz | 5.523 / 5.389 / 5.625 GHz | vco | extracted tank |
+| band_overlap | at least 10% | 73.3 / 70.0 / 76.1% | vco | extracted tank |
+| ref_spur | at most -42 dBc | -82.6 / -81.2 / -80.5 dBc | spur | extracted tank |
+| static_phase_error | within 40 ps | -1.1 / -5.9 / +3.2 ps | pump | extracted tank |
+| static_phase_error_mismatch | within 40 ps | -17.6 to +18.5 ps (mean +-3 sigma, 20 samples at tt) | pump | extracted tank |
+| power | at most 36 mW | 17.30 mW (13.88 and 20.48 mW at ss_hot and ff_cold, not judged) | loop | extracted tank |
+| lock_typical | locked | locked | loop | extracted tank |
+| lock_corners | locked | locked / locked (two runs) / locked (two runs) | loop | extracted tank |
+| model_agreement | at most 20% | 18.1 / 7.9 / 7.0% | loop | model against extracted tank |
+| bandwidth_low | at least 1.5 MHz | 1.789 / 1.886 / 1.822 MHz | model | model |
+| bandwidth_high | at most 3 MHz | 2.652 / 2.654 / 2.684 MHz | model | model |
+| phase_margin | at least 55 deg | 63.1 / 61.0 / 64.1 deg | model | model |
+| cold_start | at most 20 us | 11.60 / 11.40 / 11.61 us | model | model |
+| relock | at most 2 us | 1.416 / 1.491 / 1.134 us | model | model |
+| jitter | at most 1.5 ps | 0.139 ps at tt (an estimate, `doc/jitter.md`) | model | model, with sensitivities and noise from the extracted tank |
 | model_assertions | 0 | 0 / 0 / 0 | model | model |
 | logic_bench | 0 | 0 failures (Icarus and Verilator) | logic | RTL |
 | logic_reset | 0 | 0 unknown outputs | logic | RTL |
-| search_margin (the project's own, DR-3) | at least 50 mV | 126.4 / 88.5 / 238.6 mV | model | model |
+| search_margin (the project's own, DR-3) | at least 50 mV | 156.1 / 127.1 / 235.0 mV | model | model |
+| varactor_upset (stretch) | at most 0.1 | 0.0007 / 0.0013 / 0.0026 | charge | extracted tank |
+| naplo_tank: coupling_ratio | 6 to 10 | 7.38 / 8.65 / 6.29 (lv slices), 7.65 / 9.32 / 6.33 (hv slices) | tank | extracted |
+| naplo_tank: drc, lvs | no errors, match | no errors, match; area 24 770 um² | | extracted |
 | output_pulse, output_pulse_mismatch | at least 40% | not built | | pending |
-| jitter | at most 1.5 ps | not built | | pending |
 | logic_setup_slack, logic_hold_slack, logic_routed | | not built | | pending |
-| naplo_tank: coupling_ratio | | not drawn | | pending |
 
 The same CI run's loop bench gives these figures of the closed loop on
-transistors (`benches/loop.py` inside the `loop` bench, schematic):
+transistors (`benches/loop.py` inside the `loop` bench, extracted tank):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band code found, pump code that the logic sets | 14, 2 | 9, 3 | 19, 4 |
-| preset tuning voltage, its frequency error | 0.6982 V, -0.06 MHz | 0.6454 V, -0.08 MHz | 0.7100 V, -0.01 MHz |
-| oscillator gain at the preset | -296 MHz/V | -308 MHz/V | -268 MHz/V |
-| cycles until the 50 ps step settles | 16 | 14 | 14 |
-| settled phase error (at ss_hot and ff_cold from the behavioural settling run) | -4.1 ps | -3.6 ps | +3.7 ps |
-| movement of the settled error over the judged 20 cycles | 0.2 ps | 0.3 ps | 0.3 ps |
-| lock time from the step | 0.075 us | | |
+| band code found, pump code that the logic sets | 11, 4 | 6, 2 | 16, 4 |
+| preset tuning voltage, its frequency error | 0.6732 V, -0.06 MHz | 0.6249 V, -0.06 MHz | 0.6494 V, -0.07 MHz |
+| cycles until the 50 ps step settles | 13 | 16 | 14 |
+| settled phase error (at ss_hot and ff_cold from the behavioural settling run) | -4.3 ps | -4.1 ps | +3.0 ps |
+| movement of the settled error over the judged 20 cycles | 1.9 ps | | |
+| lock time from the step | 0.056 us | | |
 
-Block figures from `signoff sim signoff/naplo.toml BENCH --corner tt`
-(schematic) are collected in `doc/static_phase_error.md` (pump, spur, pump
-survey and pump paths), `doc/crossings.md` (the crossings of the
-specification's ranges), `doc/model.md` (the blocks that the model
-measures) and `doc/loop_profile.md`. The bias gives 50.0 uA (CML), 99.6 uA
-(tail) and 49.8 uA (pump) at tt. The PFD's reset pulse is 211 ps at tt
-(pump_survey). The divider's delay from tank to fb is 0.49 ns at tt and
-0.75 ns at ss_hot (loop_transistor). The oscillator's gain spreads from -206 to
--345 MHz/V over the bands and corners (vco), which the pump code by band
-takes up.
-The plots are generated and committed: `doc/plots/tuning.png` by
-`benches/plot_tuning.py` from the vco bench at every corner, and
-`doc/plots/lock_transient.png` by `benches/plot_lock.py` from the CI run's
-loop bench at tt.
+Block figures from `signoff sim signoff/naplo.toml BENCH --corner tt` on the
+schematics, from before the tank was drawn, are collected in
+`doc/static_phase_error.md` (pump, spur, pump survey and pump paths),
+`doc/crossings.md` (the crossings of the specification's ranges),
+`doc/model.md` (the blocks that the model measures) and
+`doc/loop_profile.md`. The tank's benches are described in `doc/tank.md`
+and the jitter budget in `doc/jitter.md`. The bias gives 50.0 uA (CML),
+99.6 uA (tail) and 49.8 uA (pump) at tt. The PFD's reset pulse is 211 ps at
+tt (pump_survey). The divider's delay from tank to fb is 0.49 ns at tt and
+0.75 ns at ss_hot (loop_transistor). On the extracted tank the oscillator's
+gain over the window spreads from -227 to -306 MHz/V at tt (vco, before the
+low coupling capacitors grew to 23.3 um), which the pump code by band takes
+up.
+The plots are generated and committed, from the same CI run's folders:
+`doc/plots/tuning.png` by `benches/plot_tuning.py` from the vco bench at
+every corner, `doc/plots/lock_transient.png` by `benches/plot_lock.py` from
+the loop bench at tt, and `doc/plots/phase_noise.png` by
+`benches/plot_phase_noise.py` from the model bench at tt.
+`doc/plots/layout.png` is drawn from this commit's GDS.
 
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
 
 ## CPU time
 
-CPU seconds of each bench at each corner, from the figures that each command
-bench prints, in the two CI runs. The run on bd3d2f1 had the machine to
-itself. The run on 39f8267 shared it for its first 20 minutes with a
-transistor loop run at tt, which slowed every simulation, so its figures are
-the higher ones.
+CPU seconds of the command benches at each corner, from the figures that
+each prints, in the CI run on 47112dc. The machine was shared with two
+other simulations in the run's first minutes.
 
-| bench | bd3d2f1: tt / ss_hot / ff_cold | 39f8267: tt / ss_hot / ff_cold |
-|---|---|---|
-| loop (model bench, transistor loop, comparison) | 1367 / 1243 / 1364 | 1730 / 1562 / 1724 |
-| of which the transistor loop | 1043 / 944 / 1024 | 1371 / 1190 / 1348 |
-| model | 266 / 253 / 255 | 310 / 293 / 293 |
-| spur | 189 / 179 / 193 (user time only) | 192 / 183 / 194 |
-| logic (no corner) | 169 | 207 |
+| bench | tt / ss_hot / ff_cold |
+|---|---|
+| loop: block measurements, of which the transistor loop | about 1650 in all at tt; transistor loop 1275 / 1132 / 1162 |
+| model (block measurements, loop equations, model runs) | about 290 a corner, and the jitter budget about 580 more at tt |
+| spur | 149 / 142 / 152 |
+| charge | 43 / 35 / 36 |
+| logic (no corner) | 210 (build 49, Icarus 151, Verilator 10) |
 
-The run on bd3d2f1 took 36 minutes on 8 cores and 164 CPU minutes in all
-(netlists, tests, both sign-offs and the three faults), the run on 39f8267
-44 minutes and 188 CPU minutes. The loop bench at tt came within 70 s of the
-30-minute budget in the slowed run.
+The run took 43 minutes on 8 cores and 203 CPU minutes in all (netlists,
+tests, the tank's GDS and extraction, both sign-offs side by side and the
+four faults). That is more than the 30 minutes that CI should take on 8
+cores. signoff starts its benches in the order of the rows in the locked
+limits, so the loop bench, the longest at about 27 minutes a corner, starts
+only after the vco, spur and pump benches with the pump's 20 mismatch
+samples, and the three faults run after every bench. Earlier CI runs, on the
+schematics alone, took 36 and 44 minutes.
 
 The deck benches print no CPU figure. Outside CI the vco bench took about
-545 s at tt, and the pump bench 44, 82 and 84 s at tt, ss_hot and ff_cold,
-with about 1000 s for its 20 mismatch samples (read from the run folders'
-time stamps, not from CPU counters).
+11 minutes of wall time a corner on the extracted tank on a shared machine,
+and the pump bench's 20 mismatch samples about 4 minutes of wall time with
+signoff's parallel runs.
 
 ## Building and checking
 

@@ -106,15 +106,14 @@ rms jitter alone in fs, 10 kHz to 80 MHz, closed loop.
 | assumed reference alone | 26.3 | 26.4 |
 | jitter_with_reference_ps | 0.2307 ps | 0.1410 ps |
 
-On the drawn tank (extracted, with its fingers merged, the netlist that the configuration simulates), the
-same bench at tt (`signoff sim signoff/naplo.toml model --corner tt`, on the circuits of the CI run that
-the README cites) gives the following shares in fs: tail mirror 91.4, pump 65.7, loop filter R1 53.8, core
-pair 45.7, dividers 42.9, coil 33.4, varactor bias resistors 29.4, tail 26.6, bias 23.7, varactors 16.2,
-bank switches 11.0, and 0.0 for the extraction's 1e15 ohm ties of floating wiring. jitter_rms_ps is
-0.1522 ps and jitter_with_reference_ps 0.1542 ps (the assumed reference alone 25.1 fs). The band that
-locks at tt moved with the extraction, and the tuning sensitivities by gate node are -39.6, -37.7, -118.2
-and -100.7 MHz/V. The tail mirror's share rose from 62 to 91 fs because the dc sensitivity rose to
--6.2e-5 rad/fC at the new band.
+On the drawn tank (extracted, with its fingers merged and the varactors in the kit's pre-layout form, the
+netlist that the configuration simulates), the model bench at tt of the CI run that the README cites
+(commit 47112dc) gives the following shares in fs: tail mirror 69.8, pump 60.1, core pair 52.5, loop
+filter R1 48.1, dividers 44.2, coil 35.2, varactor bias resistors 28.4, tail 24.8, bias 24.7, varactors
+17.9, bank switches 11.8, and 0.0 for the extraction's 1e15 ohm ties of floating wiring. jitter_rms_ps is
+0.1387 ps and jitter_with_reference_ps 0.1411 ps (the assumed reference alone 25.7 fs). The band that
+locks at tt moved with the extraction (band 11 against 14 on the schematic). `doc/plots/phase_noise.png`
+is drawn from that run.
 
 Figures of the same runs (with the filter):
 
@@ -126,9 +125,8 @@ Figures of the same runs (with the filter):
 | tuning sensitivity by gate node, glp, gln, ghp, ghn | -25.8, -24.4, -124.6, -107.0 MHz/V |
 | edge jitter of the CML, TSPC and divide-by-8 stages | 67, 173, 14 fs |
 
-`doc/plots/phase_noise.png` shows the closed-loop phase noise by source with the filter, drawn by
-`benches/plot_phase_noise.py` from that run's `phase_noise.csv`. `make doc/plots/phase_noise.png` runs
-the model bench at tt into `build/model_tt` and draws the plot from there.
+`make doc/plots/phase_noise.png` runs the model bench at tt into `build/model_tt` and draws the
+closed-loop phase noise by source with `benches/plot_phase_noise.py` from that run's `phase_noise.csv`.
 
 ## Tail gate filter
 

@@ -18,11 +18,11 @@ The bench prints `coupling_ratio` four times (glp, gln, ghp, ghn in that order),
 
 | corner | schematic: lv / hv slices | extracted: lv / hv slices |
 |---|---|---|
-| tt | 7.638 / 8.875 | 7.542 / 7.883 |
-| ss_hot | 9.016 / 11.017 | 8.840 / 9.633 |
-| ff_cold | 6.474 / 7.251 | 6.428 / 6.516 |
+| tt | 7.638 / 8.875 | 7.377 / 7.646 |
+| ss_hot | 9.016 / 11.017 | 8.647 / 9.322 |
+| ff_cold | 6.474 / 7.251 | 6.288 / 6.330 |
 
-The limits are 6 and 10. The p and n slices of each kind agree to the fourth digit. An AC run of the low varactor with its bias resistor alone, and of its coupling capacitor alone, at tt and 0.9 V gave 7.641 against the bench's 7.638 on the schematic. The schematic figures come from `signoff sim signoff/naplo_tank.toml tank --corner CORNER --schematic`, and the extracted figures from the same command without `--schematic`, on the drawn tank with its fingers merged (the netlist that both configurations simulate). On the schematic the high-threshold slices miss at ss_hot (`doc/failures/naplo_tank-hv-coupling-ss-hot.md`). The extraction adds wiring to every gate node (9.9 fF from each low gate node and 26 fF from each high one to vss), which brings the high slices inside the row at ss_hot. Magic's own netlist, finger by finger, gave 5.83 for the low slices at ff_cold, because the kit's model corrects every single-finger rfmode device (`doc/failures/naplo_tank-layout-gate-node-load.md`). The narrowest margins are the high slices at ss_hot (3.7% under 10) and the low slices at ff_cold (7% over 6).
+The limits are 6 and 10. The p and n slices of each kind agree to the fourth digit. The schematic figures are of the first tank (low coupling capacitors of 22.6 um, `signoff sim signoff/naplo_tank.toml tank --corner CORNER --schematic`). The extracted figures are of the drawn tank with its low coupling capacitors at 23.3 um, from `signoff run signoff/naplo_tank.toml` on the netlist that both configurations simulate (Magic's extraction with each device's fingers merged and the varactors in the kit's pre-layout form). On the first schematic the high-threshold slices missed at ss_hot (`doc/failures/naplo_tank-hv-coupling-ss-hot.md`). The extraction adds wiring to every gate node (9.9 fF from each low gate node and 26 fF from each high one to vss), which brought the high slices inside the row at ss_hot and the low ones under it at ff_cold, so the low coupling capacitors grew (`doc/failures/naplo_tank-layout-gate-node-load.md`, `doc/failures/naplo_tank-extracted-varactor-first-step.md`). The narrowest margins are the low slices at ff_cold (4.8% over 6) and the high slices at ss_hot (6.8% under 10).
 
 ## Charge pulse
 

@@ -6,4 +6,4 @@ With the fingers merged back into one device each (`python3 layout/merge_fingers
 
 The hv varactor also simulates differently once it is written finger by finger. A single-device AC run at 5.12 GHz, tt, 27 C gives 68.5, 87.3 and 168.6 fF at 0.3, 0.6 and 0.9 V for 26 fingers of w=2u with Magic's areas, against 38.7, 69.1 and 160.1 fF for the schematic's w=52u ng=26 and 30.8, 62.2 and 154.3 fF for the merged device with summed areas. The lv varactor agrees within 2%.
 
-Both configurations now name the merged netlist as the tank's `extracted` (`make build/merged/naplo_tank.spice` runs `signoff extract` and the merge), and the vco bench feeds the band bits through 200 ohm, as a logic output drives them. With both, the vco bench ran at tt, ss_hot and ff_cold to its end in about 11 minutes each on a shared machine. A merged varactor keeps no junction areas, because its drain, source and bulk are one net and Magic had given one of its fingers the whole vss net's diffusion.
+Both configurations now name the merged netlist as the tank's `extracted` (`make build/merged/naplo_tank.spice` runs `signoff extract` and the merge), and the vco bench feeds the band bits through 200 ohm, as a logic output drives them. With both, the vco bench ran at tt, ss_hot and ff_cold to its end in about 11 minutes each on a shared machine. A merged varactor is written as the schematic writes it, because its drain, source and bulk are one net, Magic had given one of its fingers the whole vss net's diffusion, and pre_layout=0 stalled mismatch samples (doc/failures/naplo_tank-extracted-varactor-first-step.md).
