@@ -54,10 +54,10 @@ The ngspice control block stops at 8 ns, runs on to the next rising crossing of 
 | tt | schematic | -0.313 | -222.4 | 0.00141 | 0.117 / 0.093 | 5.120 / 5.227 | 21 |
 | ss_hot | schematic | -0.365 | -226.0 | 0.00162 | 0.076 / 0.049 | 4.956 / 5.074 | 20 |
 | ff_cold | schematic | +0.388 | -214.5 | 0.00181 | 0.110 / 0.174 | 5.257 / 5.357 | 28 |
-| tt | extracted | -0.368 | -174.4 | 0.00211 | 0.084 / 0.062 | 4.989 / 5.069 | 157 |
-| ss_hot | extracted | +0.384 | -175.1 | 0.00219 | 0.089 / 0.072 | 4.837 / 4.924 | 95 |
-| ff_cold | extracted | -0.445 | -175.1 | 0.00254 | 0.146 / 0.118 | 5.114 / 5.191 | 107 |
+| tt | extracted | -0.149 | -202.3 | 0.00073 | 0.089 / 0.099 | 5.028 / 5.127 | 43 |
+| ss_hot | extracted | +0.267 | -209.6 | 0.00127 | 0.057 / 0.080 | 4.867 / 4.977 | 35 |
+| ff_cold | extracted | -0.505 | -194.2 | 0.00260 | 0.118 / 0.172 | 5.164 / 5.256 | 36 |
 
-The row's limit is 0.1. The schematic rows come from `signoff sim signoff/naplo.toml charge --corner CORNER --schematic` and the extracted rows from the same command without `--schematic`, with the drawn tank as it stood during this work. Both used the work tree's naplo_vco_core, whose tail mirror had just gained an RC filter. CPU seconds vary with the machine's load (the extracted tt run shared it with three other simulations). A first form of the bench compared each struck run with a separate unstruck run at 2 ps steps and gave -0.334 and -222.6 MHz (ratio 0.0015) on the schematic at tt, before the tail filter, in 176 CPU seconds.
+The row's limit is 0.1. The schematic rows come from `signoff sim signoff/naplo.toml charge --corner CORNER --schematic` on the first tank (low coupling capacitors of 22.6 um), with the tail gate filter in naplo_vco_core. The extracted rows come from the CI run on commit 47112dc, on the drawn tank as both configurations simulate it. CPU seconds vary with the machine's load. A first form of the bench compared each struck run with a separate unstruck run at 2 ps steps and gave -0.334 and -222.6 MHz (ratio 0.0015) on the schematic at tt, before the tail filter, in 176 CPU seconds.
 
 The grounded run's excursion is the ground bounce of the pulse through the grid and the bond wire, and in the first form's run at tt it lasted two cycles. It stands three to five times above the floor, and its sign changes from corner to corner, so it is known to about 0.1 MHz. The tuning run's excursion comes from vctrl, which fell from 0.6 V to about -0.34 V within 0.4 ns in the first form's run and recovered through R1 in about 3 ns. The 0.5 pC then left on C1 (3 mV) kept the frequency about 0.15 MHz low for the rest of the first form's tuning run at tt. Neither run includes a strike on a bank switch, the core or the bias.
