@@ -116,6 +116,8 @@ loop_transistor: netlists build/python.stamp build/merged/naplo_tank.spice
 REDRAW_BASE ?= 0f1dc66
 REDRAW_BASE_naplo_tank ?= e1fa7bf
 REDRAW_BASE_naplo_vco_core ?= ff26089
+# sizes changed on purpose after the redraw, applied to the netlist before it
+REDRAW_EDIT_naplo_tank ?= s/^XCcl\([pn]\) \(.*\) w=22.6e-6 l=22.6e-6/XCcl\1 \2 w=23.3e-6 l=23.3e-6/
 
 .PHONY: compare_netlists
 compare_netlists: netlists
@@ -129,7 +131,9 @@ compare_netlists: netlists
 	    (cd build/redraw/$$cell && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	        -o . -N before.spice $$cell.sch) || exit 1; \
 	    sed -e 's/^\*\*\.subckt /.subckt /' build/redraw/$$cell/before.spice | grep -v '^\*' \
-	        | grep -v -e '^\.end$$' -e '^\*\*\.ends' | sort > build/redraw/$$cell/before.sorted; \
+	        | grep -v -e '^\.end$$' -e '^\*\*\.ends' > build/redraw/$$cell/before.lines; \
+	    edit='$(REDRAW_EDIT_naplo_tank)'; [ "$$cell" = naplo_tank ] || edit=''; \
+	    sed -e "$$edit" build/redraw/$$cell/before.lines | sort > build/redraw/$$cell/before.sorted; \
 	    grep -v -e '^\*' -e '^\.ends' build/netlist/$$cell.spice | sort > build/redraw/$$cell/after.sorted; \
 	    if [ ! -s build/redraw/$$cell/after.sorted ]; then echo "$$cell: empty netlist"; status=1; \
 	    elif cmp -s build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted; then echo "$$cell: same devices"; \

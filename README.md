@@ -54,7 +54,10 @@ with its rails at the top and bottom, the signal from left to right and the
 reasons for the sizes beside the devices. They were redrawn from device
 grids with their netlists unchanged: `make compare_netlists` netlists every
 leaf and compares its sorted device lines with those before the redraw, and
-says "same devices" for all eleven.
+says "same devices" for all eleven. The target applies the one change made on
+purpose after the redraw (the tank's low coupling capacitors, 22.6 to
+23.3 um) to the netlist before it, and compares the oscillator core with
+its netlist once the tail's gate filter was added.
 
 ## Layout
 
