@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_save  # noqa: E402
+
 
 def main(folder, output):
     folder = Path(folder)
@@ -32,8 +35,7 @@ def main(folder, output):
     top.set_title(f"NAPLO closed loop on transistors from a {phase[0, 1] * 1e12:.0f} ps step, typical (extracted tank)",
                   fontsize=9)
     figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
+    plot_save.save(figure, output, palette=False)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
-from PIL import Image  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_save  # noqa: E402
 
 
 def read_table(path):
@@ -52,11 +54,7 @@ def main(table, output):
     axis.set_title("NAPLO closed-loop phase noise by source at tt, model bench jitter budget\n"
                    "an estimate from charge kicks and .noise, schematic blocks with the extracted tank", fontsize=8)
     figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
-
-    # a 64-colour palette keeps the committed picture small
-    Image.open(output).convert("RGB").quantize(64).save(output, optimize=True)
+    plot_save.save(figure, output)
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plot_save  # noqa: E402
 import vco_tuning  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -39,11 +39,7 @@ def main(folder, output):
     figure.suptitle("NAPLO oscillator tuning over 0.3 V to vdd-0.3 V, vco bench (extracted tank); shaded: 4.99 to 5.25 GHz",
                     fontsize=8)
     figure.tight_layout()
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=90)
-
-    # a 64-colour palette keeps the committed picture small
-    Image.open(output).convert("RGB").quantize(64).save(output, optimize=True)
+    plot_save.save(figure, output)
 
 
 if __name__ == "__main__":
