@@ -72,11 +72,11 @@ four 50 um segments. The coil stays a pi model outside the cell.
 
 | figure | value | from |
 |---|---|---|
-| area | 24 770 um² (249.2 x 99.4 um) | signoff's lvs (naplo_tank.area_um2) |
-| DRC | no errors in the kit's KLayout deck | `signoff run signoff/naplo_tank.toml` |
-| LVS | match, 48 devices and 9 ports (Magic and netgen) | the same |
-| wiring capacitance | 785 fF in all | pex (naplo_tank.wiring_fF) |
-| layout fault | tank_bias_contact, the vctrl contact of each varactor bias resistor left out, caught by lvs | the same |
+| area | 24 770 um² (249.2 x 99.4 um) | lvs (naplo_tank.area_um2) of `signoff run signoff/naplo_tank.toml` in the CI run on 47112dc |
+| DRC | no errors in the kit's KLayout deck | the same run |
+| LVS | match (Magic and netgen; 48 devices and 9 ports in a run of `signoff run signoff/naplo_tank.toml` outside CI on the first drawn layout) | the same run |
+| wiring capacitance | 785 fF in all | pex (naplo_tank.wiring_fF) in a run outside CI on the first drawn layout, before the low coupling capacitors grew |
+| layout fault | tank_bias_contact, the vctrl contact of each varactor bias resistor left out, caught by lvs | the same CI run |
 
 Magic writes every gate finger as a device, so the tank's 19 transistors come
 back as 407 and the oscillator bench ran past its 30 minutes. With rfmode=1
@@ -197,7 +197,8 @@ other simulations in the run's first minutes.
 The run took 43 minutes on 8 cores and 203 CPU minutes in all (netlists,
 tests, the tank's GDS and extraction, both sign-offs side by side and the
 four faults). That is more than the 30 minutes that CI should take on 8
-cores. signoff starts its benches in the order of the rows in the locked
+cores, and just over the architecture's budget of about 200 CPU minutes,
+which keeps a 2-core machine inside CI's two hours. signoff starts its benches in the order of the rows in the locked
 limits, so the loop bench, the longest at about 27 minutes a corner, starts
 only after the vco, spur and pump benches with the pump's 20 mismatch
 samples, and the three faults run after every bench. Earlier CI runs, on the
