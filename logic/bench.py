@@ -14,7 +14,7 @@ TESTBENCH = ROOT / "logic" / "tb" / "tb_naplo_logic.sv"
 PARAMS = ROOT / "tests" / "cases" / "logic_params.txt"
 BAND_TABLE = ROOT / "tests" / "cases" / "logic_band_table.txt"
 TOP = "tb_naplo_logic"
-OUTPUT_BITS = 24
+OUTPUT_BITS = 25
 
 # every case runs in Verilator; the ones marked True also in Icarus, which
 # takes about 0.2 CPU seconds for each microsecond of locked loop

@@ -26,7 +26,7 @@ module naplo_logic #(
   output logic [7:0] prdata,
   output logic [4:0] band,
   output logic [2:0] icp_sel,
-  output logic      pd_bias, pd, hold, preset, div_rst, out_en, pe_clr, ready
+  output logic      pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready
 );
 
   // Pump current code by band code, code 31 first (90 uA x (code + 3)), set from
@@ -43,15 +43,15 @@ module naplo_logic #(
   logic clk80_rst_n, fb2_rst_n, pclk_rst_n;
 
   // settings in pclk and their clk80 copies
-  logic run_p, auto_recal_p, out_en_req_p, force_band_p, auto_icp_p;
+  logic run_p, auto_recal_p, out_en_req_p, quad_en_req_p, force_band_p, auto_icp_p;
   logic [4:0] forced_code_p;
   logic [2:0] icp_manual_p;
-  logic run, auto_recal, out_en_req, force_band, auto_icp;
+  logic run, auto_recal, out_en_req, quad_en_req, force_band, auto_icp;
   logic [4:0] forced_code;
   logic [2:0] icp_manual;
 
   // clk80 state and its pclk copy
-  logic band_valid, pd_core, hold_core, out_en_core, window, lock_enable, cal_fail, loss_toggle;
+  logic band_valid, pd_core, hold_core, out_en_core, out_en_q_core, window, lock_enable, cal_fail, loss_toggle;
   logic locked, loss, count_busy, ref_toggle, lor;
   logic [1:0] phase;
   logic [8:0] count, count_last;
@@ -84,7 +84,8 @@ module naplo_logic #(
   ) registers (
     .pclk(pclk), .rst_n(pclk_rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata),
-    .run(run_p), .auto_recal(auto_recal_p), .out_en_req(out_en_req_p), .force_band(force_band_p),
+    .run(run_p), .auto_recal(auto_recal_p), .out_en_req(out_en_req_p), .quad_en_req(quad_en_req_p),
+    .force_band(force_band_p),
     .auto_icp(auto_icp_p), .forced_code(forced_code_p), .icp_manual(icp_manual_p),
     .status_load(status_load), .band(band_p), .band_valid(band_valid_p), .icp_sel(icp_sel_p),
     .phase(phase_p), .locked(locked_p), .ready(ready_p), .cal_fail(cal_fail_p),
@@ -93,13 +94,13 @@ module naplo_logic #(
   );
 
   naplo_word_sync #(
-    .WIDTH(13),
-    .RESET_VALUE({3'd4, 5'd16, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1})
+    .WIDTH(14),
+    .RESET_VALUE({1'b0, 3'd4, 5'd16, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1})
   ) settings_crossing (
     .src_clk(pclk), .src_rst_n(pclk_rst_n),
-    .src_data({icp_manual_p, forced_code_p, auto_icp_p, force_band_p, out_en_req_p, auto_recal_p, run_p}),
+    .src_data({quad_en_req_p, icp_manual_p, forced_code_p, auto_icp_p, force_band_p, out_en_req_p, auto_recal_p, run_p}),
     .dst_clk(clk80), .dst_rst_n(clk80_rst_n),
-    .dst_data({icp_manual, forced_code, auto_icp, force_band, out_en_req, auto_recal, run}),
+    .dst_data({quad_en_req, icp_manual, forced_code, auto_icp, force_band, out_en_req, auto_recal, run}),
     .dst_load()
   );
 
@@ -155,10 +156,18 @@ module naplo_logic #(
     else
       icp_sel <= icp_manual;
 
+  // the quadrature output follows out_en while CTRL asks for it
+  always_ff @(posedge clk80 or negedge clk80_rst_n)
+    if (!clk80_rst_n)
+      out_en_q_core <= 1'b0;
+    else
+      out_en_q_core <= out_en_core && quad_en_req;
+
   // loss of reference acts at once, without waiting for clk80
   assign pd     = pd_core;
   assign hold   = hold_core || lor;
-  assign out_en = out_en_core && !lor;
+  assign out_en   = out_en_core && !lor;
+  assign out_en_q = out_en_q_core && !lor;
   assign ready  = out_en_core && !lor;
 
 endmodule

@@ -16,6 +16,7 @@ module naplo_regs #(
   output logic       run,
   output logic       auto_recal,
   output logic       out_en_req,
+  output logic       quad_en_req,
   output logic       force_band,
   output logic       auto_icp,
   output logic [4:0] forced_code,
@@ -53,13 +54,14 @@ module naplo_regs #(
       run         <= 1'b1;
       auto_recal  <= 1'b1;
       out_en_req  <= 1'b1;
+      quad_en_req <= 1'b0;
       force_band  <= 1'b0;
       auto_icp    <= 1'b1;
       forced_code <= 5'd16;
       icp_manual  <= 3'd4;
     end else if (write) begin
       case (paddr)
-        4'd0: {auto_icp, force_band, out_en_req, auto_recal, run} <= pwdata[4:0];
+        4'd0: {quad_en_req, auto_icp, force_band, out_en_req, auto_recal, run} <= pwdata[5:0];
         4'd1: forced_code <= pwdata[4:0];
         4'd2: icp_manual  <= pwdata[2:0];
         default: ;
@@ -119,7 +121,7 @@ module naplo_regs #(
     prdata = '0;
     if (psel && !pwrite)
       case (paddr)
-        4'd0: prdata = {3'b000, auto_icp, force_band, out_en_req, auto_recal, run};
+        4'd0: prdata = {2'b00, quad_en_req, auto_icp, force_band, out_en_req, auto_recal, run};
         4'd1: prdata = {band_valid, 2'b00, band};
         4'd2: prdata = {1'b0, icp_sel, 1'b0, icp_manual};
         4'd3: prdata = {phase, no_ref, cal_fail_sticky, lor_sticky, lol_sticky, ready && !lor_sync, locked};

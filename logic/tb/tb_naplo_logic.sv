@@ -21,7 +21,7 @@ module tb_naplo_logic;
   wire [7:0] prdata;
   wire [4:0] band;
   wire [2:0] icp_sel;
-  wire pd_bias, pd, hold, preset, div_rst, out_en, pe_clr, ready;
+  wire pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready;
   wire fb, fb2, pe, out_active;
   real vctrl, freq;
 
@@ -30,7 +30,7 @@ module tb_naplo_logic;
     .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .band(band), .icp_sel(icp_sel),
     .pd_bias(pd_bias), .pd(pd), .hold(hold), .preset(preset), .div_rst(div_rst),
-    .out_en(out_en), .pe_clr(pe_clr), .ready(ready)
+    .out_en(out_en), .out_en_q(out_en_q), .pe_clr(pe_clr), .ready(ready)
   );
 
   naplo_analog analog (
@@ -169,14 +169,14 @@ module tb_naplo_logic;
 
   // outputs must never be unknown once reset has been applied (four-state simulators)
   bit reset_applied = 1'b0;
-  logic [23:0] unknown_mask = '0;
+  logic [24:0] unknown_mask = '0;
 
 `ifndef VERILATOR
-  wire [23:0] outputs_now = {prdata, band, icp_sel, pd_bias, pd, hold, preset, div_rst, out_en, pe_clr, ready};
+  wire [24:0] outputs_now = {prdata, band, icp_sel, pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready};
 
   always @(negedge pclk or negedge refclk)
     if (reset_applied)
-      for (int index = 0; index < 24; index++)
+      for (int index = 0; index < 25; index++)
         if (outputs_now[index] !== 1'b0 && outputs_now[index] !== 1'b1)
           unknown_mask[index] = 1'b1;
 `endif
@@ -411,7 +411,19 @@ module tb_naplo_logic;
     expect_status("STATUS without out_en_req", 8'b10_0_0_0_0_0_1, 8'hff);
     apb_write(CTRL, 8'h17);
     #(1.0 * US);
-    check("out_en_req set", out_en === 1'b1 && ready === 1'b1, $sformatf("out_en %b ready %b", out_en, ready));
+    check("out_en_req set", out_en === 1'b1 && ready === 1'b1 && out_en_q === 1'b0,
+          $sformatf("out_en %b ready %b out_en_q %b", out_en, ready, out_en_q));
+    apb_write(CTRL, 8'h37);
+    #(1.0 * US);
+    apb_read(CTRL, value);
+    check("quad_en_req set", out_en_q === 1'b1 && out_en === 1'b1 && value === 8'h37,
+          $sformatf("out_en_q %b out_en %b CTRL %h", out_en_q, out_en, value));
+    apb_write(CTRL, 8'h33);
+    #(1.0 * US);
+    check("out_en_req cleared with quad_en_req set", out_en_q === 1'b0 && out_en === 1'b0,
+          $sformatf("out_en_q %b out_en %b", out_en_q, out_en));
+    apb_write(CTRL, 8'h17);
+    #(1.0 * US);
     apb_write(CTRL, 8'h16);
     #(1.0 * US);
     check("run cleared", pd === 1'b1 && out_en === 1'b0 && t_pd_rise - t_out_en_fall >= 4.0 * 2.0 * ref_period,

@@ -40,6 +40,7 @@ is synchronised in its own clock domain.
 | preset | out | tuning voltage preset to vdd/2 |
 | div_rst | out | divider reset, which also holds the PFD idle |
 | out_en | out | output gate enable, cleared at once by loss of reference |
+| out_en_q | out | quadrature output gate enable, out_en one clk80 cycle later while quad_en_req is set, cleared at once by loss of reference |
 | pe_clr | out | clears pe |
 | ready | out | locked and output enabled, cleared at once by loss of reference |
 
@@ -66,7 +67,7 @@ shorter than their time; the limits are exact at 160 MHz.
 
 | address | name | bits |
 |---|---|---|
-| 0 | CTRL | 0 run, 1 auto_recal, 2 out_en_req, 3 force_band, 4 auto_icp; reset 0x17 |
+| 0 | CTRL | 0 run, 1 auto_recal, 2 out_en_req, 3 force_band, 4 auto_icp, 5 quad_en_req; reset 0x17 |
 | 1 | BAND | read: 4:0 band in use, 7 band_valid; write: 4:0 forced code (reset 16) |
 | 2 | ICP | read: 2:0 written code, 6:4 icp_sel in use; write: 2:0 code used when auto_icp is 0 (reset 4) |
 | 3 | STATUS | 0 locked, 1 ready, 2 lol, 3 lor, 4 cal_fail, 5 no_ref, 7:6 state; lol, lor and cal_fail are sticky and cleared by writing 1 |
