@@ -167,3 +167,10 @@ doc/plots/layout.png: layout/naplo_tank/render.py build/gds/naplo_tank.gds
 doc/plots/phase_noise.png: benches/plot_phase_noise.py netlists build/python.stamp build/merged/naplo_tank.spice
 	signoff sim signoff/naplo.toml model --corner tt --out build/model_tt
 	$(PYTHON) benches/plot_phase_noise.py build/model_tt/spec/model/tt/phase_noise.csv $@
+
+# datasheet: figure and area tables from a finished sign-off folder, named by RUN
+.PHONY: datasheet
+SIGNOFF_DIR ?= build/signoff
+datasheet:
+	test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="CI run on COMMIT"'; exit 1; }
+	$(PYTHON) doc/results.py $(SIGNOFF_DIR) --run "$(RUN)" --write doc/datasheet.md

@@ -87,8 +87,11 @@ search, 2 while acquiring, locked or waking, and 3 in standby.
 
 With auto_icp set, icp_sel is looked up from the band code in
 `ICP_BY_BAND`, a localparam in `naplo_logic.sv`, because the oscillator's
-gain spreads from about -206 to -345 MHz/V over bands and corners (RV-5). Every
-entry is 4 (630 uA) until the model gives the loop's bandwidth at each band.
+gain spreads from about -206 to -345 MHz/V over bands and corners (RV-5). The
+pump current is 90 uA times (code + 3). The codes were set from the model
+bench's bandwidths at the bands that each corner locks in. They run from 2 at
+the fastest bands (low band codes) to 5 at the slowest. Bands that no corner
+locks in repeat their neighbours' codes.
 
 ## Sequence
 

@@ -1,0 +1,6 @@
+## Results
+
+<!-- results.py figures begin -->
+<!-- results.py figures end -->
+
+More text.
