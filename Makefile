@@ -174,3 +174,8 @@ SIGNOFF_DIR ?= build/signoff
 datasheet:
 	test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="CI run on COMMIT"'; exit 1; }
 	$(PYTHON) doc/results.py $(SIGNOFF_DIR) --run "$(RUN)" --write doc/datasheet.md
+
+# logic flow: synthesis, place and route on sg13g2_stdcell, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	signoff sim signoff/naplo.toml flow --out build/flow_sim

@@ -40,7 +40,7 @@ module naplo_logic #(
   };
 
   logic ref_half, clk80;
-  logic clk80_rst_n, fb2_rst_n, pclk_rst_n;
+  logic refclk_rst_n, clk80_rst_n, fb2_rst_n, pclk_rst_n;
 
   // settings in pclk and their clk80 copies
   logic run_p, auto_recal_p, out_en_req_p, quad_en_req_p, force_band_p, auto_icp_p;
@@ -64,8 +64,10 @@ module naplo_logic #(
   logic [8:0] count_p;
 
   // clk80 is the reference halved
-  always_ff @(posedge refclk or negedge rst_n)
-    if (!rst_n)
+  naplo_reset_sync refclk_reset (.clk(refclk), .rst_n(rst_n), .rst_n_sync(refclk_rst_n));
+
+  always_ff @(posedge refclk or negedge refclk_rst_n)
+    if (!refclk_rst_n)
       ref_half <= 1'b0;
     else
       ref_half <= ~ref_half;

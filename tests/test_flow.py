@@ -1,0 +1,110 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "logic" / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_route_markers_from_the_last_iteration():
+    assert flow.parse_route(read("flow_route.log"), read("flow_route_drc.rpt")) == 2
+    assert flow.parse_route(read("flow_route_clean.log"), "") == 0
+
+
+def test_route_report_that_disagrees_with_the_log_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_route(read("flow_route_clean.log"), read("flow_route_drc.rpt"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_route(read("flow_route.log"), "")
+
+
+def test_route_log_without_a_count_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_route("[INFO DRT-0195] Start 0th optimization iteration.\n", "")
+
+
+def test_check_figures():
+    check = flow.parse_check(read("flow_check.log"))
+    assert check["core_area_um2"] == pytest.approx(65280.3)
+    assert check["die_area_um2"] == pytest.approx(84388.6)
+    assert check["cell_area_um2"] == pytest.approx(30112.4)
+    assert check["cells"] == 1702
+    assert check["unrouted_nets"] == 1
+    assert check["antenna_nets"] == 3
+    assert check["antenna_pins"] == 4
+
+
+def test_truncated_check_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_check(read("flow_check_truncated.log"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_check(read("flow_check.log").replace("[INFO ANT-0002] Found 3 net violations.\n", ""))
+
+
+def test_corner_slack():
+    slow = flow.parse_timing(read("flow_timing_slow.log"), "slow")
+    fast = flow.parse_timing(read("flow_timing_fast.log"), "fast")
+    assert slow == {"setup": pytest.approx(0.4427), "hold": pytest.approx(0.2988), "electrical": 1}
+    assert fast == {"setup": pytest.approx(2.871), "hold": pytest.approx(-0.012), "electrical": 0}
+
+
+def test_worst_over_corners_in_both_orders():
+    slow = {"setup": 0.4427, "hold": 0.2988, "electrical": 0}
+    fast = {"setup": 2.871, "hold": -0.012, "electrical": 0}
+    assert flow.worst_over_corners({"slow": slow, "fast": fast}) == (0.4427, -0.012)
+    assert flow.worst_over_corners({"fast": fast, "slow": slow}) == (0.4427, -0.012)
+    # setup worst at fast, hold worst at slow
+    assert flow.worst_over_corners({"slow": fast, "fast": slow}) == (0.4427, -0.012)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst_over_corners({"slow": {"setup": 1.0, "hold": 1.0, "electrical": 0}})
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(read("flow_timing_garbled.log"), "slow")
+
+
+def test_incomplete_constraints_fail():
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(read("flow_timing_unconstrained.log"), "slow")
+
+
+def test_loaded_net_without_parasitics_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(read("flow_timing_unannotated.log"), "slow")
+
+
+def test_truncated_timing_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(read("flow_timing_truncated.log"), "slow")
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing("", "fast")
+
+
+def test_parasitics_scaled_through_the_units():
+    text = read("flow_parasitics.spef")
+    slow = flow.scale_spef(text, 1.12)
+    fast = flow.scale_spef(text, 0.88)
+    assert "*C_UNIT 1.12 PF" in slow and "*R_UNIT 1.12 OHM" in slow
+    assert "*C_UNIT 0.88 PF" in fast and "*R_UNIT 0.88 OHM" in fast
+    assert slow.count("*D_NET") == text.count("*D_NET")
+
+
+def test_parasitics_without_nets_or_units_fail():
+    text = read("flow_parasitics.spef")
+    with pytest.raises(flow.FlowError):
+        flow.scale_spef(text[:text.index("*D_NET")], 1.12)
+    with pytest.raises(flow.FlowError):
+        flow.scale_spef(text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"), 1.12)

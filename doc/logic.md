@@ -209,3 +209,24 @@ the real-number model, on the bench's own parameters and band table):
 The railed case fails: the loop is declared locked twice and the gate opens
 before cal_fail is set (doc/failures/naplo_logic-railed-lock.md). The PFD's
 flag is blind while the feedback lags by more than half a reference period.
+
+## Physical design
+
+The logic is placed and routed on sg13g2_stdcell by the kit's stock OpenROAD
+flow, which reads the RTL through its slang front end. `logic/flow/run.py`
+runs it into `build/flow` and times the routed block at the slow (1.08 V,
+125 °C) and fast (1.32 V, -40 °C) Liberty corners, each in a session of its
+own, with the flow's extraction scaled by 1.12 and 0.88 and a 5% derate.
+Constraints, settings and checks are described in `logic/flow/README.md`.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 0.401 ns | 1.305 ns |
+| hold slack | 0.325 ns | 0.099 ns |
+
+The routed block has no DRC marker, antenna violation or unrouted net. It is
+86 407 um² (66 378 um² core, 32 053 um² of cells) with 1629 cells
+(`signoff sim signoff/naplo.toml flow`, on the RTL with the synchronised
+reset of the reference divider; 379 CPU s). The flow's own LVS compares
+nothing on this platform, so the logic has no LVS yet.
+
