@@ -112,32 +112,37 @@ loop_transistor: netlists build/python.stamp build/merged/naplo_tank.spice
 
 # the redrawn schematics against their netlists before the redraw, device lines sorted;
 # REDRAW_BASE is the revision before the redraw, and a cell whose devices changed on
-# purpose since then names its own in REDRAW_BASE_cell
+# purpose since then names its own in REDRAW_BASE_cell; REDRAW_AFTER is the last
+# revision with every leaf as redrawn, since later design changes move the netlists
 REDRAW_BASE ?= 0f1dc66
 REDRAW_BASE_naplo_tank ?= e1fa7bf
 REDRAW_BASE_naplo_vco_core ?= ff26089
-# sizes changed on purpose after the redraw, applied to the netlist before it
+REDRAW_AFTER ?= baa00cd
+# the tank's low coupling capacitors grew from 22.6 to 23.3 um after the redraw
 REDRAW_EDIT_naplo_tank ?= s/^XCcl\([pn]\) \(.*\) w=22.6e-6 l=22.6e-6/XCcl\1 \2 w=23.3e-6 l=23.3e-6/
 
 .PHONY: compare_netlists
-compare_netlists: netlists
+compare_netlists:
 	@mkdir -p build/redraw $(HOME)/.xschem
 	status=0; for cell in $(CELLS); do \
 	    base=$(REDRAW_BASE); [ "$$cell" = naplo_tank ] && base=$(REDRAW_BASE_naplo_tank); \
 	    [ "$$cell" = naplo_vco_core ] && base=$(REDRAW_BASE_naplo_vco_core); \
-	    rm -rf build/redraw/$$cell && mkdir -p build/redraw/$$cell || exit 1; \
-	    git show $$base:blocks/$$cell/$$cell.sch > build/redraw/$$cell/$$cell.sch || exit 1; \
-	    git show $$base:blocks/$$cell/$$cell.sym > build/redraw/$$cell/$$cell.sym || exit 1; \
-	    (cd build/redraw/$$cell && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-	        -o . -N before.spice $$cell.sch) || exit 1; \
-	    sed -e 's/^\*\*\.subckt /.subckt /' build/redraw/$$cell/before.spice | grep -v '^\*' \
-	        | grep -v -e '^\.end$$' -e '^\*\*\.ends' > build/redraw/$$cell/before.lines; \
+	    rm -rf build/redraw/$$cell && mkdir -p build/redraw/$$cell/before build/redraw/$$cell/after || exit 1; \
+	    for side in before after; do \
+	        rev=$$base; [ $$side = after ] && rev=$(REDRAW_AFTER); \
+	        git show $$rev:blocks/$$cell/$$cell.sch > build/redraw/$$cell/$$side/$$cell.sch || exit 1; \
+	        git show $$rev:blocks/$$cell/$$cell.sym > build/redraw/$$cell/$$side/$$cell.sym || exit 1; \
+	        (cd build/redraw/$$cell/$$side && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	            -o . -N $$cell.spice $$cell.sch) || exit 1; \
+	        sed -e 's/^\*\*\.subckt /.subckt /' build/redraw/$$cell/$$side/$$cell.spice | grep -v '^\*' \
+	            | grep -v -e '^\.end$$' -e '^\*\*\.ends' -e '^\.ends' > build/redraw/$$cell/$$side.lines; \
+	    done; \
 	    edit='$(REDRAW_EDIT_naplo_tank)'; [ "$$cell" = naplo_tank ] || edit=''; \
 	    sed -e "$$edit" build/redraw/$$cell/before.lines | sort > build/redraw/$$cell/before.sorted; \
-	    grep -v -e '^\*' -e '^\.ends' build/netlist/$$cell.spice | sort > build/redraw/$$cell/after.sorted; \
+	    sort build/redraw/$$cell/after.lines > build/redraw/$$cell/after.sorted; \
 	    if [ ! -s build/redraw/$$cell/after.sorted ]; then echo "$$cell: empty netlist"; status=1; \
 	    elif cmp -s build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted; then echo "$$cell: same devices"; \
-	    else echo "$$cell: netlist differs from $$base"; diff build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted | head -20; status=1; fi; \
+	    else echo "$$cell: netlist at $(REDRAW_AFTER) differs from $$base"; diff build/redraw/$$cell/before.sorted build/redraw/$$cell/after.sorted | head -20; status=1; fi; \
 	done; exit $$status
 
 # naplo_tank layout: the script places the kit's pcells and wires them; the plot is a picture of its GDS
