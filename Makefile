@@ -184,3 +184,8 @@ datasheet:
 .PHONY: flow
 flow:
 	signoff sim signoff/naplo.toml flow --out build/flow_sim
+
+# standby and wake: the whole transistor deck woken from standby at every corner, held against the model
+.PHONY: wake
+wake: netlists build/python.stamp build/merged/naplo_tank.spice
+	signoff sim signoff/naplo.toml wake --out build/wake

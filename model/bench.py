@@ -43,6 +43,7 @@ def measure(setup, runner):
     decks["network"] = blocks.network_deck(setup, curve_points)
     results = runner.run(decks)
     osc_start, amplitude, common = blocks.startup_time(results["startup"], startup_release)
+    charge = blocks.wake_charge(results["startup"], startup_release)
     bias = blocks.bias_figures(results["bias"], vdd, bias_release)
     pump = blocks.pump_figures(setup["folder"], vdd)
     names = ["filter_r1", "filter_c1"] + [f"gate_{kind}_{index}" for index in range(len(curve_points))
@@ -73,6 +74,7 @@ def measure(setup, runner):
     return {
         "grid": grid, "table": table, "measured": measured, "pump": pump, "chain": chain, "balance": balance,
         "pulse": pulse, "osc_start": osc_start, "amplitude": amplitude, "common": common, "bias": bias,
+        "wake_charge": charge,
         "r1": network["filter_r1"], "c1": network["filter_c1"], "gate_points": curve_points, "rg": rg, "cg": cg,
         "gates": gates, "check": (check, check_table, check_vctrl), "lock_code": code, "lock_vctrl": vctrl,
     }
@@ -139,7 +141,7 @@ def model_parameters(found, vdd):
         "pfd_reset": reset, "pfd_delay_up": delay_up, "pfd_delay_dn": delay_dn, "pe_delay": balance["pe_delay"],
         "div_delay": chain["div_delay"], "div2_delay": chain["div2_delay"], "div_restart": chain["div_restart"],
         "osc_start": found["osc_start"], "bias_start": found["bias"]["bias_start"], "gate_delay": chain["gate_delay"],
-        "lock_error": balance["pe_delay"], "pump_delay": reset,
+        "lock_error": balance["pe_delay"], "pump_delay": reset, "wake_charge": found["wake_charge"],
     }
 
 
@@ -308,7 +310,7 @@ def cold_runs(build, files, references, prefix):
     return found
 
 
-def relock_runs(build, files, vdd):
+def relock_runs(build, files, vdd, prefix="relock"):
     """Standby episodes at 160 MHz: each length at four restart phases, and a long standby from C1 at either
     rail. Returns (length, phase, rail, relock time) for each episode."""
     found = []
@@ -322,7 +324,7 @@ def relock_runs(build, files, vdd):
             jump = length - simulated
             episodes.append((start / PS, simulated / PS, phase / PS, jump, rail))
             start += simulated + OBSERVED
-        name = f"relock_{length * 1e6:g}us"
+        name = f"{prefix}_{length * 1e6:g}us"
         runs.write_episodes(build.folder / f"{name}_episodes.txt", episodes)
         plans[name] = (length, phases, rails, start)
     for name, (length, phases, rails, stop) in plans.items():
@@ -344,6 +346,11 @@ def main(mode):
     runner = blocks.Runner(setup)
     found = measure(setup, runner)
     parameters = model_parameters(found, vdd)
+    # the relock row's model carries the oscillator's own recovery after a wake, at the 160 MHz lock point
+    if mode == "model" and found["lock_vctrl"] is not None:
+        woken, _ = oscillator_wake(setup, runner, found, found["lock_code"], found["lock_vctrl"])
+        parameters.update(wake_charge=woken["charge"], wake_offset=woken["share"], wake_tau=woken["tau"],
+                          tail_offset=woken["tail_share"], tail_tau=woken["tail_tau"])
     params_path, band_path = write_files(setup["folder"], parameters, found)
     cpu_blocks = sum(runner.cpu.values())
 
@@ -354,8 +361,10 @@ def main(mode):
     print(f"band_check_code{blocks.CHECK_CODE}_{check_vctrl:.3f}v_table_ghz = {check_table / 1e9:.5f}")
     print(f"band_check_error_mhz = {(check_table - check) / 1e6:.2f}")
     for name in ("r1", "c1", "rg", "cg", "preset_r", "vpreset", "pfd_reset", "pfd_delay_up", "pfd_delay_dn", "pe_delay",
-                 "div_delay", "div2_delay", "div_restart", "osc_start", "bias_start", "gate_delay"):
-        print(f"param_{name} = {parameters[name]:.6g}")
+                 "div_delay", "div2_delay", "div_restart", "osc_start", "bias_start", "gate_delay", "wake_charge",
+                 "wake_offset", "wake_tau", "tail_offset", "tail_tau"):
+        if name in parameters:
+            print(f"param_{name} = {parameters[name]:.6g}")
     print(f"balance_ps = {found['balance']['balance'] * 1e12:.1f}")
     print(f"balance_up_slope_ua = {found['balance']['slopes'][0] * 1e6:.1f}")
     print(f"balance_dn_slope_ua = {found['balance']['slopes'][1] * 1e6:.1f}")
@@ -375,6 +384,8 @@ def main(mode):
     print(f"bw_window_max_mhz = {max(row[3] for row in rows) / 1e6:.3f}")
     print(f"pm_window_min_deg = {min(row[4] for row in rows):.2f}")
     print(f"cpu_blocks_s = {cpu_blocks:.1f}")
+    if mode == "wake":
+        return wake_bench(setup, runner, found, parameters)
 
     files = {"naplo_params": params_path, "naplo_band": band_path}
     check = equation_check(setup, found, parameters, icp_by_band)
@@ -513,6 +524,168 @@ def compare_with_transistors(setup, found):
     print(f"power_mw = {out['power_mw']:.4f}")
     print(f"model_error_pct = {results['model']:.2f}")
     return failures
+
+
+def oscillator_wake(setup, runner, found, code, vctrl, extra=None):
+    """The oscillator woken and settled on a held tuning line at code and vctrl, with any extra decks run beside
+    it: its wake figures (blocks.wake_figures), its settled frequency, and the extra runs' results."""
+    decks = {"wake_oscillator": blocks.wake_deck(setup, vctrl, code),
+             "wake_steady": blocks.steady_deck(setup, vctrl, code, found["common"]), **(extra or {})}
+    results = runner.run(decks)
+    settled = blocks.steady_frequency(results["wake_steady"])
+    woken = blocks.wake_figures(results["wake_oscillator"], setup["vdd"], settled)
+    return {**woken, "settled": settled}, results
+
+
+# the model's own wake run goes on for 3 us, so that it relocks inside it
+WAKE_MODEL_CYCLES = 480
+WAKE_ALIGN_STEPS = 2
+
+
+def wake_bench(setup, runner, found, parameters):
+    """The transistor wake of benches/wake.py from the tuning voltage where the kept band locks 160 MHz, and the
+    model woken from the same state, with and without what the oscillator's own wake run measured."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import wake  # noqa: E402
+    vdd, folder = setup["vdd"], setup["folder"]
+    code, table_vctrl = found["lock_code"], found["lock_vctrl"]
+    if table_vctrl is None:
+        raise blocks.BenchError("160 MHz cannot lock inside the window at this corner")
+    grid, row = found["grid"], found["table"][code]
+    gain = loopcalc.gain(grid, row, table_vctrl)
+
+    # the oscillator woken and settled on a held tuning line, the tail's current against its gate, and the
+    # leakage into the tuning line in standby
+    low, high = window(vdd)
+    oscillator, _ = oscillator_wake(setup, runner, found, code, table_vctrl, {
+        "wake_tail": wake.tail_deck(setup, found["common"], vdd / 2, span=vdd / 2 - 0.25),
+        "wake_hold": wake.hold_deck(setup, code)})
+    settled = oscillator["settled"]
+    tail = wake.read_tail(folder / "tail_dc.txt")
+    # the transistors lock where the settled frequency meets the target; the model's table gives the target
+    # at table_vctrl, which is therefore where the model starts
+    lock_vctrl = table_vctrl + (TARGET - settled) / gain
+    held = parameters["c1"] + float(np.interp(lock_vctrl, found["gate_points"], found["cg"]))
+    # the standby entry took the wake's charge off C1, so that the wake brings it back to the locked voltage
+    entry = oscillator["charge"] / held
+
+    startup = wake.logic_parameter("STARTUP_CYCLES")
+    plan = wake.timing(startup)
+    top = wake.instrumented_top(folder)
+    vectors = runner.run({"wake": wake.deck(setup, top, code, lock_vctrl - entry, plan)})["wake"]
+    out, trace = wake.figures(vectors, tail, plan, vdd, gain)
+
+    # the model from the same state, its restart phase set so that its first feedback edge falls with the
+    # transistors', with the oscillator's wake figures and without them
+    additions = {"wake_charge": oscillator["charge"], "wake_offset": oscillator["share"], "wake_tau": oscillator["tau"],
+                 "tail_offset": oscillator["tail_share"], "tail_tau": oscillator["tail_tau"]}
+    files = {"wake": dict(zip(("naplo_params", "naplo_band"),
+                              write_files(folder, {**parameters, **additions}, found, name="wake"))),
+             "plain": dict(zip(("naplo_params", "naplo_band"),
+                               write_files(folder, {**parameters, "wake_charge": 0.0}, found, name="plain")))}
+    starts = {"wake": table_vctrl - entry, "plain": table_vctrl}
+    build = runs.Build(folder / "model_wake", "tb_wake", [runs.MODEL, ROOT / "model" / "tb_wake.sv"], "icarus")
+    times = {key: trace[key] for key in ("wake", "release", "enable")}
+    first_feedback = trace["feedback"][0]
+    released = int(round((plan["stop"] - trace["release"]) / blocks.PERIOD))
+
+    def model_run(name, kind, phase, cycles):
+        path = build.folder / f"{name}.txt"
+        build.run(name, {**files[kind], "naplo_powered": None, "naplo_vctrl0": f"{starts[kind]:.6f}",
+                         "naplo_restart_phase": f"{phase:.6e}", "band": code, "icp": blocks.pump_code.for_band(code),
+                         "ref_start": f"{plan['reference'] / PS:.4f}", "period": f"{blocks.PERIOD / PS:.4f}",
+                         "cycles": cycles, **{key: f"{value / PS:.4f}" for key, value in times.items()},
+                         "trace": path})
+        return runs.read_trace(path)
+
+    compared = {}
+    for kind in ("wake", "plain"):
+        phase = 0.0
+        for step in range(WAKE_ALIGN_STEPS):
+            trial = model_run(f"{kind}_align_{step}", kind, phase, released)
+            feedback = trial["fb"][trial["fb"] > trace["release"]]
+            if len(feedback) == 0:
+                raise blocks.BenchError(f"the model ({kind}) gives no feedback edge after the release")
+            phase += first_feedback - feedback[0]
+        model = model_run(f"{kind}_run", kind, phase, released + WAKE_MODEL_CYCLES)
+        model_times, model_errors = runs.errors_between(model, blocks.PERIOD, start=trace["release"])
+        largest, pairs = runs.paired_difference(trace["times"], trace["errors"], model_times, model_errors)
+        settle = loopcalc.settle_time(model_times, model_errors, runs.LOCK_WINDOW, since=trace["wake"])
+        compared[kind] = {"phase": phase, "largest": largest, "pairs": pairs, "relock": settle,
+                         "times": model_times, "errors": model_errors}
+        np.savetxt(folder / f"wake_{kind}.csv", np.column_stack([model_times - trace["wake"], model_errors]),
+                   delimiter=",", header="time_after_wake_s,model_error_s", comments="")
+    np.savetxt(folder / "wake_transistors.csv",
+               np.column_stack([trace["times"] - trace["wake"], trace["errors"], trace["charges"]]),
+               delimiter=",", header="time_after_wake_s,phase_error_s,pump_charge_c", comments="")
+
+    # the transistors' relock, when their run has settled (six cycles within 8 ps)
+    transistor_relock = None
+    if wake.waveform.settled(trace["errors"]) is not None:
+        transistor_relock = loopcalc.settle_time(trace["times"], trace["errors"], runs.LOCK_WINDOW, since=trace["wake"],
+                                                 tail=6)
+    relock_build = model_build(setup)
+    relocks = {kind: relock_runs(relock_build, files[kind], vdd, prefix=f"relock_{kind}") for kind in ("wake", "plain")}
+
+    # leakage into the tuning line on hold: as the model takes it (pump with up set, filter and tank), and the
+    # pump with the pfd idle and the filter with the tank apart
+    pump = found["pump"]
+    # the pump's grid need not fall on the window's edges, so the leakage is read from it across the window
+    across = np.linspace(low, high, 61)
+    model_leak = np.interp(across, pump["grid"], pump["leak"])
+    worst = wake.worst(model_leak)
+    held_pump = wake.read_sweep(folder / "hold_pump.txt")
+    held_load = wake.read_sweep(folder / "hold_load.txt")
+
+    for name, seconds in runner.cpu.items():
+        if name.startswith("wake"):
+            print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"wake_code = {code}")
+    print(f"wake_table_vctrl_v = {table_vctrl:.4f}")
+    print(f"wake_lock_vctrl_v = {lock_vctrl:.4f}")
+    print(f"wake_standby_vctrl_v = {lock_vctrl - entry:.4f}")
+    print(f"wake_entry_mv = {entry * 1e3:.2f}")
+    print(f"wake_startup_cycles = {startup}")
+    print(f"oscillator_start_ns = {oscillator['osc_start'] * 1e9:.2f}")
+    print(f"oscillator_settled_ghz = {settled / 1e9:.5f}")
+    print(f"oscillator_wake_charge_pc = {oscillator['charge'] * 1e12:.4f}")
+    print(f"oscillator_wake_offset_ppm = {oscillator['share'] * 1e6:.1f}")
+    print(f"oscillator_wake_tau_ns = {oscillator['tau'] * 1e9:.1f}")
+    print(f"oscillator_tail_offset_ppm = {oscillator['tail_share'] * 1e6:.1f}")
+    print(f"oscillator_tail_tau_ns = {oscillator['tail_tau'] * 1e9:.1f}")
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    if abs(trace["errors"][0]) < 1e-12:
+        raise blocks.BenchError("the first phase error after the release is too small to scale the model's difference")
+    for kind, result in compared.items():
+        label = "" if kind == "wake" else "_plain"
+        print(f"model{label}_restart_phase_ps = {result['phase'] * 1e12:.1f}")
+        print(f"model{label}_compared_cycles = {result['pairs']}")
+        print(f"model{label}_relock_us = {result['relock'] * 1e6:.3f}")
+        print(f"model_difference{label}_ps = {result['largest'] * 1e12:.2f}")
+        print(f"model_difference{label}_pct = {100 * result['largest'] / abs(trace['errors'][0]):.1f}")
+    if transistor_relock is None or not np.isfinite(transistor_relock):
+        print("transistor_relock_reached = 0")
+    else:
+        print("transistor_relock_reached = 1")
+        print(f"transistor_relock_us = {transistor_relock * 1e6:.3f}")
+    for kind, episodes in relocks.items():
+        label = "" if kind == "wake" else "_plain"
+        print(f"relock{label}_us = {max(time for *_, time in episodes) * 1e6:.3f}")
+    print(f"hold_leak_lock_na = {float(np.interp(lock_vctrl, pump['grid'], pump['leak'])) * 1e9:.3f}")
+    leaks = {"": (across, model_leak), "_pump": held_pump, "_tank": held_load}
+    for label, (voltages, currents) in leaks.items():
+        print(f"hold_leak{label}_into_vctrl_na = {wake.worst(currents) * 1e9:.3f}")
+        print(f"hold_leak{label}_at_v = {voltages[np.argmax(np.abs(currents))]:.3f}")
+        print(f"hold_leak{label}_na = {abs(wake.worst(currents)) * 1e9:.3f}")
+    # volts in 1 ms, in mV
+    print(f"hold_drift_1ms_mv = {worst / held * 1e-3 * 1e3:.2f}")
+    cpu = sum(runner.cpu.values()) + build.cpu + relock_build.cpu
+    print(f"cpu_model_s = {build.cpu + relock_build.cpu:.1f}")
+    print(f"cpu_s = {cpu:.0f}")
+    failures = build.failures + relock_build.failures
+    print(f"assertion_failures = {failures}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -289,7 +289,7 @@ def startup_deck(setup, vctrl, code):
     lines += oscillator_core(setup, [(0.0, code)], vctrl)
     lines[lines.index("vpd pd 0 0")] = f"vpd pd 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)"
     lines += [f"ikick tankn tankp pulse(0 0.6u {release + 0.1e-9:.4e} 10p 10p 100p 1)",
-              ".options method=trap", ".save v(tankp) v(tankn)",
+              ".options method=trap", ".save v(tankp) v(tankn) i(vctrl)",
               f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
     return "\n".join(lines), release
 
@@ -306,6 +306,147 @@ def startup_time(vectors, release):
     late = time_axis > time_axis[-1] - 3e-9
     common = 0.5 * (waveform.vector(vectors, "tankp") + waveform.vector(vectors, "tankn"))[late].mean()
     return float(time_axis[reached[0]] - release), float(final), float(common)
+
+
+# the gate nodes settle through their bias resistors in a few ns on a held tuning line, so the oscillator's
+# own recovery is fitted from here on
+WAKE_FIT_START = 15e-9
+WAKE_WINDOW = 2e-9
+WAKE_RUN = 100e-9
+
+
+def wake_deck(setup, vctrl, code):
+    """The oscillator woken from standby on a held tuning line, pd through 200 ohm: its start, the charge that
+    its power-up pushes through the gate nodes into the tuning line, and its frequency as it recovers."""
+    vdd = setup["vdd"]
+    release = 1.0e-9
+    lines = header(setup, "naplo oscillator woken from standby")
+    lines += oscillator_core(setup, [(0.0, code)], vctrl)
+    lines[lines.index("vpd pd 0 0")] = (f"vpd pdsource 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)\n"
+                                        "rpd pdsource pd 200")
+    lines += [f"ikick tankn tankp pulse(0 0.6u {release + 0.1e-9:.4e} 10p 10p 100p 1)",
+              ".options method=trap", ".save v(tankp) v(tankn) v(pd) i(vctrl) v(xcore.ibf) v(ib_tail)",
+              f".tran {MAX_STEP / 4:.4e} {release + WAKE_RUN:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def exponential_fit(times, values, constants=np.geomspace(2e-9, 2e-6, 241)):
+    """values = amplitude exp(-t / tau) by least squares, tau from the grid of constants refined between its
+    neighbours. Returns (amplitude, tau)."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if len(times) < 4 or times.shape != values.shape or not np.all(np.isfinite(values)):
+        raise BenchError("an exponential fit needs four or more finite points")
+
+    def fitted(tau):
+        basis = np.exp(-times / tau)
+        amplitude = float(basis @ values / (basis @ basis))
+        return float(np.sum((amplitude * basis - values) ** 2)), amplitude
+
+    constants = np.asarray(constants, float)
+    tau = refined(lambda tau: fitted(tau)[0], constants)
+    return fitted(tau)[1], tau
+
+
+def refined(residual, constants):
+    """The constant of least residual, refined by golden section on its logarithm between its neighbours."""
+    index = int(np.argmin([residual(tau) for tau in constants]))
+    low, high = np.log(constants[max(index - 1, 0)]), np.log(constants[min(index + 1, len(constants) - 1)])
+    for _ in range(40):
+        left, right = high - 0.618 * (high - low), low + 0.618 * (high - low)
+        if residual(np.exp(left)) <= residual(np.exp(right)):
+            high = right
+        else:
+            low = left
+    return float(np.exp(0.5 * (low + high)))
+
+
+def recovery_fit(times, frequencies, final, slow, constants=np.geomspace(2e-9, 2e-6, 241)):
+    """f(t) = final (1 + share exp(-t / tau) + slow_share exp(-t / slow)) by least squares about a known final
+    frequency and a known slow time constant, tau from the constants under half of slow. Returns (share, tau,
+    slow_share)."""
+    times, frequencies = np.asarray(times, float), np.asarray(frequencies, float)
+    if len(times) < 4 or times.shape != frequencies.shape or not np.all(np.isfinite(frequencies)) or final <= 0:
+        raise BenchError("a recovery fit needs four or more finite points and a final frequency")
+    constants = np.asarray(constants, float)
+    constants = constants[constants < slow / 2]
+    if len(constants) < 3:
+        raise BenchError(f"the slow time constant {slow * 1e9:.1f} ns leaves no room for a faster one")
+    offset = frequencies / final - 1
+
+    def fitted(tau):
+        basis = np.column_stack([np.exp(-times / tau), np.exp(-times / slow)])
+        shares, *_ = np.linalg.lstsq(basis, offset, rcond=None)
+        return float(np.sum((basis @ shares - offset) ** 2)), shares
+
+    tau = refined(lambda tau: fitted(tau)[0], constants)
+    share, slow_share = fitted(tau)[1]
+    return float(share), tau, float(slow_share)
+
+
+STEADY_RUN = 12e-9
+STEADY_FROM = 6e-9
+
+
+def steady_deck(setup, vctrl, code, common):
+    """The oscillator running from the start on a held tuning line, its tank started at its oscillating
+    common level: the settled frequency at this code and voltage."""
+    lines = header(setup, f"naplo oscillator settled at code {code}, vctrl {vctrl:.4f} V")
+    lines += oscillator_core(setup, [(0.0, code)], vctrl)
+    lines += swing_start(common)
+    lines += [".options method=trap", ".save v(tankp) v(tankn)",
+              f".tran {MAX_STEP / 4:.4e} {STEADY_RUN:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def steady_frequency(vectors):
+    return tank_frequencies(vectors, [(STEADY_FROM, STEADY_RUN)])[0][0]
+
+
+def wake_charge(vectors, wake, before_start=0.2e-9):
+    """Charge (C) that the core's power-up at wake pushes through the gate nodes into the held tuning line,
+    less the leakage that flowed before it. The gate nodes must have settled: the last fifth of the run
+    moves little of it."""
+    time_axis = vectors["time"]
+    current = waveform.vector(vectors, "i(vctrl)")
+    if not before_start < wake - 0.1e-9 < time_axis[-1]:
+        raise BenchError("the run has no quiet stretch before the wake")
+    before = waveform.mean_between(time_axis, current, before_start, wake - 0.1e-9)
+    after = time_axis >= wake
+    moved = np.cumsum(np.concatenate([[0.0], np.diff(time_axis[after]) * 0.5 * (current[after][1:] + current[after][:-1])]))
+    moved -= before * (time_axis[after] - time_axis[after][0])
+    late = time_axis[after] >= time_axis[-1] - 0.2 * (time_axis[-1] - wake)
+    if abs(moved[-1] - moved[late][0]) > 0.02 * abs(moved[-1]) + 1e-15:
+        raise BenchError(f"the tuning line still takes charge at the end of the run ({moved[-1] * 1e12:.3f} pC)")
+    return float(moved[-1])
+
+
+def wake_figures(vectors, vdd, final):
+    """Start time, charge into the held tuning line after pd falls (C), and the recovery of the frequency from
+    WAKE_FIT_START after pd towards the settled frequency final: a fast share of final at pd's fall with its
+    time constant, and the tail's slow share with the time constant at which the tail's filtered gate returns
+    to its mirror's diode."""
+    time_axis = vectors["time"]
+    falls = waveform.crossings(time_axis, waveform.vector(vectors, "pd"), vdd / 2, rising=False)
+    if len(falls) != 1:
+        raise BenchError(f"pd falls {len(falls)} times in the wake run")
+    wake = float(falls[0])
+    start, amplitude, _ = startup_time(vectors, wake)
+    charge = wake_charge(vectors, wake)
+    difference = waveform.vector(vectors, "tankp") - waveform.vector(vectors, "tankn")
+    edges = waveform.crossings(time_axis, difference, 0.0)
+    gate = waveform.vector(vectors, "xcore.ibf") - waveform.vector(vectors, "ib_tail")
+    points = []
+    for left in np.arange(wake + WAKE_FIT_START, time_axis[-1] - WAKE_WINDOW + 1e-15, WAKE_WINDOW):
+        inside = edges[(edges >= left) & (edges < left + WAKE_WINDOW)]
+        if len(inside) < 4:
+            raise BenchError(f"the oscillator is not running {(left - wake) * 1e9:.0f} ns after pd")
+        points.append((0.5 * (inside[0] + inside[-1]) - wake, waveform.frequency(inside),
+                       waveform.mean_between(time_axis, gate, inside[0], inside[-1])))
+    times, frequencies, gates = np.array(points).T
+    _, tail_tau = exponential_fit(times, gates)
+    share, tau, tail_share = recovery_fit(times, frequencies, final, tail_tau)
+    return {"osc_start": start, "amplitude": amplitude, "charge": charge, "share": share, "tau": tau,
+            "tail_share": tail_share, "tail_tau": tail_tau, "points": points, "wake": wake}
 
 
 def bias_deck(setup):

@@ -26,6 +26,9 @@ module naplo_analog (
   real div_delay, div2_delay, div_restart;
   real osc_start, bias_start, gate_delay, lock_error;
   real pump_delay;          // optional, 0 unless given
+  // optional, 0 unless given: charge that the core's power-up pushes into the gate nodes, and the
+  // oscillator's frequency offsets after it, a fast one and the tail filter's slow one, with their time constants
+  real wake_charge, wake_offset, wake_tau, tail_offset, tail_tau;
   real divide;
   real pump_grid[0:GRID-1];
   real pump_up[0:PUMP_CODES*GRID-1];
@@ -54,6 +57,8 @@ module naplo_analog (
   real phase;              // oscillator cycles counted towards the next fb edge
   real cross_target;
   bit  bias_on, osc_on, div_held;
+  bit  core_powered;
+  real t_wake;             // s, when the core last powered up
   int  band_now, icp_now;
   bit  preset_now, hold_now;
 
@@ -131,6 +136,11 @@ module naplo_analog (
     if (fd == 0) $fatal(1, "naplo_analog: cannot open parameters %s", path);
     seen = 0; seen_up = 0; seen_dn = 0;
     pump_delay = 0.0;
+    wake_charge = 0.0;
+    wake_offset = 0.0;
+    wake_tau = 0.0;
+    tail_offset = 0.0;
+    tail_tau = 0.0;
     seen_grid = 0; seen_leak = 0; seen_band_grid = 0;
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
@@ -180,6 +190,20 @@ module naplo_analog (
         pump_delay = value;
         continue;
       end
+      if (name == "wake_charge") begin
+        wake_charge = value;
+        continue;
+      end
+      if (name == "wake_offset" || name == "tail_offset") begin
+        if (value <= -0.5 || value >= 0.5) $fatal(1, "naplo_analog: %s %g is not a small share", name, value);
+        if (name == "wake_offset") wake_offset = value; else tail_offset = value;
+        continue;
+      end
+      if (name == "wake_tau" || name == "tail_tau") begin
+        if (value < 0) $fatal(1, "naplo_analog: %s is negative", name);
+        if (name == "wake_tau") wake_tau = value; else tail_tau = value;
+        continue;
+      end
       for (k = 0; k < SCALARS; k++)
         if (name == scalar_names[k]) begin
           scalars[k] = value;
@@ -215,6 +239,8 @@ module naplo_analog (
       $fatal(1, "naplo_analog: %s lacks pump_vctrl, band_vctrl, hold_leak or a pump code", path);
     if (r1 <= 0 || c1 <= 0 || rg <= 0 || cg <= 0 || preset_r <= 0 || divide < 2 || vdd <= 0)
       $fatal(1, "naplo_analog: filter, divider or supply values must be positive");
+    if ((wake_offset != 0.0 && wake_tau <= 0.0) || (tail_offset != 0.0 && tail_tau <= 0.0))
+      $fatal(1, "naplo_analog: wake_offset and tail_offset need a positive wake_tau and tail_tau");
     if (pfd_reset <= 0 || pfd_delay_up < 0 || pfd_delay_dn < 0 || pe_delay <= 0 || div_delay < 0 ||
         div2_delay < -3e-9 || div_restart < 0 || osc_start < 0 || bias_start < 0 || gate_delay < 0 || lock_error <= 0)
       $fatal(1, "naplo_analog: a delay is negative");
@@ -353,11 +379,30 @@ module naplo_analog (
     next_integral = alpha1 * v_gate + beta1 * (a21 * v_c1 + a22 * v_gate) + alpha2 * b2 + beta2 * (a21 * b1 + a22 * b2);
   endfunction
 
+  // share of the settled frequency that the oscillator is off by at time t after the core's power-up
+  function automatic real offset_share(input real offset, input real tau, input real t);
+    if (offset == 0.0 || t < t_wake) return 0.0;
+    return offset * $exp(-(t - t_wake) / tau);
+  endfunction
+
+  function automatic real wake_share(input real t);
+    return offset_share(wake_offset, wake_tau, t) + offset_share(tail_offset, tail_tau, t);
+  endfunction
+
+  // the offsets' cycles over t from t_state, in units of the frequency
+  function automatic real wake_cycles(input real t);
+    real cycles;
+    cycles = 0.0;
+    if (wake_offset != 0.0) cycles = offset_share(wake_offset, wake_tau, t_state) * wake_tau * (1.0 - $exp(-t / wake_tau));
+    if (tail_offset != 0.0) cycles = cycles + offset_share(tail_offset, tail_tau, t_state) * tail_tau * (1.0 - $exp(-t / tail_tau));
+    return cycles;
+  endfunction
+
   // oscillator cycles gained over t, from the tuning curve linearised at the present gate voltage
   function automatic real cycles_over(input real t, input real gate_integral);
     real f0;
     f0 = band_frequency(band_now, v_gate);
-    return f0 * t + band_slope * (gate_integral - v_gate * t);
+    return f0 * t + band_slope * (gate_integral - v_gate * t) + f0 * wake_cycles(t);
   endfunction
 
   function automatic void advance(input real t);
@@ -412,7 +457,7 @@ module naplo_analog (
 
   function automatic void outputs();
     vctrl = node_voltage(v_c1, v_gate);
-    freq = osc_on ? band_frequency(band_now, v_gate) : 0.0;
+    freq = osc_on ? band_frequency(band_now, v_gate) * (1.0 + wake_share(t_state)) : 0.0;
   endfunction
 
   function automatic void fail(input string what);
@@ -470,9 +515,9 @@ module naplo_analog (
     if (t < 0) t = 0;
     for (step = 0; step < 12 && t <= HORIZON; step++) begin
       evolve(t);
-      error = phase + f0 * t + slope * (next_integral - v_gate * t) - target;
+      error = phase + f0 * t + slope * (next_integral - v_gate * t) + f0 * wake_cycles(t) - target;
       if (error < 1e-7 && error > -1e-7) break;
-      rate = f0 + slope * (next_gate - v_gate);
+      rate = f0 + slope * (next_gate - v_gate) + f0 * wake_share(t_state + t);
       if (rate < 0.1 * f0) rate = 0.1 * f0;
       t = t - error / rate;
       if (t < 0) t = 0;
@@ -568,7 +613,19 @@ module naplo_analog (
     cancel(FB2_TOGGLE);
   endfunction
 
+  // the tank's common level rises from ground when the core powers up and falls back when it stops, and the
+  // coupling capacitors carry that step onto the gate nodes, from where it settles into C1
+  function automatic void core_power();
+    bit powered;
+    powered = bias_on && pd === 1'b0;
+    if (powered == core_powered) return;
+    core_powered = powered;
+    v_gate = v_gate + (powered ? wake_charge : -wake_charge) / cg;
+    if (powered) t_wake = now_s();
+  endfunction
+
   function automatic void power_state();
+    core_power();
     if (!(bias_on && pd === 1'b0)) begin
       osc_on = 0;
       cancel(OSC_ON);
@@ -732,6 +789,8 @@ module naplo_analog (
     // +naplo_powered starts with the bias and oscillator running, as a transistor run from initial conditions
     bias_on = $test$plusargs("naplo_powered");
     osc_on = bias_on && pd === 1'b0;
+    core_powered = osc_on;
+    t_wake = -1.0;
     loaded = 1;
     post(BIAS);
     post(DIVIDER_RESET);
@@ -801,9 +860,11 @@ module naplo_analog (
     check_range();
   endtask
 
-  // C1 and the gate nodes set to a voltage, as a standby's leakage could leave them
+  // C1 and the gate nodes set to a voltage, as a standby's leakage could leave them; a power-down posted in the
+  // same instant moves the gate nodes first, so that the forced voltage stands
   task automatic force_tuning(input real voltage);
     update();
+    core_power();
     v_c1 = voltage;
     v_gate = voltage;
     set_source();

@@ -167,6 +167,23 @@ def relocks(trace, period, tail=20):
     return found
 
 
+def paired_difference(times, errors, other_times, other_errors, tolerance=0.1e-9):
+    """Phase errors of two runs paired on their reference edges: the largest |difference| (s) over the
+    edges that both runs have, and the number of pairs."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    other_times, other_errors = np.asarray(other_times, float), np.asarray(other_errors, float)
+    if len(other_times) == 0:
+        raise RunError("no edges to pair")
+    slot = np.clip(np.searchsorted(other_times, times), 0, len(other_times) - 1)
+    nearest = np.where((slot > 0) & (np.abs(other_times[slot - 1] - times) < np.abs(other_times[slot] - times)),
+                       slot - 1, slot)
+    paired = np.abs(other_times[nearest] - times) <= tolerance
+    if np.count_nonzero(paired) < 2:
+        raise RunError("fewer than two reference edges in common")
+    difference = errors[paired] - other_errors[nearest[paired]]
+    return float(np.max(np.abs(difference))), int(np.count_nonzero(paired))
+
+
 def write_episodes(path, episodes):
     lines = [f"{start:.3f} {length:.3f} {phase:.3f} {jump:.6e} {rail:.4f}" for start, length, phase, jump, rail in episodes]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -8,17 +8,28 @@ N 0 -720 300 -720 {lab=vdd}
 N 0 -520 260 -520 {lab=pd}
 N 0 60 110 60 {lab=inp}
 N 0 200 110 200 {lab=inn}
-N 0 270 200 270 {lab=ib}
+N 100 270 200 270 {lab=ibm}
+N 100 270 100 350 {lab=ibm}
+N 0 430 100 430 {lab=ib}
+N 100 410 100 430 {lab=ib}
+N 60 540 60 585 {lab=pd}
+N 60 585 60 630 {lab=pd}
+N 20 585 60 585 {lab=pd}
+N 100 570 100 585 {lab=pdb}
+N 100 585 100 600 {lab=pdb}
+N 100 585 140 585 {lab=pdb}
+N 100 510 100 540 {lab=vdd}
+N 100 630 100 660 {lab=vss}
 N 0 460 240 460 {lab=vss}
 N 170 60 440 60 {lab=clkp}
 N 170 200 440 200 {lab=clkn}
-N 200 270 240 270 {lab=ib}
-N 200 340 200 270 {lab=ib}
+N 200 270 240 270 {lab=ibm}
+N 200 340 200 270 {lab=ibm}
 N 240 -385 240 100 {lab=vcm}
 N 240 100 240 130 {lab=vcm}
 N 240 130 440 130 {lab=vcm}
-N 240 270 480 270 {lab=ib}
-N 240 310 240 270 {lab=ib}
+N 240 270 480 270 {lab=ibm}
+N 240 310 240 270 {lab=ibm}
 N 240 340 240 370 {lab=vss}
 N 240 370 240 460 {lab=vss}
 N 240 460 480 460 {lab=vss}
@@ -35,8 +46,8 @@ N 440 60 700 60 {lab=clkp}
 N 440 120 440 130 {lab=vcm}
 N 440 130 440 140 {lab=vcm}
 N 440 200 900 200 {lab=clkn}
-N 480 270 1160 270 {lab=ib}
-N 480 310 480 270 {lab=ib}
+N 480 270 1160 270 {lab=ibm}
+N 480 310 480 270 {lab=ibm}
 N 480 340 480 370 {lab=vss}
 N 480 370 480 460 {lab=vss}
 N 480 460 1200 460 {lab=vss}
@@ -76,8 +87,8 @@ N 1160 -400 1340 -400 {lab=outqp}
 N 1160 -330 1160 -400 {lab=outqp}
 N 1160 60 2620 60 {lab=clkp}
 N 1160 200 1380 200 {lab=clkn}
-N 1160 270 2400 270 {lab=ib}
-N 1160 340 1160 270 {lab=ib}
+N 1160 270 2400 270 {lab=ibm}
+N 1160 340 1160 270 {lab=ibm}
 N 1200 -240 1340 -240 {lab=holdm}
 N 1200 -50 1200 310 {lab=tailm}
 N 1200 -50 1280 -50 {lab=tailm}
@@ -218,6 +229,9 @@ T {as r3} 540 155 0 0 0.2 0.2 {}
 T {coupling plate and
 wire to both latches} 800 80 0 0 0.2 0.2 {}
 T {as c4} 1000 155 0 0 0.2 0.2 {}
+T {input switch, opens in power-down
+so the bias source stops too} 190 480 0 0 0.2 0.2 {}
+T {pd inverted} 170 600 0 0 0.2 0.2 {}
 T {divider switch, opens
 in power-down} 400 -540 0 0 0.2 0.2 {}
 T {clock bias about
@@ -347,9 +361,22 @@ C {sg13g2_pr/cap_cmim.sym} 560 -355 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 
 * clock bias decoupling}
 C {lab_pin.sym} 560 -325 0 0 {name=l35 lab=vss}
 C {lab_wire.sym} 240 100 0 0 {name=l36 lab=vcm}
-C {iopin.sym} 0 270 0 1 {name=p10 lab=ib}
+C {iopin.sym} 0 430 0 1 {name=p10 lab=ib}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 340 0 0 {name=M1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * bias diode, 50 uA at about 0.55 V}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * power-down, pulls the mirror gates to vss}
 C {lab_pin.sym} 440 340 0 0 {name=l37 lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 380 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* power-down, opens the bias input so that the bias's 50 uA stops too}
+C {lab_pin.sym} 60 380 0 0 {name=l38 lab=pdb}
+C {lab_pin.sym} 100 380 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 100 270 0 0 {name=l40 lab=ibm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 540 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* pd inverted for the input switch}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 630 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* as m19}
+C {lab_pin.sym} 20 585 0 0 {name=l41 lab=pd}
+C {lab_pin.sym} 140 585 0 1 {name=l42 lab=pdb}
+C {lab_pin.sym} 100 510 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 100 660 0 1 {name=l44 lab=vss}
