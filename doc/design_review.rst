@@ -64,9 +64,11 @@ First review
      - One retiming latch gave runt pulses when an enable edge sat on its
        decision instant.
      - serious
-     - Two CML latches clocked by the oscillator retime the enable.
-     - naplo_gate has two latches. Pending (gate bench bisecting the enable
-       delay at every corner and mismatch sample).
+     - CML latches clocked by the oscillator retime the enable (three since
+       RV-4).
+     - Gate bench: the enable's delay bisected onto the first and the gating
+       latch's decision instants at every corner and in 10 mismatch samples,
+       rows output_pulse and output_pulse_mismatch.
    * - DR-6
      - Without the reference the logic froze in lock, ready stayed high and
        the output reopened unlocked.
@@ -123,7 +125,9 @@ First review
      - minor
      - C1 holds through standby; only a standby over 1 ms presets.
      - Model bench row relock: standby of 1 us, 100 us, 1 ms and 100 ms
-       with the leakage measured at the corner.
+       with the leakage measured at the corner. The wake bench wakes the
+       whole transistor deck from standby at every corner, measures the hold
+       leakage there, and holds the model's wake against it (rows wake_*).
    * - DR-14
      - The transistor loop had no CPU margin when settling from 1 ns.
      - minor
@@ -237,8 +241,13 @@ Review of the first loop
      - The output gate still makes runts at ss_hot over an 18 ps window of
        enable timing.
      - serious
-     - A CML flip-flop ahead of the gating latch, sized at ss_hot.
-     - Pending (gate bench, rows output_pulse and output_pulse_mismatch).
+     - Three latches, the first two a flip-flop ahead of the gating latch,
+       so the decision has a full period. MOS latches regenerated too slowly
+       at ss_hot (74 ps), so each latch holds with an npn13G2 cross-coupled
+       pair on a current that is never switched (19 ps at ss_hot).
+     - Gate bench, rows output_pulse and output_pulse_mismatch. A window of
+       0.15 ps at ss_hot, found by a scan outside the benches, still gives
+       first pulses of 33 to 44% and stays open (pending gate_late_window).
    * - RV-5
      - The oscillator's gain spreads from -206 to -345 MHz/V over bands and
        corners.

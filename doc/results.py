@@ -30,6 +30,9 @@ SOURCES = {
     "logic": ("model, RTL around the real-number model", None),
     "flow": ("extracted, routed logic", None),
     "tank": ("extracted", "layout"),
+    "wake": ("transistors, tank extracted", "tank"),
+    "wake.model_difference_pct": ("model against transistors, tank extracted", "tank"),
+    "quad": ("transistors, tank extracted", "tank"),
 }
 
 # 0/1 figures, whose margin as a share of the limit means nothing
@@ -47,7 +50,11 @@ PCELLS = {
     "sg13_hv_pmos": ("pmosHV", ("w", "l", "ng")),
     "rppd": ("rppd", ("w", "l", "b")),
     "cap_cmim": ("cmim", ("w", "l")),
+    "npn13G2": ("npn13G2", ("nx",)),
 }
+
+# netlist parameter names that the pcell spells otherwise
+PCELL_NAMES = {"nx": "Nx"}
 WIRE_LOADS = {"cparasitic"}
 WIRING_FACTOR = 2.0
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -426,7 +433,7 @@ def netlist_devices(path):
             if name in ("w", "l"):
                 given[name] = f"{parse_value(params[name], where) * 1e6:.6g}u"
             else:
-                given[name] = str(int(parse_value(params.get(name, "1"), where)))
+                given[PCELL_NAMES.get(name, name)] = str(int(parse_value(params.get(name, "1"), where)))
         devices.append((pcell, given, int(parse_value(params.get("m", "1"), where))))
     if not devices:
         raise ResultsError(f"{path} holds no kit device")

@@ -37,8 +37,18 @@ it again at the wake's band and tuning voltage. The wake bench starts both the
 transistors and the model from C1 at the locked voltage less this charge over
 C1 and the gate nodes, which is the state a standby entry leaves.
 
+The same step reaches the band search. At cold start the core powers up with
+the preset on, so C1 starts the first count about 13 mV above the preset
+voltage, and the preset switch returns it through R1 with about 1.7 us. With
+the wake parameters the model keeps a band one code apart at a few references
+of its 33-reference sweep: search_margin fell from 156.1 to 123.7 mV at tt and
+from 235.1 to 199.6 mV at ff_cold and stayed 127.1 mV at ss_hot (the model
+bench's sweep on the same netlists with and without the wake parameters), and
+bandwidth_high at tt is 2.853 MHz against 2.652 MHz in the CI run on 47112dc,
+whose search margins the same netlists give without the wake parameters.
+
 Waiting longer before div_rst's release lets more of the step settle, but the
 wait itself counts in the relock time. With STARTUP_CYCLES at 8 instead of 4,
-the model's worst relock at ss_hot rose from 1.434 to 1.503 us (the model
+the model's worst relock at ss_hot rose from 1.334 to 1.416 us (the model
 bench's relock runs with the wake bench's parameters, logic copy outside the
 tree), so the logic keeps 4.
