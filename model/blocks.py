@@ -444,7 +444,9 @@ def wake_figures(vectors, vdd, final):
                        waveform.mean_between(time_axis, gate, inside[0], inside[-1])))
     times, frequencies, gates = np.array(points).T
     _, tail_tau = exponential_fit(times, gates)
-    share, tau, tail_share = recovery_fit(times, frequencies, final, tail_tau)
+    # a term much faster than the fit's start leaves nothing to fit, so the fast term is looked for from a third of it
+    share, tau, tail_share = recovery_fit(times, frequencies, final, tail_tau,
+                                          constants=np.geomspace(WAKE_FIT_START / 3, 2e-6, 241))
     return {"osc_start": start, "amplitude": amplitude, "charge": charge, "share": share, "tau": tau,
             "tail_share": tail_share, "tail_tau": tail_tau, "points": points, "wake": wake}
 
