@@ -119,6 +119,15 @@ transistor runs "on the schematic", because not every cell is drawn. Rows
 whose name says so are the project's own, not the specification's.
 
 <!-- results.py figures begin -->
+No generated table stands here yet. The CI run on 306daee, the first with
+the gate, wake, quadrature and flow benches, failed: the three-latch gate
+stopped the oscillator decks at tt and ss_hot (gate_hbt_timestep in
+`signoff/pending`). The datasheet's table is still the one of the CI run on
+a383307, before those benches. In the run on 306daee the gate bench gave
+47.90 / 46.37 / 48.43% (tt / ss_hot / ff_cold) and 45.68% at worst over 10
+mismatch samples, the flow bench 0.401 ns setup and 0.099 ns hold slack with
+no route violation, and the quad bench 0.53 / 0.13 / 0.38 degrees of I/Q
+error.
 <!-- results.py figures end -->
 
 The same CI run's loop bench gives these figures of the closed loop on
