@@ -130,7 +130,7 @@ no route violation, and the quad bench 0.53 / 0.13 / 0.38 degrees of I/Q
 error.
 <!-- results.py figures end -->
 
-The same CI run's loop bench gives these figures of the closed loop on
+The loop bench of the CI run on 47112dc gave these figures of the closed loop on
 transistors (`benches/loop.py` inside the `loop` bench, extracted tank):
 
 | figure | tt | ss_hot | ff_cold |
