@@ -22,9 +22,24 @@ step):
 | trtol 1 (default 7) | runs | 98 |
 | reltol 1e-4 | runs | 110 |
 | gear | runs | 72 |
+| chgtol 1e-16 (default 1e-14) | runs | 59 |
+| chgtol 1e-17 | runs | 76 |
 
-Tighter truncation control gets through, but at about twice the CPU time of
-every oscillator deck. The loop bench cannot afford that. Gear damps the
-tank and moves its frequency. The cause is not found yet. It stays open in
+The same run at ss_hot (model bench, band_2, on the same netlists):
+
+| change | result | CPU s |
+|---|---|---|
+| chgtol 1e-16 | stops at 33.3 ns (xgate.xq2) | |
+| trtol 1 | stops at 31.9 ns (xgate.xq2) | |
+| reltol 1e-4 | stops at 43.1 ns (xgate.xq4) | |
+| chgtol 1e-17 | runs | 72 |
+| chgtol 1e-16 and trtol 1 | runs | 84 |
+
+A charge tolerance of 1e-17 got through at both corners for about a fifth
+more CPU time than the default would take. The other tighter settings cost
+about twice the CPU time of every oscillator deck, which the loop bench
+cannot afford, and gear damps the tank and moves its frequency. Neither the
+cause nor a setting for every deck is settled yet: chgtol 1e-17 has been
+run on this one deck only. It stays open in
 signoff/pending until the gate converges in every deck at the project's
 trap settings, or the settings change with their cost measured.
