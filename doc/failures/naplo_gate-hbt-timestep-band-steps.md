@@ -43,3 +43,10 @@ cause nor a setting for every deck is settled yet: chgtol 1e-17 has been
 run on this one deck only. It stays open in
 signoff/pending until the gate converges in every deck at the project's
 trap settings, or the settings change with their cost measured.
+
+With chgtol 1e-17 given to every deck through the configuration's spice
+includes (a trial configuration outside the tree), the vco bench at ss_hot
+ran and gave 5.390 GHz for range_high and 69.97% for band_overlap, as the
+two-latch gate did, and the loop bench's band runs at ss_hot all ran. The
+vco bench at tt and the rest of the loop bench had not finished when this
+was written, and no CI run has used the setting.
