@@ -69,6 +69,24 @@ def corner():
 
 # decks
 
+def pll_lines(pd):
+    """naplo_pll with its pd input on node pd, the output's load and the logic's input pins."""
+    return [
+        f"xpll vdd 0 ref outp outn fb fb2 b0 b1 b2 b3 b4 s0 s1 s2 pdbias {pd} hold preset divrst outen pe peclr naplo_pll",
+        "",
+        "* output load: 100 fF per side and 200 um of wire",
+        "xloadp outp 0 cparasitic c=100f",
+        "xloadn outn 0 cparasitic c=100f",
+        "xwirep outp 0 cparasitic c=40f",
+        "xwiren outn 0 cparasitic c=40f",
+        "",
+        "* input pins of the logic's synchronisers",
+        "xpinpe pe 0 cparasitic c=3f",
+        "xpinfb2 fb2 0 cparasitic c=3f",
+        "",
+    ]
+
+
 def deck(setup, *, code, release, reference_start=None, tuning=None, start=None, saved=SAVED,
          top="naplo_pll.spice", extra=(), oscillator=True):
     """The loop with its bench around it. tuning holds the tuning line with a bench source and the pump on hold
@@ -103,18 +121,7 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
         f"voe outen 0 {level(1)}",
         "vpeclr peclr 0 0",
         "",
-        "xpll vdd 0 ref outp outn fb fb2 b0 b1 b2 b3 b4 s0 s1 s2 pdbias pdn hold preset divrst outen pe peclr naplo_pll",
-        "",
-        "* output load: 100 fF per side and 200 um of wire",
-        "xloadp outp 0 cparasitic c=100f",
-        "xloadn outn 0 cparasitic c=100f",
-        "xwirep outp 0 cparasitic c=40f",
-        "xwiren outn 0 cparasitic c=40f",
-        "",
-        "* input pins of the logic's synchronisers",
-        "xpinpe pe 0 cparasitic c=3f",
-        "xpinfb2 fb2 0 cparasitic c=3f",
-        "",
+        *pll_lines("pdn"),
     ]
     kick = "v(xpll.tankp)=0.61 v(xpll.tankn)=0.59" if oscillator else ""
     if tuning is not None:

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gate  # noqa: E402
 import spice_run  # noqa: E402
 import spur  # noqa: E402
 import waveform  # noqa: E402
@@ -131,19 +132,7 @@ def pulse_widths(time, value, start, stop=np.inf, hysteresis=HYSTERESIS):
     The stretch before the first transition is not a pulse, and neither is the one after the last."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     edges(time, value)
-    if not hysteresis > 0:
-        raise BenchError("the hysteresis must be positive")
-    level = np.where(value > hysteresis, 1, np.where(value < -hysteresis, -1, 0))
-    outside = np.nonzero(level)[0]
-    times = []
-    for before, after in zip(outside[:-1], outside[1:]):
-        if level[before] == level[after]:
-            continue
-        sign = value[before:after + 1] > 0
-        last = np.nonzero(sign[:-1] != sign[1:])[0][-1] + before
-        v0, v1 = value[last], value[last + 1]
-        times.append(time[last] - v0 / (v1 - v0) * (time[last + 1] - time[last]))
-    times = np.array(times)
+    times = np.array([when for when, _ in gate.transitions(time, value, hysteresis)])
     if len(times) < 2:
         return np.array([])
     begins = times[:-1]

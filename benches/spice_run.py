@@ -6,6 +6,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 # lines of an ngspice log that end a run as failed, a measurement that failed among them
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b.*|timestep too small.*|simulation\(s\) aborted.*|no such command.*|"
                     r"unable to open.*|undefined parameter.*|too (few|many) parameters.*|^.*\bfailed!")
@@ -69,3 +71,27 @@ def band_sources(steps, vdd):
     for bit in range(5):
         lines += [f"vb{bit} b{bit}src 0 {staircase(steps, bit, vdd)}", f"rb{bit} b{bit}src b{bit} 200"]
     return lines
+
+
+def read_sweep(path):
+    """Sweep value and the current that wrdata wrote (A) of a rising DC sweep, two columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no sweep file {path.name}")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise BenchError(f"{path.name}: garbled line {line!r}") from None
+        if len(rows[-1]) != 2:
+            raise BenchError(f"{path.name}: a line of {len(rows[-1])} values")
+    if len(rows) < 3:
+        raise BenchError(f"{path.name}: too few points")
+    values = np.array(rows)
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise BenchError(f"{path.name}: the sweep does not rise")
+    return values[:, 0], values[:, 1]

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import pump_code  # noqa: E402
 import waveform  # noqa: E402
-from spice_run import BenchError, band_sources  # noqa: E402
+from spice_run import BenchError, band_sources, read_sweep  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "logic" / "rtl" / "naplo_logic.sv"
@@ -127,18 +127,8 @@ def deck(setup, top, code, vctrl, plan, saved=SAVED):
         "vpreset preset 0 0",
         "vpeclr peclr 0 0",
         "",
-        "xpll vdd 0 ref outp outn fb fb2 b0 b1 b2 b3 b4 s0 s1 s2 pdbias pd hold preset divrst outen pe peclr naplo_pll",
+        *loop.pll_lines("pd"),
         f"ikick xpll.tankn xpll.tankp pulse(0 {KICK} {plan['wake'] + 0.1e-9:.4e} 10p 10p 100p 1)",
-        "",
-        "* output load: 100 fF per side and 200 um of wire",
-        "xloadp outp 0 cparasitic c=100f",
-        "xloadn outn 0 cparasitic c=100f",
-        "xwirep outp 0 cparasitic c=40f",
-        "xwiren outn 0 cparasitic c=40f",
-        "",
-        "* input pins of the logic's synchronisers",
-        "xpinpe pe 0 cparasitic c=3f",
-        "xpinfb2 fb2 0 cparasitic c=3f",
         "",
         "* standby: C1 and the gate nodes hold the tuning voltage",
         f".ic {held}",
@@ -226,31 +216,6 @@ def hold_deck(setup, code, pump="naplo_cp"):
         "",
     ]
     return "\n".join(lines)
-
-
-def read_sweep(path):
-    """Sweep value and current (A into the circuit's node, so positive charges the tuning line) of a wrdata
-    file of two columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no sweep file {path.name}")
-    rows = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BenchError(f"{path.name}: garbled line {line!r}") from None
-        if len(rows[-1]) != 2:
-            raise BenchError(f"{path.name}: a line of {len(rows[-1])} values")
-    if len(rows) < 3:
-        raise BenchError(f"{path.name}: too few points")
-    values = np.array(rows)
-    if np.any(np.diff(values[:, 0]) <= 0):
-        raise BenchError(f"{path.name}: the sweep does not rise")
-    return values[:, 0], values[:, 1]
 
 
 def worst(values):

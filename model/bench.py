@@ -634,8 +634,8 @@ def wake_bench(setup, runner, found, parameters):
     across = np.linspace(low, high, 61)
     model_leak = np.interp(across, pump["grid"], pump["leak"])
     worst = wake.worst(model_leak)
-    held_pump = wake.read_sweep(folder / "hold_pump.txt")
-    held_load = wake.read_sweep(folder / "hold_load.txt")
+    held_pump = blocks.read_sweep(folder / "hold_pump.txt")
+    held_load = blocks.read_sweep(folder / "hold_load.txt")
 
     for name, seconds in runner.cpu.items():
         if name.startswith("wake"):

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump_code  # noqa: E402
 import spice_run  # noqa: E402
 import waveform  # noqa: E402
-from spice_run import BenchError, band_sources, corner  # noqa: E402
+from spice_run import BenchError, band_sources, corner, read_sweep  # noqa: E402
 
 REFERENCE = 160e6
 PERIOD = 1 / REFERENCE
@@ -537,26 +537,6 @@ def pump_deck(setup):
               "destroy all", set_level("vpreset", 1), sweep, "wrdata preset.txt i(vforce)", "destroy all",
               ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def read_sweep(path):
-    """Columns of an ngspice wrdata file: sweep value and the current into the source (A)."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no sweep file {path.name}")
-    rows = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        try:
-            rows.append([float(word) for word in words[:2]])
-        except ValueError:
-            raise BenchError(f"{path.name}: garbled line {line!r}") from None
-    if len(rows) < 3 or any(len(row) != 2 for row in rows):
-        raise BenchError(f"{path.name}: too few points")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
 
 
 def pump_figures(folder, vdd):

@@ -93,8 +93,34 @@ def test_truncated_timing_fails():
         flow.parse_timing("", "fast")
 
 
+# one net of a parasitics file in the flow's format
+PARASITICS = """*SPEF "ieee 1481-1999"
+*DESIGN "naplo_logic"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 _0000_
+
+*D_NET *1 0.00412
+*CONN
+*I _1503_:Y O
+*I _1511_:A I
+*CAP
+1 *1:1 0.00412
+*RES
+1 _1503_:Y _1511_:A 12.5
+*END
+"""
+
+
 def test_parasitics_scaled_through_the_units():
-    text = read("flow_parasitics.spef")
+    text = PARASITICS
     slow = flow.scale_spef(text, 1.12)
     fast = flow.scale_spef(text, 0.88)
     assert "*C_UNIT 1.12 PF" in slow and "*R_UNIT 1.12 OHM" in slow
@@ -103,7 +129,7 @@ def test_parasitics_scaled_through_the_units():
 
 
 def test_parasitics_without_nets_or_units_fail():
-    text = read("flow_parasitics.spef")
+    text = PARASITICS
     with pytest.raises(flow.FlowError):
         flow.scale_spef(text[:text.index("*D_NET")], 1.12)
     with pytest.raises(flow.FlowError):

@@ -273,23 +273,27 @@ def test_model_wake_charge_settles_into_c1(tmp_path):
     assert settled - before == pytest.approx(2e-12 / 164.8e-12, abs=0.2e-3)
 
 
+def assert_offset_delays_first_edge(folder, slow, plain):
+    """A -1e-3 frequency offset with a 30 ns time constant delays the first feedback edge after a release at
+    40 ns by share * tau * (exp(-30 ns / tau) - exp(-(30 ns + t) / tau)), t being the plain run's wait."""
+    first = []
+    for params in (slow, plain):
+        (folder / params.stem).mkdir()
+        result, trace = model_wake(folder / params.stem, params, 40000, cycles=10)
+        assert result.returncode == 0, result.stdout
+        feedback = runs.read_trace(trace)["fb"]
+        first.append(feedback[feedback > 40e-9][0])
+    elapsed = first[1] - 40e-9
+    lost = 1e-3 * 30e-9 * (math.exp(-1.0) - math.exp(-(30e-9 + elapsed) / 30e-9))
+    assert first[0] - first[1] == pytest.approx(lost, rel=0.1)
+
+
 def test_model_wake_offset_delays_the_first_feedback_edge(tmp_path):
     with_offset = tmp_path / "offset.txt"
     with_offset.write_text((CASES / "wake_model_params.txt").read_text().replace("wake_charge 2e-12", "wake_charge 0"))
     without = tmp_path / "plain.txt"
     without.write_text(with_offset.read_text().replace("wake_offset -1e-3", "wake_offset 0"))
-    first = []
-    for params in (with_offset, without):
-        (tmp_path / params.stem).mkdir()
-        result, trace = model_wake(tmp_path / params.stem, params, 40000, cycles=10)
-        assert result.returncode == 0, result.stdout
-        feedback = runs.read_trace(trace)["fb"]
-        first.append(feedback[feedback > 40e-9][0])
-    # the slow oscillator loses share * tau * (exp(-30 ns / tau) - exp(-(30 ns + t) / tau)) cycles' worth of
-    # time between the release and the first edge t later
-    elapsed = first[1] - 40e-9
-    lost = 1e-3 * 30e-9 * (math.exp(-1.0) - math.exp(-(30e-9 + elapsed) / 30e-9))
-    assert first[0] - first[1] == pytest.approx(lost, rel=0.1)
+    assert_offset_delays_first_edge(tmp_path, with_offset, without)
 
 
 def test_model_tail_offset_alone_delays_the_first_feedback_edge_alike(tmp_path):
@@ -298,16 +302,7 @@ def test_model_tail_offset_alone_delays_the_first_feedback_edge_alike(tmp_path):
                      .replace("wake_offset -1e-3", "wake_offset 0"))
     tail = tmp_path / "tail.txt"
     tail.write_text(plain.read_text() + "tail_offset -1e-3\ntail_tau 30e-9\n")
-    first = []
-    for params in (tail, plain):
-        (tmp_path / params.stem).mkdir()
-        result, trace = model_wake(tmp_path / params.stem, params, 40000, cycles=10)
-        assert result.returncode == 0, result.stdout
-        feedback = runs.read_trace(trace)["fb"]
-        first.append(feedback[feedback > 40e-9][0])
-    elapsed = first[1] - 40e-9
-    lost = 1e-3 * 30e-9 * (math.exp(-1.0) - math.exp(-(30e-9 + elapsed) / 30e-9))
-    assert first[0] - first[1] == pytest.approx(lost, rel=0.1)
+    assert_offset_delays_first_edge(tmp_path, tail, plain)
 
 
 def test_model_refuses_a_garbled_wake_offset(tmp_path):

@@ -50,3 +50,7 @@ ran and gave 5.390 GHz for range_high and 69.97% for band_overlap, as the
 two-latch gate did, and the loop bench's band runs at ss_hot all ran. The
 vco bench at tt and the rest of the loop bench had not finished when this
 was written, and no CI run has used the setting.
+
+Fix, at the simulator and not in the circuit: every deck of naplo.toml
+includes benches/settings.spice, which sets chgtol to 1e-17. The cause in
+the gate is not found, so the item stays open in signoff/pending.
