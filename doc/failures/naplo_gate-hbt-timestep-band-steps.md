@@ -51,6 +51,8 @@ two-latch gate did, and the loop bench's band runs at ss_hot all ran. The
 vco bench at tt and the rest of the loop bench had not finished when this
 was written, and no CI run has used the setting.
 
-Fix, at the simulator and not in the circuit: every deck of naplo.toml
-includes benches/settings.spice, which sets chgtol to 1e-17. The cause in
-the gate is not found, so the item stays open in signoff/pending.
+Every deck of naplo.toml was then given chgtol 1e-17 (commit 5fc6bf9). In
+the CI run on that commit the spur bench stopped at ff_cold, 0.11 ns into its
+code run, on xpll.xgate.xq2, where it had run with the default. The setting
+moves the failure instead of removing it, so it was taken out again. The fix
+must be in the gate's circuit, and it is not found yet.
