@@ -122,7 +122,8 @@ whose name says so are the project's own, not the specification's.
 No generated table stands here yet. The CI run on 306daee, the first with
 the gate, wake, quadrature and flow benches, failed: the three-latch gate
 stopped the oscillator decks at tt and ss_hot (gate_hbt_timestep in
-`signoff/pending`). The datasheet's table is still the one of the CI run on
+`signoff/pending`). A run on 5fc6bf9 with a tighter charge tolerance for
+every deck stopped at the spur bench at ff_cold instead and was cut short. The datasheet's table is still the one of the CI run on
 a383307, before those benches. In the run on 306daee the gate bench gave
 47.90 / 46.37 / 48.43% (tt / ss_hot / ff_cold) and 45.68% at worst over 10
 mismatch samples, the flow bench 0.401 ns setup and 0.099 ns hold slack with
