@@ -242,12 +242,13 @@ Review of the first loop
        enable timing.
      - serious
      - Three latches, the first two a flip-flop ahead of the gating latch,
-       so the decision has a full period. MOS latches regenerated too slowly
-       at ss_hot (74 ps), so each latch holds with an npn13G2 cross-coupled
-       pair on a current that is never switched (19 ps at ss_hot).
-     - Gate bench, rows output_pulse and output_pulse_mismatch. A window of
-       0.15 ps at ss_hot, found by a scan outside the benches, still gives
-       first pulses of 33 to 44% and stays open (pending gate_late_window).
+       so the decision has a full period, each holding with a cross-coupled
+       pair on a current that is never switched. npn13G2 pairs met both
+       rows but stop ngspice at band steps, so the pairs are MOS, which
+       resolve too slowly for an edge that the first latch only just takes.
+       Open: the enable is to be synchronised in a divided clock.
+     - Gate bench, rows output_pulse (met on the bench's edges) and
+       output_pulse_mismatch (22.42%, pending), and pending gate_runt_windows.
    * - RV-5
      - The oscillator's gain spreads from -206 to -345 MHz/V over bands and
        corners.

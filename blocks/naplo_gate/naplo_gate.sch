@@ -413,10 +413,10 @@ N 1400 180 1400 230 {lab=q0p}
 N 1160 150 1580 150 {lab=q0n}
 N 1580 150 1580 190 {lab=q0n}
 N 1580 190 1580 230 {lab=q0n}
-N 1440 260 1460 260 {lab=bq1}
+N 1440 260 1460 260 {lab=q0n}
 N 1460 190 1460 200 {lab=q0n}
 N 1460 190 1580 190 {lab=q0n}
-N 1520 260 1540 260 {lab=bq2}
+N 1520 260 1540 260 {lab=q0p}
 N 1520 180 1520 200 {lab=q0p}
 N 1400 180 1520 180 {lab=q0p}
 N 1400 290 1400 370 {lab=h0}
@@ -464,10 +464,10 @@ N 2300 180 2300 230 {lab=q1p}
 N 2060 150 2480 150 {lab=q1n}
 N 2480 150 2480 190 {lab=q1n}
 N 2480 190 2480 230 {lab=q1n}
-N 2340 260 2360 260 {lab=bq3}
+N 2340 260 2360 260 {lab=q1n}
 N 2360 190 2360 200 {lab=q1n}
 N 2360 190 2480 190 {lab=q1n}
-N 2420 260 2440 260 {lab=bq4}
+N 2420 260 2440 260 {lab=q1p}
 N 2420 180 2420 200 {lab=q1p}
 N 2300 180 2420 180 {lab=q1p}
 N 2300 290 2300 370 {lab=h1}
@@ -515,10 +515,10 @@ N 3200 180 3200 230 {lab=q2p}
 N 2960 150 3380 150 {lab=q2n}
 N 3380 150 3380 190 {lab=q2n}
 N 3380 190 3380 230 {lab=q2n}
-N 3240 260 3260 260 {lab=bq5}
+N 3240 260 3260 260 {lab=q2n}
 N 3260 190 3260 200 {lab=q2n}
 N 3260 190 3380 190 {lab=q2n}
-N 3320 260 3340 260 {lab=bq6}
+N 3320 260 3340 260 {lab=q2p}
 N 3320 180 3320 200 {lab=q2p}
 N 3200 180 3320 180 {lab=q2p}
 N 3200 290 3200 370 {lab=h2}
@@ -618,18 +618,16 @@ C {lab_wire.sym} 1160 490 0 0 {name=l108 sig_type=std_logic lab=t0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 550 0 0 {name=M44 l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 * track tail, 500 ua}
 C {lab_pin.sym} 1120 550 0 0 {name=l109 sig_type=std_logic lab=ib}
-C {sg13g2_pr/npn13G2.sym} 1420 260 0 1 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
-C {sg13g2_pr/npn13G2.sym} 1560 260 0 0 {name=Q2 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 1 {name=M46 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M47 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
 C {lab_pin.sym} 1370 260 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1610 260 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1460 230 0 1 {name=R30 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
-C {sg13g2_pr/rppd.sym} 1520 230 0 0 {name=R31 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
-T {100 ohm in each base and 170 ohm under the pair's emitters let the operating
-point converge at -40 c, where the bare pair stalls newton's method} 1370 -45 0 0 0.2 0.2 {}
+N 1460 200 1460 260 {lab=q0n}
+N 1520 200 1520 260 {lab=q0p}
+T {mos hold pairs: npn13g2 pairs resolved faster but stop ngspice at
+band steps at tt and ss_hot (doc/failures)} 1370 -45 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1490 370 0 0 {name=l112 sig_type=std_logic lab=h0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1470 550 0 0 {name=M45 l=0.5u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 * hold tail, 300 ua}
@@ -649,16 +647,9 @@ the latch holds} 1275 466 0 0 0.2 0.2 {}
 T {track tail, 500 ua} 1171 586 0 0 0.2 0.2 {}
 T {hold tail, 300 ua} 1501 586 0 0 0.2 0.2 {}
 T {held current never
-switched, so the
-emitters keep 0.2 v
-at -40 c
-
-selft=0 turns off
-self-heating (0.1 mw
-heats a device by
-under 2 k), whose
-thermal node stalls
-the operating point} 1588 380 0 0 0.2 0.2 {}
+switched, so no clock
+switch sits under
+the pair} 1588 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1860 70 0 0 {name=R22 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * 0.22 v held at 300 ua}
 C {sg13g2_pr/rppd.sym} 2060 70 0 0 {name=R23 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
@@ -682,16 +673,14 @@ C {lab_wire.sym} 2060 490 0 0 {name=l123 sig_type=std_logic lab=t1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 550 0 0 {name=M54 l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 * track tail, 500 ua}
 C {lab_pin.sym} 2020 550 0 0 {name=l124 sig_type=std_logic lab=ib}
-C {sg13g2_pr/npn13G2.sym} 2320 260 0 1 {name=Q3 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
-C {sg13g2_pr/npn13G2.sym} 2460 260 0 0 {name=Q4 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 260 0 1 {name=M56 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 260 0 0 {name=M57 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
 C {lab_pin.sym} 2270 260 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2510 260 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2360 230 0 1 {name=R32 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
-C {sg13g2_pr/rppd.sym} 2420 230 0 0 {name=R33 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
+N 2360 200 2360 260 {lab=q1n}
+N 2420 200 2420 260 {lab=q1p}
 C {lab_wire.sym} 2390 370 0 0 {name=l127 sig_type=std_logic lab=h1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2370 550 0 0 {name=M55 l=0.5u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 * hold tail, 300 ua}
@@ -711,9 +700,9 @@ the latch holds} 2175 466 0 0 0.2 0.2 {}
 T {track tail, 500 ua} 2071 586 0 0 0.2 0.2 {}
 T {hold tail, 300 ua} 2401 586 0 0 0.2 0.2 {}
 T {held current never
-switched, so the
-emitters keep 0.2 v
-at -40 c} 2488 380 0 0 0.2 0.2 {}
+switched, so no clock
+switch sits under
+the pair} 2488 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2760 70 0 0 {name=R24 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * 0.22 v held at 300 ua}
 C {sg13g2_pr/rppd.sym} 2960 70 0 0 {name=R25 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
@@ -737,16 +726,14 @@ C {lab_wire.sym} 2960 490 0 0 {name=l138 sig_type=std_logic lab=t2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 550 0 0 {name=M64 l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 * track tail, 500 ua}
 C {lab_pin.sym} 2920 550 0 0 {name=l139 sig_type=std_logic lab=ib}
-C {sg13g2_pr/npn13G2.sym} 3220 260 0 1 {name=Q5 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
-C {sg13g2_pr/npn13G2.sym} 3360 260 0 0 {name=Q6 model="npn13G2 selft=0" spiceprefix=X Nx=1
-* regenerates in 10 ps, held current never switched}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 260 0 1 {name=M66 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 260 0 0 {name=M67 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* hold pair; 6 or 10 um gave shorter pulses at ss_hot}
 C {lab_pin.sym} 3170 260 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3410 260 0 1 {name=l141 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3260 230 0 1 {name=R34 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
-C {sg13g2_pr/rppd.sym} 3320 230 0 0 {name=R35 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* base resistor, 100 ohm}
+N 3260 200 3260 260 {lab=q2n}
+N 3320 200 3320 260 {lab=q2p}
 C {lab_wire.sym} 3290 370 0 0 {name=l142 sig_type=std_logic lab=h2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3270 550 0 0 {name=M65 l=0.5u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
 * hold tail, 300 ua}
@@ -766,9 +753,9 @@ the latch holds} 3075 466 0 0 0.2 0.2 {}
 T {track tail, 500 ua} 2971 586 0 0 0.2 0.2 {}
 T {hold tail, 300 ua} 3301 586 0 0 0.2 0.2 {}
 T {held current never
-switched, so the
-emitters keep 0.2 v
-at -40 c} 3388 380 0 0 0.2 0.2 {}
+switched, so no clock
+switch sits under
+the pair} 3388 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 440 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X
 * latch to latch}
 C {sg13g2_pr/cap_cpara.sym} 1800 440 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X

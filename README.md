@@ -46,7 +46,7 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
 | naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
-| naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by three CML latches, each holding with an npn13G2 cross-coupled pair on a current that is never switched, so the decision has a full period before the gating latch; glitch-free CML AND; 3.9 mA at tt |
+| naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by three CML latches, each holding with a MOS cross-coupled pair on a current that is never switched, so the decision has a full period before the gating latch; glitch-free CML AND; 3.9 mA at tt |
 | naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
 
 The schematics are maintained as xschem files, each drawn in its topology

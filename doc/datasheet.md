@@ -360,12 +360,14 @@ cleared.
 The output gate passes the oscillator to the buffer only while out_en is
 asserted. The enable is level-shifted to CML and retimed by three CML
 latches clocked by the oscillator, so a decision has a full period to settle
-before the gating latch, and the gate is a CML AND. Each latch holds with an
-npn13G2 cross-coupled pair on a current that is never switched, which
-regenerates with a time constant of 13 ps at tt and 19 ps at ss_hot. No
-pulse shorter than 40% of a period reaches the output on standby entry or
-exit or on loss of reference (rows output_pulse and output_pulse_mismatch
-above). The gate bench bisects the enable's delay onto the first and the
+before the gating latch, and the gate is a CML AND. Each latch holds with a
+MOS cross-coupled pair on a current that is never switched. On the gate
+bench's edges no pulse shorter than 40% of a period reaches the output on
+standby entry or exit or on loss of reference at the three corners (row
+output_pulse), but with mismatch an edge that the first latch only just
+takes can leave a pulse of 22% (row output_pulse_mismatch, not met; see
+Known limitations). npn13G2 hold pairs resolved fast enough for both rows, but
+stop ngspice at band steps, so they are not used. The gate bench bisects the enable's delay onto the first and the
 gating latch's decision instants at each corner and in 10 mismatch samples,
 and adds edges at 8 seeded offsets across a period. The gate draws 3.9 mA
 at tt and the buffer 3.0 mA.
@@ -413,9 +415,12 @@ the project's own rows in the table above (quad_*).
 
 ## Known limitations
 
-- At ss_hot, enable edges in a window of 0.15 ps, 0.6 to 0.7 ps before the
-  first latch's decision instant, give first pulses of 33 to 44% of a period
-  in a scan outside the benches. The gate bench's edges give 46.4% there.
+- The output gate's MOS latches can leave a runt when the enable reaches
+  the first latch just as it decides: 22.42% of a period at worst over the
+  10 mismatch samples at tt (gate bench), and 12% over the same samples at
+  ss_hot in a run outside CI. Without mismatch, the gate bench's edges give
+  41.25% at ss_hot, and netlist copies with one size changed give 13.8 to
+  40.2% there. The enable is to be synchronised in a divided clock.
 - At ss, 1.14 V and -40 °C, outside the three corners, the output path
   swings 0.27 V peak to peak differential, because the CML bias follows the
   beta multiplier's 31.7 uA there.

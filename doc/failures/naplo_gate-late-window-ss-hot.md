@@ -5,3 +5,8 @@ With the HBT latches, the gate bench's edges give 46.37% or more at ss_hot, but 
 The window is about 0.15 ps wide, against 18 ps for the two-latch gate. Its cause is the middle latch: an edge that the first latch only just takes is resolved late in that latch's hold, and the middle latch, whose input must overpower the hold current of its HBT pair, then flips late in its own track and hands the gating latch a level that is still moving when the output gate opens. Stronger track currents, smaller hold currents in the later latches and emitter degeneration moved the window or deepened it (development runs at ss_hot and tt).
 
 Not fixed. The output_pulse row is met by every edge that the bench places, but not by every edge in this window.
+
+This scan was made on the npn13G2 latches, which were replaced by MOS hold
+pairs when they stopped ngspice at band steps
+(naplo_gate-hbt-timestep-band-steps.md). It was not rerun on the MOS gate,
+whose windows are wider (naplo_gate-mos-hold-resolution.md).

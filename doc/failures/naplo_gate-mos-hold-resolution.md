@@ -1,0 +1,45 @@
+# naplo_gate: MOS hold pairs resolve too slowly for mismatch and ss_hot
+
+With the npn13G2 hold pairs replaced by sg13_lv_nmos pairs
+(naplo_gate-hbt-timestep-band-steps.md), the gate bench gives 46.61% at tt,
+41.25% at ss_hot and 48.23% at ff_cold (`signoff sim signoff/naplo.toml gate`
+at each corner, schematic, extracted tank). Its 10 mismatch samples at tt
+give 22.42% at worst (samples 3, 5 and 7: 24.32, 22.42 and 23.27%) against
+the row's 40%, and the same samples at ss_hot give 11.99% at worst (a
+development run; the row takes them at tt only).
+
+Every short pulse in the samples comes from an edge at one of the bench's
+seeded offsets, not from the bisected instants, which give 46 to 48%. In
+sample 5 at tt the first latch's outputs cross only as its track ends, the
+middle latch leaves its track 0.07 V from balanced, and the gating latch is
+0.06 V from balanced when the output gate opens, so the output gives a 22%
+pulse (the bench's offsets deck rerun with the latch nodes saved). The MOS pair's gain over a half period of hold is too small
+to finish a decision that the first latch only just takes.
+
+Sizes tried at ss_hot on the same bench (development runs on netlist copies):
+
+| change | shortest pulse at ss_hot |
+|---|---|
+| 8 um pairs, 300 uA hold, 500 uA track (chosen) | 41.25% |
+| 6 um pairs | 39.45% |
+| 10 um pairs | 15.41% |
+| 12 um pairs | 13.81% |
+| 16 um pairs | no result: the gating latch's bracket held no decision |
+| 250 uA hold | 40.15% (17.54 and 20.38% in samples 5 and 7 at tt) |
+| 400 uA hold, 650 uA track | 30.33% |
+| 600 uA track | 17.90% |
+| 170 ohm common-mode resistors taken out | 14.50% |
+| hold tails steered by the clock (8 um, 300 or 500 uA; 12 um, 500 uA; 6 um, 400 uA) | 20.27, 37.11, 25.10, 26.98% |
+| five latches, two more between the middle and the gating latch | 15.06% (34.39% in sample 7 at tt) |
+
+The 41.25% at ss_hot is therefore not a margin: small changes move the
+shortest pulse by 30 points, and the rows are met only on the edges that
+the bench places. The 170 ohm common-mode resistors stay under the pairs
+because the figures above were made with them.
+
+Not fixed. output_pulse_mismatch stays in signoff/pending with 22.42%. The
+next step is to give the decision far more time than a half period of a
+5.12 GHz latch: synchronise the enable in a divided clock of the oscillator,
+where CMOS flip-flops have hundreds of picoseconds to settle, and retime it
+onto the 5.12 GHz gate at a phase planned away from the gating latch's
+decision instant.
