@@ -16,9 +16,10 @@ import plot_save  # noqa: E402
 
 def main(folder, output):
     folder = Path(folder)
-    found = sorted(folder.rglob("phase_error.csv"))
+    # the plot is of the typical corner: a folder of several corners holds one run a corner
+    found = sorted(path for path in folder.rglob("phase_error.csv") if path.parent.name == "tt")
     if not found:
-        raise SystemExit(f"no phase_error.csv under {folder}; run the loop bench at tt first")
+        raise SystemExit(f"no phase_error.csv of corner tt under {folder}; run the loop bench at tt first")
     phase = np.loadtxt(found[0], delimiter=",", skiprows=1, ndmin=2)
     tuning = np.loadtxt(found[0].with_name("vctrl.csv"), delimiter=",", skiprows=1, ndmin=2)
 
