@@ -474,10 +474,10 @@ the project's own rows in the table above (quad_*).
 - The pump's up and down currents differ by up to 9.1% at the edge of the
   tuning window at ss_hot, and by 13.7% at ss with best-case passives,
   against an aim of 5%. At the locked voltages they differ by 1 to 3%.
-- At ff_cold the pump delivers 0.85 (up) and 0.84 (down) of its DC current
+- At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
   in the PFD's pulses, against an aim of 0.9. The model takes the fitted
   shares into the bandwidth rows.
-- The quadrature path draws 21 to 27 uA with pd high, in its gates' clock
+- The quadrature path draws 21 to 28 uA with pd high, in its gates' clock
   bias dividers, and after some enable phases Q starts a cycle away from I.
 - The logic has no LVS, because the stock flow's LVS compares nothing on
   this platform.
