@@ -43,3 +43,25 @@ next step is to give the decision far more time than a half period of a
 where CMOS flip-flops have hundreds of picoseconds to settle, and retime it
 onto the 5.12 GHz gate at a phase planned away from the gating latch's
 decision instant.
+
+The gate bench's oscillator deck of the CI run on 29fa49f, rerun with the
+dividers' outputs and the gate's clock saved, gives the phases that such a
+synchroniser would hand over at. Counted from the first latch's decision
+instant (the gate's clock pair crossing as kp rises), the CML divide-by-two's
+outputs cross 109.6, 114.0 and 105.2 ps later at tt, ss_hot and ff_cold, in
+a period of 199.5, 205.3 and 194.9 ps, so within 5 ps of half a period at
+every corner. The TSPC divide-by-four's rising edge comes 156.8, 55.9 and
+85.4 ps later, a spread of half a period. A signal retimed by latches on the
+divide-by-two's outputs therefore reaches the gate's first latch far from
+its decision instant at every corner, while one launched from the
+divide-by-four's edge does not.
+
+A plan that follows from these phases, not built or simulated yet: a CML
+divide-by-two inside the gate on its own clock pair, the first latch and the
+middle latch clocked by its two outputs so that each holds for a full
+5.12 GHz period, a third latch on the same phase as the first so that it
+changes only while the middle latch holds, and the present gating latch on
+the 5.12 GHz clock behind it. A decision would then have two full periods
+(390 ps) of hold before it is sampled at 5.12 GHz, against half of that now,
+for about 2.4 mA more. The gate bench would have to read the first latch at
+the end of its hold on the divided clock.
