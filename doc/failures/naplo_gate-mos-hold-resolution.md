@@ -65,3 +65,11 @@ the 5.12 GHz clock behind it. A decision would then have two full periods
 (390 ps) of hold before it is sampled at 5.12 GHz, against half of that now,
 for about 2.4 mA more. The gate bench would have to read the first latch at
 the end of its hold on the divided clock.
+
+A first trial of that plan on netlist copies, with the divider and the
+third latch built as the gate's own latches and a copy of the gate bench that
+reads the first latch at the end of its hold on the divided clock and
+spaces the edges by two periods, gave 34.56% at ss_hot, 47.33% at ff_cold
+and 32.83% in sample 5 at tt, each from an edge at a seeded offset, and at
+tt an output that still moved with the enable low (development runs). It
+was not taken further in this session.
