@@ -415,10 +415,13 @@ gating latch's decision instants at each corner and in 10 mismatch samples,
 and adds edges at 8 seeded offsets across a period. The gate draws 3.9 mA
 at tt and the buffer 3.0 mA.
 
-Outside CI the output bench, with a clock of 0.8 V differential peak, gives
-shortest pulses of 48.5% (tt), 47.9% (ss_hot), 48.9% (ff_cold) and 45.5% at
-ss, 1.14 V and -40 °C, where the output swings 0.27 V peak to peak
-differential (schematic).
+Outside CI the output bench, with a clock of 0.8 V differential peak and
+eight enable edges of its own, gives shortest pulses of 43.1% (tt), 21.7%
+(ss_hot), 48.5% (ff_cold) and 23.1% at ss, 1.14 V and -40 °C, where the
+output swings 0.29 V peak to peak differential (schematic, `signoff sim
+signoff/naplo.toml output` at each corner on the tree of 29fa49f). So the
+runts are not only at the gate bench's seeded edges: an edge that the first
+latch only just takes is common enough to appear among eight.
 
 ## Registers
 
@@ -463,7 +466,9 @@ the project's own rows in the table above (quad_*).
   10 mismatch samples at tt (gate bench), and 12% over the same samples at
   ss_hot in a run outside CI. Without mismatch, the gate bench's edges give
   41.25% at ss_hot, and netlist copies with one size changed give 13.8 to
-  40.2% there. The enable is to be synchronised in a divided clock.
+  40.2% there. The output bench's own eight enable edges give 21.7% at
+  ss_hot and 23.1% at ss, 1.14 V and -40 °C. The enable is to be
+  synchronised in a divided clock.
 - At ss, 1.14 V and -40 °C, outside the three corners, the output path
   swings 0.27 V peak to peak differential, because the CML bias follows the
   beta multiplier's 31.7 uA there.

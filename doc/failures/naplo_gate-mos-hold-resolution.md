@@ -32,6 +32,10 @@ Sizes tried at ss_hot on the same bench (development runs on netlist copies):
 | hold tails steered by the clock (8 um, 300 or 500 uA; 12 um, 500 uA; 6 um, 400 uA) | 20.27, 37.11, 25.10, 26.98% |
 | five latches, two more between the middle and the gating latch | 15.06% (34.39% in sample 7 at tt) |
 
+The output bench, whose eight enable edges are placed without bisection,
+gives 43.1% at tt, 21.7% at ss_hot, 48.5% at ff_cold and 23.1% at ss_cold
+(`signoff sim ... output` at each corner, outside CI, schematic).
+
 The 41.25% at ss_hot is therefore not a margin: small changes move the
 shortest pulse by 30 points, and the rows are met only on the edges that
 the bench places. The 170 ohm common-mode resistors stay under the pairs
