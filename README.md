@@ -260,6 +260,13 @@ the loop bench at tt, and `doc/plots/phase_noise.png` by
 What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
 
+The release check, `signoff run signoff/NAME.toml --release` on each
+configuration, was run once outside CI on commit d81e5e0 (a fresh clone,
+empty HOME). naplo_tank ended SIGNOFF PASS. naplo ended SIGNOFF FAIL: the
+release bars allow nothing open, and its spec check passed 34 of 35 items,
+the one failed being output_pulse_mismatch (22.42% against 40%), with lock
+and faults (3 of 3) passed.
+
 ## CPU time
 
 CPU seconds of the command benches at each corner, from the figures that
