@@ -1,5 +1,5 @@
 CELLS := naplo_bias naplo_pfd naplo_cp naplo_lpf naplo_vco_core naplo_tank \
-         naplo_div2cml naplo_div2tspc naplo_div8 naplo_gate naplo_obuf
+         naplo_div2cml naplo_div2tspc naplo_div8 naplo_sync naplo_gate naplo_obuf
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -88,7 +88,9 @@ TRANSISTOR_VCO = """xcore vdd 0 ct tankp tankn ib_tail 0 naplo_vco_core
 xcoil tankp tankn ct 0 naplo_coil
 xtank tankp tankn vctrl {bits} 0 naplo_tank
 xdiv2 vdd 0 tankp tankn d2ip d2in d2qp d2qn ib_cml 0 naplo_div2cml
-xgate vdd 0 tankp tankn vdd gp gn ib_gate 0 naplo_gate
+xdiv4 vdd 0 d2ip d2in d4 d4clk 0 naplo_div2tspc
+xsync vdd 0 d4clk d4 vdd en_s en_sb 0 naplo_sync
+xgate vdd 0 tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate 0 naplo_gate
 """
 DIVIDER_STANDIN = """* divide-by-32 stand-in on the tank's zero crossings
 abridge2 [tankdiff] [dtank] tobit

@@ -22,12 +22,14 @@ vrst rst_src 0 pwl(0 {vdd} 6.03n {vdd} 6.08n 0)
 rrst rst_src rst 200
 
 xcml vdd_cml 0 tankp tankn outip outin outqp outqn ib pd naplo_div2cml
-xtspc vdd_tspc 0 outip outin div4 pd naplo_div2tspc
+xtspc vdd_tspc 0 outip outin div4 div4clk pd naplo_div2tspc
 xdiv8 vdd_div8 0 div4 rst fb fb2 naplo_div8
 
-* quadrature output, later a second converter: its input as a capacitance
-xcqp outqp 0 cparasitic c=8f
-xcqn outqn 0 cparasitic c=8f
+* Q clocks the output gate's flip-flop (two 6 um gates and 80 um of wire), and the converter's clock
+* the synchroniser's last flop: each as a capacitance
+xcqp outqp 0 cparasitic c=24f
+xcqn outqn 0 cparasitic c=24f
+xcclk div4clk 0 cparasitic c=12f
 
 * fb into a pfd flip-flop clock, fb2 into a logic flip-flop d
 xfbwire fb 0 cparasitic c=10f

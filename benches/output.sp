@@ -17,19 +17,37 @@ vckn ckns 0 dc 0.6 sin(0.6 -0.4 5.12g) ac 0.5 180
 rckp ckps clkp 30
 rckn ckns clkn 30
 
-* enable edges at phases 0, 0.3, 0.55, 0.8, 0.15, 0.45, 0.7, 0.95 of a period, 8 periods apart
+* enable edges at phases 0, 0.3, 0.55, 0.8, 0.15, 0.45, 0.7, 0.95 of a period, 32 periods apart, longer
+* than the synchroniser's latency of up to 16 periods
 ven ens 0 pwl(0 0
-+ {(10+0.00)*tper} 0 {(10+0.00)*tper+tedge} {vdd}
-+ {(18+0.30)*tper} {vdd} {(18+0.30)*tper+tedge} 0
-+ {(26+0.55)*tper} 0 {(26+0.55)*tper+tedge} {vdd}
-+ {(34+0.80)*tper} {vdd} {(34+0.80)*tper+tedge} 0
-+ {(42+0.15)*tper} 0 {(42+0.15)*tper+tedge} {vdd}
-+ {(50+0.45)*tper} {vdd} {(50+0.45)*tper+tedge} 0
-+ {(58+0.70)*tper} 0 {(58+0.70)*tper+tedge} {vdd}
-+ {(66+0.95)*tper} {vdd} {(66+0.95)*tper+tedge} 0)
++ {(16+0.00)*tper} 0 {(16+0.00)*tper+tedge} {vdd}
++ {(48+0.30)*tper} {vdd} {(48+0.30)*tper+tedge} 0
++ {(80+0.55)*tper} 0 {(80+0.55)*tper+tedge} {vdd}
++ {(112+0.80)*tper} {vdd} {(112+0.80)*tper+tedge} 0
++ {(144+0.15)*tper} 0 {(144+0.15)*tper+tedge} {vdd}
++ {(176+0.45)*tper} {vdd} {(176+0.45)*tper+tedge} 0
++ {(208+0.70)*tper} 0 {(208+0.70)*tper+tedge} {vdd}
++ {(240+0.95)*tper} {vdd} {(240+0.95)*tper+tedge} 0)
 ren ens en 200
 
-xgate vddg 0 clkp clkn en go gon ibg pd naplo_gate
+* the feedback divider's first stages, whose clocks the synchroniser and the gate's flip-flop take
+vddd vddd 0 {vdd}
+vdds vdds 0 {vdd}
+xdiv2 vddd 0 clkp clkn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml
+xw_d2ip d2ip 0 cparasitic c=4f
+xw_d2in d2in 0 cparasitic c=4f
+xw_d2qp d2qp 0 cparasitic c=12f
+xw_d2qn d2qn 0 cparasitic c=12f
+xdiv4 vddd 0 d2ip d2in d4 d4clk pd naplo_div2tspc
+xw_d4 d4 0 cparasitic c=18f
+xw_d4clk d4clk 0 cparasitic c=6f
+* the synchroniser's flops start cleared, as after a power-down
+vpdsync pdsyncs 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+rpdsync pdsyncs pdsync 200
+xsync vdds 0 d4clk d4 en en_s en_sb pdsync naplo_sync
+xw_en_s en_s 0 cparasitic c=10f
+xw_en_sb en_sb 0 cparasitic c=10f
+xgate vddg 0 clkp clkn d2qp d2qn en_s en_sb go gon ibg pd naplo_gate
 xobuf vddo 0 go gon outp outn ibo pd naplo_obuf
 
 * receiver input and 200 um of wire on each side
@@ -39,16 +57,16 @@ xwirep outp 0 cparasitic c=40f
 xwiren outn 0 cparasitic c=40f
 
 .control
-tran 0.5p 14.5n 0 2p
+tran 0.5p 55n 0 2p
 let vd = v(outp) - v(outn)
 let tper = 195.3125e-12
 
 * differential peak-to-peak swing, supply currents
-meas tran vd_max max vd from=3n to=3.5n
-meas tran vd_min min vd from=3n to=3.5n
+meas tran vd_max max vd from=7.5n to=9n
+meas tran vd_min min vd from=7.5n to=9n
 let out_swing_v = vd_max - vd_min
-meas tran ig avg i(vddg) from=2.5n to=3.5n
-meas tran io avg i(vddo) from=2.5n to=3.5n
+meas tran ig avg i(vddg) from=7.5n to=9n
+meas tran io avg i(vddo) from=7.5n to=9n
 let i_gate_ma = -ig * 1e3
 let i_obuf_ma = -io * 1e3
 
@@ -111,7 +129,7 @@ while e <= 4
   let j = 0
   while j < ncross
     if tcross[j] > tef
-      if tcross[j] < tef + 8 * tper
+      if tcross[j] < tef + 24 * tper
         let last = tcross[j]
       end
     end

@@ -32,18 +32,19 @@ SEGMENT = 3.5e-9
 READ = 2.5e-9
 
 # main run: the enable rises once the tank's swing has settled, whole cycles are measured before it falls,
-# and shorter pulses of the enable follow with their edges stepped across the period
+# and shorter pulses of the enable follow with their edges stepped across the period; each stretch is longer
+# than the synchroniser's latency of up to 9 periods
 DIVIDER_RELEASE = 2e-9
 ENABLE = 10e-9
 SWING_READ = 2e-9
 SETTLED = 0.03
 DISABLED_CYCLES = 8
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 12
 MEASURED_CYCLES = 16
-REST_CYCLES = 4
+REST_CYCLES = 10
 PAIRS = 5
-ON_CYCLES = 4
-OFF_CYCLES = 5
+ON_CYCLES = 12
+OFF_CYCLES = 12
 
 # power-down and wake run of the quadrature path alone
 WAKE = 20e-9
@@ -273,17 +274,20 @@ def quadrature_lines(supply, bias_supply, vss="vss"):
         f"xw_ib_qobuf_i ib_qobuf_i {vss} cparasitic c=10f",
         f"xw_ib_qgate_q ib_qgate_q {vss} cparasitic c=10f",
         f"xw_ib_qobuf_q ib_qobuf_q {vss} cparasitic c=10f",
-        "* a running copy of the converter on Q, its output unused, gives Q the input load that I sees",
-        f"xdiv4_q {supply} {vss} d2qp d2qn d4_q pd naplo_div2tspc",
-        f"xw_d4_q d4_q {vss} cparasitic c=6f",
         "* about 80 um of shielded wire from the divider to each gate",
         f"xw_qgate_ip d2ip {vss} cparasitic c=8f",
         f"xw_qgate_in d2in {vss} cparasitic c=8f",
-        f"xw_qgate_qp d2qp {vss} cparasitic c=8f",
-        f"xw_qgate_qn d2qn {vss} cparasitic c=8f",
+        f"xw_qgate_qp d2qp {vss} cparasitic c=16f",
+        f"xw_qgate_qn d2qn {vss} cparasitic c=16f",
         f"xw_out_en_q out_en_q {vss} cparasitic c=30f",
-        f"xgate_i {supply} {vss} d2ip d2in out_en_q gip gin ib_qgate_i pd naplo_gate",
-        f"xgate_q {supply} {vss} d2qp d2qn out_en_q gqp gqn ib_qgate_q pd naplo_gate",
+        "* one synchroniser for both gates, so that I and Q start on one decision",
+        f"xsync_q {supply} {vss} d4clk d4 out_en_q enq_s enq_sb pd naplo_sync",
+        f"xw_enq_s enq_s {vss} cparasitic c=20f",
+        f"xw_enq_sb enq_sb {vss} cparasitic c=20f",
+        "* each gate decides on its clock's fall, a half period after the flip-flops hand over on Q's rise,",
+        "* so both outputs are the divider's phases inverted and Q still leads I",
+        f"xgate_i {supply} {vss} d2in d2ip d2qp d2qn enq_s enq_sb gip gin ib_qgate_i pd naplo_gate",
+        f"xgate_q {supply} {vss} d2qn d2qp d2qp d2qn enq_s enq_sb gqp gqn ib_qgate_q pd naplo_gate",
         f"xw_gip gip {vss} cparasitic c=6f",
         f"xw_gin gin {vss} cparasitic c=6f",
         f"xw_gqp gqp {vss} cparasitic c=6f",
@@ -353,15 +357,19 @@ def deck(setup, title, steps, vctrl, tank, stop, enable, save, quadrature=True):
         "xdiv2 vdd 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml",
         "xw_d2ip d2ip 0 cparasitic c=4f",
         "xw_d2in d2in 0 cparasitic c=4f",
-        "xw_d2qp d2qp 0 cparasitic c=4f",
-        "xw_d2qn d2qn 0 cparasitic c=4f",
-        "xdiv4 vdd 0 d2ip d2in d4 pd naplo_div2tspc",
-        "xw_d4 d4 0 cparasitic c=6f",
+        "xw_d2qp d2qp 0 cparasitic c=12f",
+        "xw_d2qn d2qn 0 cparasitic c=12f",
+        "xdiv4 vdd 0 d2ip d2in d4 d4clk pd naplo_div2tspc",
+        "xw_d4 d4 0 cparasitic c=12f",
+        "xw_d4clk d4clk 0 cparasitic c=6f",
         "xdiv8 vdd 0 d4 divrst fb fb2 naplo_div8",
         "xw_fb fb 0 cparasitic c=30f",
         "xw_fb2 fb2 0 cparasitic c=30f",
         "",
-        "xgate vdd 0 tankp tankn outen gp gn ib_gate pd naplo_gate",
+        "xsync vdd 0 d4clk d4 outen en_s en_sb pd naplo_sync",
+        "xw_en_s en_s 0 cparasitic c=10f",
+        "xw_en_sb en_sb 0 cparasitic c=10f",
+        "xgate vdd 0 tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate pd naplo_gate",
         "xw_gp gp 0 cparasitic c=6f",
         "xw_gn gn 0 cparasitic c=6f",
         "xobuf vdd 0 gp gn clk_outp clk_outn ib_obuf pd naplo_obuf",
@@ -401,7 +409,7 @@ def wake_deck(setup):
         "xbias vdd 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
         "xw_ib_cml ib_cml 0 cparasitic c=20f",
         "xdiv2 vdd 0 0 0 d2ip d2in d2qp d2qn ib_cml pddiv naplo_div2cml",
-        "xdiv4 vdd 0 d2ip d2in d4 pddiv naplo_div2tspc",
+        "xdiv4 vdd 0 d2ip d2in d4 d4clk pddiv naplo_div2tspc",
         *quadrature_lines("vddq", "vddqb", "0"),
         *output_loads(["clk_ip", "clk_in", "clk_qp", "clk_qn"]),
         ".options method=trap",

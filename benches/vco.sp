@@ -87,13 +87,17 @@ xw_tankn tankn 0 cparasitic c=8f
 xdiv2 vddl 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml
 xw_d2ip d2ip 0 cparasitic c=4f
 xw_d2in d2in 0 cparasitic c=4f
-xw_d2qp d2qp 0 cparasitic c=4f
-xw_d2qn d2qn 0 cparasitic c=4f
-xdiv4 vddl 0 d2ip d2in d4 pd naplo_div2tspc
-xw_d4 d4 0 cparasitic c=10f
+xw_d2qp d2qp 0 cparasitic c=12f
+xw_d2qn d2qn 0 cparasitic c=12f
+xdiv4 vddl 0 d2ip d2in d4 d4clk pd naplo_div2tspc
+xw_d4 d4 0 cparasitic c=16f
+xw_d4clk d4clk 0 cparasitic c=6f
 
 * output gate, enabled, into the buffer and its specified load
-xgate vddl 0 tankp tankn vddl gp gn ib_gate pd naplo_gate
+xsync vddl 0 d4clk d4 vddl en_s en_sb pd naplo_sync
+xw_en_s en_s 0 cparasitic c=10f
+xw_en_sb en_sb 0 cparasitic c=10f
+xgate vddl 0 tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate pd naplo_gate
 xw_gp gp 0 cparasitic c=6f
 xw_gn gn 0 cparasitic c=6f
 xobuf vddl 0 gp gn outp outn ib_obuf pd naplo_obuf

@@ -42,17 +42,24 @@ xw_tankn tankn vss cparasitic c=8f
 xdiv2 vdd vss tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml
 xw_d2ip d2ip vss cparasitic c=4f
 xw_d2in d2in vss cparasitic c=4f
-* the quadrature outputs wait for the interleaved-channel output and see only their wires
-xw_d2qp d2qp vss cparasitic c=4f
-xw_d2qn d2qn vss cparasitic c=4f
-xdiv4 vdd vss d2ip d2in d4 pd naplo_div2tspc
-xw_d4 d4 vss cparasitic c=6f
+* Q also clocks the output gate's flip-flop, about 80 um away
+xw_d2qp d2qp vss cparasitic c=12f
+xw_d2qn d2qn vss cparasitic c=12f
+xdiv4 vdd vss d2ip d2in d4 d4clk pd naplo_div2tspc
+* d4 and the converter's clock also run to the output's synchroniser, about 60 um
+xw_d4 d4 vss cparasitic c=12f
+xw_d4clk d4clk vss cparasitic c=6f
 xdiv8 vdd vss d4 div_rst fb fb2 naplo_div8
 xw_fb fb vss cparasitic c=30f
 xw_fb2 fb2 vss cparasitic c=30f
 
 * output path
-xgate vdd vss tankp tankn out_en gp gn ib_gate pd naplo_gate
+* the enable is resolved on the divided clocks and handed to the gate as a CMOS pair
+xsync vdd vss d4clk d4 out_en en_s en_sb pd naplo_sync
+xw_out_en out_en vss cparasitic c=30f
+xw_en_s en_s vss cparasitic c=10f
+xw_en_sb en_sb vss cparasitic c=10f
+xgate vdd vss tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate pd naplo_gate
 xw_gp gp vss cparasitic c=6f
 xw_gn gn vss cparasitic c=6f
 xobuf vdd vss gp gn clk_outp clk_outn ib_obuf pd naplo_obuf

@@ -94,10 +94,13 @@ def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
         "xdiv2 vddl 0 tankp tankn d2ip d2in d2qp d2qn ib_cml pd naplo_div2cml",
         "xw_d2ip d2ip 0 cparasitic c=4f",
         "xw_d2in d2in 0 cparasitic c=4f",
-        "xw_d2qp d2qp 0 cparasitic c=4f",
-        "xw_d2qn d2qn 0 cparasitic c=4f",
-        "xdiv4 vddl 0 d2ip d2in d4 pd naplo_div2tspc",
-        "xw_d4 d4 0 cparasitic c=6f",
+        "xw_d2qp d2qp 0 cparasitic c=12f",
+        "xw_d2qn d2qn 0 cparasitic c=12f",
+        "xdiv4 vddl 0 d2ip d2in d4 d4clk pd naplo_div2tspc",
+        "xw_d4 d4 0 cparasitic c=12f",
+        "xw_d4clk d4clk 0 cparasitic c=6f",
+        "xw_en_s en_s 0 cparasitic c=10f",
+        "xw_en_sb en_sb 0 cparasitic c=10f",
     ]
     if chain:
         lines += [
@@ -107,7 +110,8 @@ def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
             "* input pins of the pfd and the logic",
             "xpinfb fb 0 cparasitic c=3f",
             "xpinfb2 fb2 0 cparasitic c=3f",
-            "xgate vddl 0 tankp tankn en gp gn ib_gate pd naplo_gate",
+            "xsync vddl 0 d4clk d4 en en_s en_sb pd naplo_sync",
+            "xgate vddl 0 tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate pd naplo_gate",
             "xw_gp gp 0 cparasitic c=6f",
             "xw_gn gn 0 cparasitic c=6f",
             "xobuf vddl 0 gp gn outp outn ib_obuf pd naplo_obuf",
@@ -119,7 +123,8 @@ def oscillator_core(setup, steps, vctrl, enable="vdd", chain=False):
         lines += [
             "* the divide-by-8's input, and the output buffer's input on the gate",
             "xd4load d4 0 cparasitic c=6f",
-            f"xgate vddl 0 tankp tankn {enable} gp gn ib_gate pd naplo_gate",
+            f"xsync vddl 0 d4clk d4 {enable} en_s en_sb pd naplo_sync",
+            "xgate vddl 0 tankp tankn d2qp d2qn en_s en_sb gp gn ib_gate pd naplo_gate",
             "xw_gp gp 0 cparasitic c=26f",
             "xw_gn gn 0 cparasitic c=26f",
         ]

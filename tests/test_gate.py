@@ -133,12 +133,53 @@ def test_bisection_refuses_a_bracket_without_the_instant(instant):
         gate.bisect(lambda when: when < instant, 0.0, 2 * PERIOD, 14)
 
 
-def test_offsets_fill_every_slot_of_a_period():
+def test_offsets_fill_every_slot_of_the_synchronisers_period():
+    slow = gate.DIVIDE * PERIOD
     found = gate.offsets(7, count=8)
-    slots = [math.floor((shift / PERIOD + 0.5) * 8) for shift in found]
+    slots = [math.floor((shift / slow + 0.5) * 8) for shift in found]
     assert slots == list(range(8))
     assert found == gate.offsets(7, count=8)
     assert found != gate.offsets(8, count=8)
+    assert [math.floor((shift / PERIOD + 0.5) * 8) for shift in gate.offsets(7, count=8, period=PERIOD)] == \
+        list(range(8))
+
+
+# the tuning voltage of a target frequency
+
+def test_tuning_point_between_two_runs():
+    points = [(0.5, (5.20e9, 0.70, 0.48)), (0.7, (5.10e9, 0.80, 0.50))]
+    vctrl, swing, common = gate.tuning_point(points, 5.12e9)
+    assert vctrl == pytest.approx(0.66, abs=1e-9)
+    assert swing == pytest.approx(0.78, abs=1e-9)
+    assert common == pytest.approx(0.496, abs=1e-9)
+    assert gate.tuning_point(points[::-1], 5.12e9) == pytest.approx((vctrl, swing, common))
+
+
+def test_tuning_point_refuses_a_rising_gain_or_a_far_target():
+    with pytest.raises(BenchError):
+        gate.tuning_point([(0.5, (5.10e9, 0.7, 0.5)), (0.7, (5.20e9, 0.8, 0.5))], 5.12e9)
+    with pytest.raises(BenchError):
+        gate.tuning_point([(0.5, (5.20e9, 0.7, 0.5)), (0.7, (5.10e9, 0.8, 0.5))], 5.25e9)
+
+
+# the synchroniser's clock
+
+def test_rising_edges_of_a_clock():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 1.28e9 * time - 1.0))
+    found = gate.rising_edges(time, clock, 0.6, 1e-9)
+    assert np.all(found > 1e-9)
+    assert np.diff(found) == pytest.approx(1 / 1.28e9, abs=2e-12)
+
+
+def test_uneven_clock_fails():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = np.where((time % 0.78e-9) < 0.39e-9, 1.2, 0.0)
+    clock[(time > 3.0e-9) & (time < 3.2e-9)] = 0.0
+    with pytest.raises(BenchError):
+        gate.rising_edges(time, clock, 0.6, 1e-9)
+    with pytest.raises(BenchError):
+        gate.rising_edges(time, np.zeros_like(time), 0.6, 1e-9)
 
 
 # the tank's clock

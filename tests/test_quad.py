@@ -62,7 +62,7 @@ def test_shortest_pulse_at_the_enable_fall_on_either_output():
 
 def test_later_windows_give_their_own_first_and_last_pulses():
     time, i_value, q_value = load("windows")
-    found = quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE), SECOND])
+    found = quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE), SECOND], rest=4)
     assert found["first_pulse_pct"] == pytest.approx(28.0, abs=0.01)
     assert found["last_pulse_pct"] == pytest.approx(41.0, abs=0.01)
     assert found["misaligned_starts"] == 1
@@ -72,7 +72,7 @@ def test_later_windows_give_their_own_first_and_last_pulses():
 def test_output_moving_between_windows_fails():
     time, i_value, q_value = load("windows")
     with pytest.raises(BenchError):
-        quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE - 5 * PERIOD), SECOND])
+        quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE - 5 * PERIOD), SECOND], rest=4)
 
 
 def test_schedule_steps_its_edges_across_the_period():
@@ -161,7 +161,7 @@ def test_output_that_stops_inside_the_window_fails():
 def test_output_still_running_after_the_enable_falls_fails():
     time, i_value, q_value = load("rising")
     with pytest.raises(BenchError):
-        quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE - 6 * PERIOD)])
+        quad.output_figures(time, i_value, q_value, [(ENABLE, DISABLE - 6 * PERIOD)], rest=4)
 
 
 def test_missing_vector_fails():

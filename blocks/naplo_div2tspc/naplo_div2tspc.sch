@@ -58,6 +58,7 @@ N 1920 230 2250 230 {lab=clk}
 N 2250 230 2250 270 {lab=clk}
 N 2250 330 2250 480 {lab=vss}
 N 2250 230 2450 230 {lab=clk}
+N 2450 230 2520 230 {lab=clk}
 N 0 0 420 0 {lab=vdd}
 N 420 0 1520 0 {lab=vdd}
 N 1520 0 1920 0 {lab=vdd}
@@ -193,6 +194,8 @@ T {drives the four clock
 gates, full swing at ss_hot} 2025 165 0 0 0.2 0.2 {}
 T {as m10} 2025 265 0 0 0.2 0.2 {}
 T {local wiring} 2330 293 0 0 0.2 0.2 {}
+T {also clocks the output's
+synchroniser} 2470 250 0 0 0.2 0.2 {}
 T {dummy converter on inn} 0 640 0 0 0.3 0.3 {}
 T {as c1} 120 780 0 0 0.2 0.2 {}
 T {dummy, loads outin as
@@ -251,7 +254,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1900 180 0 0 {name=M10 l=0.13u w=6u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=M11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1720 230 0 0 {name=l6 lab=cp}
 C {sg13g2_pr/cap_cpara.sym} 2250 300 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2450 230 0 1 {name=l7 lab=clk}
+C {opin.sym} 2520 230 0 0 {name=p7 lab=clk}
 C {ipin.sym} 0 830 0 0 {name=p5 lab=inn}
 C {sg13g2_pr/cap_cmim.sym} 150 830 3 1 {name=C2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X text_size_5=0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 780 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
