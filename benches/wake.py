@@ -33,7 +33,7 @@ RELEASED_CYCLES = 20
 # the tank's thermal noise as a charge kick, as in the model bench's start-up run
 KICK = "0.6u"
 
-BLOCKS = ("xbias", "xpfd", "xcp", "xcore", "xdiv2", "xdiv4", "xdiv8", "xgate", "xobuf")
+BLOCKS = ("xbias", "xpfd", "xcp", "xcore", "xdiv2", "xdiv4", "xdiv8", "xsync", "xgate", "xobuf")
 GATES = loop.GATES
 
 # the pump's first pulses: cycles judged, and the least phase error whose correction is judged

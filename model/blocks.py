@@ -224,7 +224,7 @@ def chain_deck(setup, vctrl, code, common):
         f"ven ensource 0 pwl(0 0 {enable:.4e} 0 {enable + 50e-12:.4e} {vdd:g})",
         "ren ensource en 200",
         ".options method=trap",
-        ".save v(tankp) v(tankn) v(d2ip) v(d2in) v(xdiv4.clk) v(d4) v(fb) v(fb2) v(divrst) v(en) v(outp) v(outn)",
+        ".save v(tankp) v(tankn) v(d2ip) v(d2in) v(d4clk) v(d4) v(fb) v(fb2) v(divrst) v(en) v(outp) v(outn)",
         f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}", ".end", ""]
     return "\n".join(lines), release, enable
 
@@ -247,7 +247,7 @@ def chain_figures(vectors, vdd, release, enable):
     fb = fb[fb > release]
     if len(fb) == 0:
         raise BenchError("no fb edge after the release of div_rst")
-    clock = waveform.crossings(time_axis, get("xdiv4.clk"), half)
+    clock = waveform.crossings(time_axis, get("d4clk"), half)
     d4 = waveform.crossings(time_axis, get("d4"), half)
     cml_falls = waveform.crossings(time_axis, cml, 0.0, rising=False)
     tank_falls = waveform.crossings(time_axis, tank, 0.0, rising=False)

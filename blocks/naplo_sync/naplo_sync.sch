@@ -362,7 +362,7 @@ N 6340 860 6340 890 {lab=pdb}
 N 6340 860 6460 860 {lab=pdb}
 N 6340 920 6400 920 {lab=vss}
 N 6340 950 6340 1100 {lab=vss}
-N 6340 1100 7560 1100 {lab=vss}
+N 6340 1100 7220 1100 {lab=vss}
 N 6440 260 6460 260 {lab=y}
 N 6460 260 6560 260 {lab=y}
 N 6460 320 6460 500 {lab=vss}
@@ -387,7 +387,7 @@ N 6660 420 6720 420 {lab=vss}
 N 6660 450 6660 500 {lab=vss}
 N 6660 500 6820 500 {lab=vss}
 N 6700 600 6700 770 {lab=vdd}
-N 6700 600 7560 600 {lab=vdd}
+N 6700 600 7220 600 {lab=vdd}
 N 6700 800 6760 800 {lab=vdd}
 N 6700 830 6700 860 {lab=qt}
 N 6700 860 6940 860 {lab=qt}
@@ -397,6 +397,7 @@ N 6820 320 6820 500 {lab=vss}
 N 6820 500 7140 500 {lab=vss}
 N 6940 260 6940 860 {lab=qt}
 N 6940 260 7100 260 {lab=qt}
+N 6940 860 7220 860 {lab=qt}
 N 7100 200 7100 260 {lab=qt}
 N 7100 260 7100 320 {lab=qt}
 N 7140 0 7140 170 {lab=vdd}
@@ -407,6 +408,17 @@ N 7140 260 7300 260 {lab=s}
 N 7140 320 7200 320 {lab=vss}
 N 7140 350 7140 500 {lab=vss}
 N 7140 500 7300 500 {lab=vss}
+N 7160 800 7220 800 {lab=vdd}
+N 7160 920 7220 920 {lab=vss}
+N 7220 600 7220 770 {lab=vdd}
+N 7220 600 7560 600 {lab=vdd}
+N 7220 830 7220 860 {lab=qt}
+N 7220 860 7220 890 {lab=qt}
+N 7220 950 7220 1100 {lab=vss}
+N 7220 1100 7560 1100 {lab=vss}
+N 7260 800 7260 860 {lab=s}
+N 7260 860 7260 920 {lab=s}
+N 7260 860 7440 860 {lab=s}
 N 7300 260 7440 260 {lab=s}
 N 7300 320 7300 500 {lab=vss}
 N 7440 260 7440 860 {lab=s}
@@ -478,6 +490,8 @@ T {drive the gate's cml master (two
 4u gates) over about 50 um of wire} 7160 20 0 0 0.2 0.2 {}
 T {as m82} 7580 620 0 0 0.2 0.2 {}
 T {outputs} 7040 -130 0 0 0.3 0.3 {}
+T {weak keeper: holds qt while the clock
+rests, and gives the node a dc path} 6960 620 0 0 0.2 0.2 {}
 C {iopin.sym} -100 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -100 500 0 1 {name=p2 lab=vss}
 C {ipin.sym} -100 160 0 0 {name=p3 lab=en}
@@ -687,3 +701,7 @@ C {lab_pin.sym} 7620 800 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 7620 920 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 7720 890 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
 C {opin.sym} 7820 860 0 0 {name=p8 lab=sb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7240 800 0 1 {name=M86 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7240 920 0 1 {name=M87 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7160 800 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 7160 920 0 0 {name=l124 lab=vss}
