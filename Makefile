@@ -121,10 +121,13 @@ REDRAW_AFTER ?= baa00cd
 # the tank's low coupling capacitors grew from 22.6 to 23.3 um after the redraw
 REDRAW_EDIT_naplo_tank ?= s/^XCcl\([pn]\) \(.*\) w=22.6e-6 l=22.6e-6/XCcl\1 \2 w=23.3e-6 l=23.3e-6/
 
+# the eleven leaves that were redrawn; naplo_sync was drawn later in its topology
+REDRAWN := $(filter-out naplo_sync,$(CELLS))
+
 .PHONY: compare_netlists
 compare_netlists:
 	@mkdir -p build/redraw $(HOME)/.xschem
-	status=0; for cell in $(CELLS); do \
+	status=0; for cell in $(REDRAWN); do \
 	    base=$(REDRAW_BASE); [ "$$cell" = naplo_tank ] && base=$(REDRAW_BASE_naplo_tank); \
 	    [ "$$cell" = naplo_vco_core ] && base=$(REDRAW_BASE_naplo_vco_core); \
 	    rm -rf build/redraw/$$cell && mkdir -p build/redraw/$$cell/before build/redraw/$$cell/after || exit 1; \

@@ -36,7 +36,7 @@ SWEPT_CODES = (0, 8, 16, 24, 31)
 CODE_START = 5e-9
 CODE_SEGMENT = 3e-9
 TUNING_STEPS = (-0.1, 0.1)
-TUNING_STOP = 5e-9
+TUNING_STOP = 8e-9
 READ = 1.5e-9
 SETTLED = 0.03
 
@@ -44,7 +44,9 @@ SETTLED = 0.03
 FIRST_FLOP = "xsync.d2"
 SLOW_CLOCK = "d4"
 OBSERVED_EDGE = 2
-CLOCK_RUN = 4.5e-9
+CLOCK_RUN = 5.5e-9
+# the dividers start from the operating point, and at ss_hot take about 1.5 ns to run evenly
+CLOCK_START = 2e-9
 # every run must find the synchroniser's clock where the clock run found it, within a tenth of the output
 # period: the last flop's state moves the divider's clock by about 2 ps, but a divider that started in
 # another phase would move it by a period or more
@@ -53,11 +55,13 @@ CLOCK_TOLERANCE = PERIOD / 10
 # (1.4 mV on 2 fF) makes of the enable's slope, so a finer instant would not exist in the part
 BISECTIONS = 14
 
-# instant run: times in seconds, enabled and disabled stretches in periods of the synchroniser's clock
-EXIT_AT = 1e-9
-POWER_UP = 60e-9
-ENABLED = 8
-DISABLED = 8
+# instant run: times in seconds, enabled and disabled stretches in periods of the synchroniser's clock; the run
+# starts powered, from the operating point that the others start from, so its dividers run in the same phase
+STANDBY_AT = 0.5e-9
+EXIT_AT = 3e-9
+POWER_UP = 40e-9
+ENABLED = 6
+DISABLED = 6
 # the logic powers down 4 clk80 cycles after it closes the gate
 CLOSE = 50e-9
 TAIL = 3e-9
@@ -65,10 +69,12 @@ TAIL = 3e-9
 # offset run: seeded offsets from the decision instants across the synchroniser's clock period, then the
 # output bench's eight edges, placed from the run's start at phases of the output period
 OFFSETS = 8
-OFFSET_START = 3
-OFFSET_SPACING = 8
+# the first edge waits until the flops have passed on the low enable that the run starts from
+OFFSET_START = 8
+OFFSET_COUNTED = 6
+OFFSET_SPACING = 6
 OUTPUT_PHASES = (0.0, 0.30, 0.55, 0.80, 0.15, 0.45, 0.70, 0.95)
-OUTPUT_SPACING = 32
+OUTPUT_SPACING = 24
 
 SETTLE = 6
 # periods from an enable edge until the output follows: two flops on the slow clock, one on the fast, the CML
@@ -425,9 +431,10 @@ class Frequency:
         return vectors
 
     def state(self, level):
-        """Operating point with the enable held at level, kept as the starting guess of later runs."""
+        """Operating point with the enable held at level, kept as the starting guess of later runs; the enabled
+        one starts from the disabled one, so that both find the dividers in the same state."""
         vectors = self.run(f"state_{level}", "naplo gate bench: operating point with the enable held",
-                           f"{level * self.vdd:g}", "0", self.period / 100, ["all"])
+                           f"{level * self.vdd:g}", "0", self.period / 100, ["all"], self.start.get(0, ()))
         self.start[level] = nodesets(vectors)
         if level == 0:
             self.clock_offset = float(waveform.vector(vectors, "xgate.kp")[0] - waveform.vector(vectors, "xgate.kn")[0])
@@ -437,7 +444,7 @@ class Frequency:
         repeats, because each starts from the same point and the enable does not reach the dividers."""
         vectors = self.run("clock", "naplo gate bench: the synchroniser's clock", "0", "0", CLOCK_RUN,
                            [f"v({SLOW_CLOCK})"], self.start[0])
-        self.edges = rising_edges(vectors["time"], waveform.vector(vectors, SLOW_CLOCK), self.vdd / 2, 1e-9)
+        self.edges = rising_edges(vectors["time"], waveform.vector(vectors, SLOW_CLOCK), self.vdd / 2, CLOCK_START)
         spacing = float(np.mean(np.diff(self.edges)))
         if abs(spacing - self.slow) > self.slow / 50:
             raise BenchError(f"the synchroniser's clock runs at {spacing * 1e12:.1f} ps, not {self.slow * 1e12:.1f} ps")
@@ -474,11 +481,12 @@ class Frequency:
         stop = sleep + TAIL
         vectors = self.run("instant", "naplo gate bench: standby exit, reference loss and standby entry at the "
                            "decision instant", logic(0, [(wake, 1), (loss, 0), (back, 1), (entry, 0)], self.vdd),
-                           logic(1, [(EXIT_AT, 0), (sleep, 1)], self.vdd), stop,
+                           logic(0, [(STANDBY_AT, 1), (EXIT_AT, 0), (sleep, 1)], self.vdd), stop,
                            ["v(outp)", "v(outn)", "i(vddg)", "i(vddo)", "i(vdds)"], self.start[0], keep=True)
         time = vectors["time"]
         edges = transitions(time, waveform.vector(vectors, "outp") - waveform.vector(vectors, "outn"))
-        cases(edges, [(0, wake, False), (wake, loss, True), (loss, back, False), (back, entry, True),
+        # what the output does before the standby at the start is the run's own start from the operating point
+        cases(edges, [(EXIT_AT, wake, False), (wake, loss, True), (loss, back, False), (back, entry, True),
                       (entry, stop, False)], self.period, LATENCY)
         currents = {block: -waveform.vector(vectors, f"i({supply})")
                     for block, supply in (("gate", "vddg"), ("buffer", "vddo"), ("synchroniser", "vdds"))}
@@ -492,14 +500,14 @@ class Frequency:
                 raise BenchError(f"the {block} draws {woken * 1e3:.3f} mA {POWER_UP * 1e9:.0f} ns after power-up, "
                                  f"{settled * 1e3:.3f} mA once settled")
         found = pulses(edges)
-        figures = {"exit": shortest(found, 0, loss), "loss": shortest(found, loss, entry),
+        figures = {"exit": shortest(found, EXIT_AT, loss), "loss": shortest(found, loss, entry),
                    "entry": shortest(found, entry)}
         if None in figures.values():
             raise BenchError(f"a case made no output pulse: {figures}")
-        return {"pulses": found, **figures,
+        return {"pulses": [pulse for pulse in found if pulse[0] >= EXIT_AT], **figures,
                 **{block: mean_before(current, loss) for block, current in currents.items()}}
 
-    def offset_run(self, rise, fall, shifts):
+    def offset_run(self, rise, fall, shifts, output_phases=OUTPUT_PHASES):
         """Enable edges at the instants plus each pair of shifts (rising, falling), then at the output bench's
         phases, with the output path powered."""
         changes, windows, start = [], [], 0.0
@@ -511,7 +519,7 @@ class Frequency:
             windows += [(start, on, False), (on, off, True)]
             start = off
         first = start + OFFSET_SPACING * self.slow
-        for index, phase in enumerate(OUTPUT_PHASES):
+        for index, phase in enumerate(output_phases):
             when = first + (index * OUTPUT_SPACING + phase) * self.period
             if index % 2 == 0:
                 windows.append((start, when, False))
@@ -526,23 +534,25 @@ class Frequency:
                            ["v(outp)", "v(outn)"], self.start[0])
         edges = transitions(vectors["time"], waveform.vector(vectors, "outp") - waveform.vector(vectors, "outn"))
         cases(edges, windows, self.period, LATENCY)
-        found = pulses(edges)
+        found = [pulse for pulse in pulses(edges) if pulse[0] >= rise + OFFSET_COUNTED * self.slow]
         seeded = 2 * len(shifts)
         rising = [shortest(found, on, off) for on, off, _ in windows[1:seeded:2]]
         falling = [shortest(found, off, following) for off, following, _ in windows[2:seeded + 1:2]]
-        phases = [shortest(found, begin, end) for begin, end, _ in windows[seeded + 1:]]
+        phases = [shortest(found, begin, end) for begin, end, _ in windows[seeded + 1:]] if output_phases else []
         if None in rising or None in falling or None in phases:
             raise BenchError("an enable edge at an offset made no output pulse")
         return {"pulses": found, "rise": rising, "fall": falling, "phases": phases}
 
-    def measure(self, seed):
+    def measure(self, seed, output_phases=OUTPUT_PHASES):
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            list(pool.map(self.state, (0, 1)))
+            self.state(0)
+            self.state(1)
             self.clock_edges()
             rise, fall = pool.map(self.instant, (True, False))
             shifts = [(shift, shift) for shift in offsets(seed, period=self.slow)]
             instant, offset = pool.map(lambda job: job(), (lambda: self.instant_run(rise, fall),
-                                                           lambda: self.offset_run(rise, fall, shifts)))
+                                                           lambda: self.offset_run(rise, fall, shifts,
+                                                                                   output_phases)))
         widths = [width for _, width, _ in instant["pulses"] + offset["pulses"]]
         if not widths:
             raise BenchError("no output pulse in any case")
@@ -556,12 +566,13 @@ class Frequency:
             **{f"pulse_{name}_{tag}_pct": instant[name] * percent for name in ("exit", "loss", "entry")},
             f"pulse_offset_rise_{tag}_pct": min(offset["rise"]) * percent,
             f"pulse_offset_fall_{tag}_pct": min(offset["fall"]) * percent,
-            f"pulse_output_phases_{tag}_pct": min(offset["phases"]) * percent,
             f"i_gate_{tag}_ma": instant["gate"] * 1e3,
             f"i_obuf_{tag}_ma": instant["buffer"] * 1e3,
             f"i_sync_{tag}_ma": instant["synchroniser"] * 1e3,
             f"min_pulse_{tag}_pct": min(widths) * percent,
         }
+        if offset["phases"]:
+            figures[f"pulse_output_phases_{tag}_pct"] = min(offset["phases"]) * percent
         return figures, min(widths) * percent
 
 
@@ -584,7 +595,8 @@ def main():
         figures.update({f"band_{tag}": codes[target], f"vctrl_{tag}_v": vctrl, f"tank_swing_{tag}_v": swing,
                         f"tank_common_{tag}_v": common})
         run = Frequency(bench, target, swing, common)
-        found, worst = run.measure(seed)
+        # the output bench's phases are the corners' own; a sample takes the seeded offsets alone
+        found, worst = run.measure(seed, () if sample else OUTPUT_PHASES)
         if sample and not abs(run.clock_offset) > 1e-6:
             raise BenchError("the header loads mismatch models, but the clock buffer shows no offset")
         figures.update(found)

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and who worked concrete cases through it. Each
 fault below was shown by a failing case and fixed in the plan. A second round
 of cases came later from reading the plan and the requirements without
-simulation. A third table holds the review of the first transistor loop.
+simulation. A third table holds the review of the first transistor loop, and a fourth
+the review of the calibrated loop, its drawn tank and its wake.
 "Pending" names the part that will carry the test while that part is not
 built.
 
@@ -64,11 +65,13 @@ First review
      - One retiming latch gave runt pulses when an enable edge sat on its
        decision instant.
      - serious
-     - CML latches clocked by the oscillator retime the enable (three since
-       RV-4).
-     - Gate bench: the enable's delay bisected onto the first and the gating
-       latch's decision instants at every corner and in 10 mismatch samples,
-       rows output_pulse and output_pulse_mismatch.
+     - The enable is resolved by two CMOS flip-flops on the divider's
+       1.28 GHz clock and handed to the gating latch through a CML
+       flip-flop on the divide-by-two's Q (since RV-9).
+     - Gate bench: the enable bisected onto the synchroniser's decision
+       instant at every corner, at 5.12 and 5.25 GHz, and in 10 mismatch
+       samples at tt and at ss_hot, rows output_pulse,
+       output_pulse_mismatch and output_pulse_mismatch_ss_hot.
    * - DR-6
      - Without the reference the logic froze in lock, ready stayed high and
        the output reopened unlocked.
@@ -246,9 +249,8 @@ Review of the first loop
        pair on a current that is never switched. npn13G2 pairs met both
        rows but stop ngspice at band steps, so the pairs are MOS, which
        resolve too slowly for an edge that the first latch only just takes.
-       Open: the enable is to be synchronised in a divided clock.
-     - Gate bench, rows output_pulse (met on the bench's edges) and
-       output_pulse_mismatch (22.42%, pending), and pending gate_runt_windows.
+       Replaced by the synchroniser of RV-9.
+     - See RV-9.
    * - RV-5
      - The oscillator's gain spreads from -206 to -345 MHz/V over bands and
        corners.
@@ -285,3 +287,70 @@ Review of the first loop
      - doc/crossings.md (margin at least 1.3 at every corner and crossing).
        Row jitter at tt from the model bench, with the table by source in
        doc/jitter.md and doc/plots/phase_noise.png.
+
+Review of the calibrated loop, its drawn tank and its wake
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV-9
+     - The output gate was not glitch-free: five of ten mismatch samples at
+       tt gave 22.4 to 38.4%, the output bench's unbisected edges 21.7% at
+       ss_hot, and the gate bench ran its clock from band 16 at vdd/2.
+     - serious
+     - naplo_sync resolves the enable in two static flip-flops on the
+       divider's 1.28 GHz clock and retimes it with a TSPC flip-flop on the
+       converter's 2.56 GHz clock; naplo_gate takes it through a CML
+       flip-flop on Q, whose master closes on Q's rise, 74 ps or more from
+       the enable's arrival at every corner, and whose slave hands it to the
+       gating latch while that latch holds. The quadrature output's gates
+       share one synchroniser (doc/failures/naplo_gate-handover-latch-phase.md
+       and the naplo_sync notes).
+     - Gate bench at each corner at 5.12 and 5.25 GHz, the oscillator at the
+       band and tuning voltage of each, the enable bisected onto the first
+       flip-flop's decision, seeded offsets across its period and the
+       output bench's eight phases; rows output_pulse,
+       output_pulse_mismatch (10 samples at tt) and
+       output_pulse_mismatch_ss_hot (10 samples, the project's own). Quad
+       bench figure misaligned_starts.
+   * - RV-10
+     - The model settles 10 to 15 ps from where the transistors settle and
+       agrees on one sign of step only.
+     - serious
+     - Pending.
+     - Pending: model_agreement over both signs of step.
+   * - RV-11
+     - Standby draws 1.1 to 2.0 mW.
+     - serious
+     - Pending.
+     - Pending: a standby_power row from the wake bench.
+   * - RV-12
+     - The quadrature output is a bench, not part of the IP, and draws
+       17.4 mW whether enabled or not.
+     - serious
+     - One synchroniser for both quadrature gates (RV-9). The path in
+       naplo_pll, its power-down and its lighter bias are pending.
+     - Quad bench rows; pending quadrature_in_top and
+       quadrature_power_down.
+   * - RV-13
+     - The sign-off run takes 45 minutes, bound by its total work.
+     - minor
+     - Pending.
+     - Pending: CI within 35 minutes on 8 cores.
+   * - RV-14
+     - The loop bench keeps no waveform and fails at 164 MHz.
+     - minor
+     - Pending.
+     - Pending: a unit test of the loop's decks at 156 and 164 MHz.
+   * - RV-15
+     - The routed logic's LVS mismatch is not traced.
+     - minor
+     - Pending.
+     - Pending: logic_lvs in signoff/pending.

@@ -12,7 +12,7 @@ instead of onto the tuning line.
 ```
                ┌─────┐ up/dn ┌─────────┐ vctrl ┌─────────────────────────┐ 5.12G ┌─────────────┐   ┌──────┐
 ref 160M ─────►│ PFD ├──────►│ pump    ├──────►│ oscillator              ├──┬───►│ gate        ├──►│ obuf ├──► clk_out
-             ┌►│     │       │ R1, C1  │       │ tank: bank, varactors   │  │    │ 3 latches   │   └──────┘
+             ┌►│     │       │ R1, C1  │       │ tank: bank, varactors   │  │    │ sync, latch │   └──────┘
              │ └──┬──┘       └─────────┘       │ core; coil pi, Q 10     │  │    └─────────────┘
              │    │ pe                         └─────────────────────────┘  │
              │fb  │      ┌────────┐ 1.28G ┌─────────┐ 2.56G ┌──────────┐    │
@@ -44,10 +44,30 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap, the tail's gate filtered by 5 kohm and 40 pF against the mirror's noise |
 | naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, Cf, and four varactor slices (an lv and an hv NMOS on each side, junctions and bulk at vss), each coupled by cmim (23.3 um square on the lv slices, 30.8 um on the hv) of 6.3 to 9.3 times the capacitance on its gate node, and biased through 2.4 kohm rppd; drawn |
 | naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
-| naplo_div2tspc | vdd vss inp inn out pd | CML-to-CMOS converter and TSPC divide-by-2 |
+| naplo_div2tspc | vdd vss inp inn out clk pd | CML-to-CMOS converter and TSPC divide-by-2; clk is the converter's 2.56 GHz clock, which also clocks the synchroniser |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
-| naplo_gate | vdd vss clkp clkn en outp outn ib pd | enable level-shifted to CML and retimed by three CML latches, each holding with a MOS cross-coupled pair on a current that is never switched, so the decision has a full period before the gating latch; glitch-free CML AND; 3.9 mA at tt |
+| naplo_sync | vdd vss fast slow en s sb pd | the output enable's synchroniser: two static flip-flops on the divider's 1.28 GHz clock (slow), where a decision has most of 780 ps to settle, then a TSPC flip-flop on its 2.56 GHz converter clock (fast); every stage cleared by pd; 34 uA at tt |
+| naplo_gate | vdd vss clkp clkn dqp dqn s sb outp outn ib pd | a CML flip-flop on the divide-by-two's Q (dqp, dqn) takes the synchronised enable s/sb, whose arrival after Q's rise is fixed at each corner, and hands it to the gating latch while that latch holds; gating latch on the 5.12 GHz clock, glitch-free CML AND; 2.7 mA at tt |
 | naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
+
+The output enable crosses into the oscillator's clocks in two steps, so that nothing asynchronous reaches a
+5.12 GHz latch:
+
+```
+            1.28 GHz (d4)   2.56 GHz (converter clock)         Q of the CML ÷2        tank
+                  │              │                                   │                  │
+                  ▼              ▼                                   ▼                  ▼
+out_en ──► ┌────────────────────────────┐  s, sb   ┌───────────────────────────────────────────┐   ┌──────┐
+           │ naplo_sync: flop ─► flop ─►│─────────►│ naplo_gate: CML master ─► CML slave ─►    ├──►│ obuf ├──► clk_out
+           │ TSPC flop                  │          │ gating latch ─► glitch-free AND           │   └──────┘
+           └────────────────────────────┘          └───────────────────────────────────────────┘
+```
+
+The two flops on the 1.28 GHz clock resolve the asynchronous enable. The TSPC flop retimes it onto the
+converter's clock, so it reaches the gate at a fixed time after Q's rise at each corner (74 to 307 ps at the
+three corners, development runs on netlist copies). The gate's CML master closes on Q's rise, away from that arrival, and its
+slave hands the enable to the gating latch 52 to 79 ps after the gate's own clock rises, while the gating
+latch holds, so the gating latch never decides on a moving input.
 
 The schematics are maintained as xschem files, each drawn in its topology
 with its rails at the top and bottom, the signal from left to right and the
@@ -336,7 +356,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `loop` | the model bench, then the whole transistor loop from a measured preset and a 50 ps phase step, and the model from the same start | lock_typical, lock_corners, power, model_agreement |
 | `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
 | `charge` | one 0.5 pC strike into a varactor junction of the running oscillator, the drawn network against the same varactor with its junction on the tuning line (`doc/tank.md`) | varactor_upset (stretch) |
-| `gate` | the output gate and buffer clocked by the running oscillator, loaded as the specification says, through standby entry and exit and reference loss with the enable's edges bisected onto the first and the gating latch's decision instants and at seeded offsets across a period; 10 mismatch samples at tt | output_pulse, output_pulse_mismatch |
+| `gate` | the divider's first stages, the synchroniser, the output gate and the buffer on the tank's clock at 5.12 and 5.25 GHz, its swing taken from the loaded oscillator at the band and tuning voltage of each frequency, the buffer loaded as the specification says; standby entry and exit and reference loss with the enable's edges bisected onto the synchroniser's first flip-flop, at seeded offsets across its 1.28 GHz period, and at the output bench's eight phases; 10 mismatch samples at tt and at ss_hot, at 5.12 GHz | output_pulse, output_pulse_mismatch, output_pulse_mismatch_ss_hot (the project's own) |
 | `wake` | the blocks measured at the corner, the whole transistor deck woken from standby with the tuning line held, as the logic wakes it, and the model from the same state | wake_oscillator_start, wake_restart_count, wake_first_correction, wake_first_pulse, wake_model_difference (the project's own) |
 | `quad` | the oscillator, the CML divide-by-two, both converters and the quadrature path (`doc/quadrature.md`), with out_en_q switched at six phases | quad_iq_error, quad_duty_low, quad_duty_high, quad_first_pulse, quad_last_pulse (the project's own) |
 | `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed |

@@ -29,8 +29,8 @@ register port.
 - binary band search counting the feedback, pump current chosen by band
 - lock, loss-of-lock and loss-of-reference detection
 - standby with the band code and tuning voltage kept
-- CML output buffer behind a glitch-free CML gate whose enable is retimed by
-  CML latches
+- CML output buffer behind a glitch-free CML gate, whose enable is
+  synchronised on the divided clocks
 - 1.2 V ±5%, -40 to 125 °C
 
 ## Block diagram
@@ -38,7 +38,7 @@ register port.
 ```
                ┌─────┐ up/dn ┌─────────┐ vctrl ┌─────────────────────────┐ 5.12G ┌─────────────┐   ┌──────┐
 ref 160M ──┬──►│ PFD ├──────►│ pump    ├──────►│ oscillator              ├──┬───►│ gate        ├──►│ obuf ├──► clk_out
-           │ ┌►│     │       │ R1, C1  │       │ tank: bank, varactors   │  │    │ latches     │   └──────┘
+           │ ┌►│     │       │ R1, C1  │       │ tank: bank, varactors   │  │    │ sync, latch │   └──────┘
            │ │ └──┬──┘       └─────────┘       │ core; coil pi, Q 10     │  │    └─────────────┘
            │ │    │ pe                         └─────────────────────────┘  │
            │ │fb  │      ┌────────┐ 1.28G ┌─────────┐ 2.56G ┌──────────┐    │
@@ -401,27 +401,30 @@ cleared.
 ## Output gate
 
 The output gate passes the oscillator to the buffer only while out_en is
-asserted. The enable is level-shifted to CML and retimed by three CML
-latches clocked by the oscillator, so a decision has a full period to settle
-before the gating latch, and the gate is a CML AND. Each latch holds with a
-MOS cross-coupled pair on a current that is never switched. On the gate
-bench's edges no pulse shorter than 40% of a period reaches the output on
-standby entry or exit or on loss of reference at the three corners (row
-output_pulse), but with mismatch an edge that the first latch only just
-takes can leave a pulse of 22% (row output_pulse_mismatch, not met; see
-Known limitations). npn13G2 hold pairs resolved fast enough for both rows, but
-stop ngspice at band steps, so they are not used. The gate bench bisects the enable's delay onto the first and the
-gating latch's decision instants at each corner and in 10 mismatch samples,
-and adds edges at 8 seeded offsets across a period. The gate draws 3.9 mA
-at tt and the buffer 3.0 mA.
+asserted, and makes no pulse shorter than 40% of a period when out_en
+changes. out_en is asynchronous to the oscillator. naplo_sync resolves it in
+two static flip-flops on the feedback divider's 1.28 GHz clock, where a
+decision taken close to a clock edge has most of 780 ps to settle, and
+retimes it with a TSPC flip-flop on the divider's 2.56 GHz converter clock.
+It therefore reaches naplo_gate at a fixed time after a rise of the
+divide-by-two's Q at each corner. In naplo_gate a CML flip-flop on Q takes
+it. The master closes on Q's rise, well away from that arrival, and the
+slave hands the enable to the gating latch while the gating latch holds. The
+gating latch changes only while the AND holds the output low, so the first
+and the last pulse are whole. The output follows out_en 12 to 16 periods
+later (about 3 ns). pd clears every flip-flop of the synchroniser, so the
+output stays off while the oscillator starts.
 
-Outside CI the output bench, with a clock of 0.8 V differential peak and
-eight enable edges of its own, gives shortest pulses of 43.1% (tt), 21.7%
-(ss_hot), 48.5% (ff_cold) and 23.1% at ss, 1.14 V and -40 °C, where the
-output swings 0.29 V peak to peak differential (schematic, `signoff sim
-signoff/naplo.toml output` at each corner on the tree of 29fa49f). So the
-runts are not only at the gate bench's seeded edges: an edge that the first
-latch only just takes is common enough to appear among eight.
+The gate bench runs the dividers, the synchroniser, the gate and the buffer
+on the tank's clock at 5.12 and 5.25 GHz, with the swing of the loaded
+oscillator at the band and tuning voltage of each frequency. The enable's
+edges are bisected onto the first flip-flop's decision, placed at seeded
+offsets across its period and at the eight phases of the output bench, on
+standby exit, loss and return of the reference and standby entry. The table
+above gives the shortest pulse at each corner (output_pulse), over 10
+mismatch samples at tt (output_pulse_mismatch) and over 10 samples at ss_hot
+(output_pulse_mismatch_ss_hot, the project's own row). Every case gives
+about the steady-state low pulse, 46 to 47% of a period.
 
 ## Registers
 

@@ -13,12 +13,13 @@ times (development runs on netlist copies, 5.12 GHz sine through 200 ohm):
 
 | corner | rising enable | falling enable |
 |---|---|---|
-| tt | 137 ps | 173 ps |
-| ss_hot | 249 ps | 296 ps |
-| ff_cold | 69 ps | 93 ps |
-| ff_hot_low | 128 ps | 143 ps |
-| ss_cold | 123 ps | 31 ps |
+| tt | 144 ps | 182 ps |
+| ss_hot | 259 ps | 307 ps |
+| ff_cold | 74 ps | 99 ps |
+| ff_hot_low | 138 ps | 151 ps |
+| ss_cold | 265 ps | 53 ps |
 
-The slave opens on Q's rise, and its output moves 49 to 69 ps after the gate's own clock rises, while the gating
+The slave opens on Q's rise, and its output moves 50 to 75 ps after the gate's own clock rises, while the gating
 latch holds, so the gating latch never sees its input move near its decision. The ss_cold crossing has the
-least room, 31 ps after the master closes.
+least room, 53 ps after the master closes. The figures are those of the final cells, with the synchroniser's
+keeper (naplo_sync-floating-tspc-node.md).
