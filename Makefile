@@ -1,5 +1,5 @@
 CELLS := naplo_bias naplo_pfd naplo_cp naplo_lpf naplo_vco_core naplo_tank \
-         naplo_div2cml naplo_div2tspc naplo_div8 naplo_sync naplo_gate naplo_obuf
+         naplo_div2cml naplo_div2tspc naplo_div8 naplo_sync naplo_gate naplo_obuf naplo_qbuf
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -121,8 +121,8 @@ REDRAW_AFTER ?= baa00cd
 # the tank's low coupling capacitors grew from 22.6 to 23.3 um after the redraw
 REDRAW_EDIT_naplo_tank ?= s/^XCcl\([pn]\) \(.*\) w=22.6e-6 l=22.6e-6/XCcl\1 \2 w=23.3e-6 l=23.3e-6/
 
-# the eleven leaves that were redrawn; naplo_sync was drawn later in its topology
-REDRAWN := $(filter-out naplo_sync,$(CELLS))
+# the eleven leaves that were redrawn; naplo_sync and naplo_qbuf were drawn later in their topology
+REDRAWN := $(filter-out naplo_sync naplo_qbuf,$(CELLS))
 
 .PHONY: compare_netlists
 compare_netlists:

@@ -59,11 +59,12 @@ BISECTIONS = 14
 # starts powered, from the operating point that the others start from, so its dividers run in the same phase
 STANDBY_AT = 0.5e-9
 EXIT_AT = 3e-9
-POWER_UP = 40e-9
+POWER_UP = 80e-9
 ENABLED = 6
 DISABLED = 6
-# the logic powers down 4 clk80 cycles after it closes the gate
-CLOSE = 50e-9
+# the logic powers down 4 clk80 cycles (50 ns) after it closes the gate; the bench powers down sooner, once the
+# output has had its latency to stop, which leaves it the least time and spares 38 ns of idle simulation
+CLOSE = 12e-9
 TAIL = 3e-9
 
 # offset run: seeded offsets from the decision instants across the synchroniser's clock period, then the

@@ -380,12 +380,12 @@ T {synchronised enable from naplo_sync} 40 225 0 0 0.2 0.2 {}
 T {q of the cml divide-by-two} 40 520 0 0 0.2 0.2 {}
 N 960 0 960 40 {lab=vdd}
 N 1160 0 1160 40 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 960 70 0 0 {name=R20 w=1u l=4.67u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* 0.36 v swing at 300 ua}
-C {sg13g2_pr/rppd.sym} 1160 70 0 0 {name=R21 w=1u l=4.67u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* 0.36 v swing at 300 ua}
-T {0.36 v swing at 300 ua} 975 101 0 0 0.2 0.2 {}
-T {0.36 v swing at 300 ua} 1175 101 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 70 0 0 {name=R20 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
+* 0.37 v swing at 500 ua}
+C {sg13g2_pr/rppd.sym} 1160 70 0 0 {name=R21 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
+* 0.37 v swing at 500 ua}
+T {0.37 v swing at 500 ua} 975 101 0 0 0.2 0.2 {}
+T {0.37 v swing at 500 ua} 1175 101 0 0 0.2 0.2 {}
 N 960 100 960 130 {lab=mp}
 N 960 130 960 230 {lab=mp}
 N 1160 100 1160 150 {lab=mn}
@@ -406,7 +406,7 @@ N 960 340 1060 340 {lab=am}
 N 1060 340 1160 340 {lab=am}
 C {lab_wire.sym} 1060 340 0 0 {name=l202 sig_type=std_logic lab=am}
 N 1060 340 1060 400 {lab=am}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 430 0 0 {name=M44 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 430 0 0 {name=M44 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * passes the track current}
 C {lab_pin.sym} 1020 430 0 0 {name=l203 sig_type=std_logic lab=dqn}
 N 1060 430 1068 430 {lab=vss}
@@ -419,9 +419,9 @@ N 1400 130 1400 180 {lab=mp}
 N 1400 180 1400 230 {lab=mp}
 N 1580 150 1580 190 {lab=mn}
 N 1580 190 1580 230 {lab=mn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 1 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 260 0 1 {name=M42 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * hold pair}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M43 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * hold pair}
 N 1392 260 1400 260 {lab=vss}
 N 1392 215 1392 260 {lab=vss}
@@ -441,7 +441,7 @@ N 1400 370 1490 370 {lab=bm}
 N 1490 370 1580 370 {lab=bm}
 C {lab_wire.sym} 1490 370 0 0 {name=l207 sig_type=std_logic lab=bm}
 N 1490 370 1490 400 {lab=bm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1470 430 0 0 {name=M45 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 430 0 0 {name=M45 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * steers it to the hold pair}
 C {lab_pin.sym} 1450 430 0 0 {name=l208 sig_type=std_logic lab=dqp}
 N 1490 430 1498 430 {lab=vss}
@@ -452,8 +452,8 @@ N 1060 490 1160 490 {lab=tm}
 N 1160 490 1490 490 {lab=tm}
 C {lab_wire.sym} 1260 490 0 0 {name=l210 sig_type=std_logic lab=tm}
 N 1160 490 1160 520 {lab=tm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 550 0 0 {name=M46 l=0.5u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
-* 300 ua, m=6 of the 50 ua reference}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 550 0 0 {name=M46 l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
+* 500 ua, m=10 of the 50 ua reference}
 C {lab_pin.sym} 1120 550 0 0 {name=l211 sig_type=std_logic lab=ib}
 N 1160 550 1160 580 {lab=vss}
 N 1160 580 1160 660 {lab=vss}
@@ -478,12 +478,12 @@ T {latch to
 latch} 1680 560 0 0 0.2 0.2 {}
 N 1860 0 1860 40 {lab=vdd}
 N 2060 0 2060 40 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 1860 70 0 0 {name=R22 w=1u l=4.67u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* 0.36 v swing at 300 ua}
-C {sg13g2_pr/rppd.sym} 2060 70 0 0 {name=R23 w=1u l=4.67u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* 0.36 v swing at 300 ua}
-T {0.36 v swing at 300 ua} 1875 101 0 0 0.2 0.2 {}
-T {0.36 v swing at 300 ua} 2075 101 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1860 70 0 0 {name=R22 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
+* 0.37 v swing at 500 ua}
+C {sg13g2_pr/rppd.sym} 2060 70 0 0 {name=R23 w=1u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
+* 0.37 v swing at 500 ua}
+T {0.37 v swing at 500 ua} 1875 101 0 0 0.2 0.2 {}
+T {0.37 v swing at 500 ua} 2075 101 0 0 0.2 0.2 {}
 N 1860 100 1860 130 {lab=hp}
 N 1860 130 1860 230 {lab=hp}
 N 2060 100 2060 150 {lab=hn}
@@ -502,7 +502,7 @@ N 1860 340 1960 340 {lab=ah}
 N 1960 340 2060 340 {lab=ah}
 C {lab_wire.sym} 1960 340 0 0 {name=l216 sig_type=std_logic lab=ah}
 N 1960 340 1960 400 {lab=ah}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 430 0 0 {name=M54 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 430 0 0 {name=M54 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * passes the track current}
 C {lab_pin.sym} 1920 430 0 0 {name=l217 sig_type=std_logic lab=dqp}
 N 1960 430 1968 430 {lab=vss}
@@ -515,9 +515,9 @@ N 2300 130 2300 180 {lab=hp}
 N 2300 180 2300 230 {lab=hp}
 N 2480 150 2480 190 {lab=hn}
 N 2480 190 2480 230 {lab=hn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 260 0 1 {name=M52 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 260 0 1 {name=M52 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * hold pair}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2460 260 0 0 {name=M53 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 260 0 0 {name=M53 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * hold pair}
 N 2292 260 2300 260 {lab=vss}
 N 2292 215 2292 260 {lab=vss}
@@ -537,7 +537,7 @@ N 2300 370 2390 370 {lab=bh}
 N 2390 370 2480 370 {lab=bh}
 C {lab_wire.sym} 2390 370 0 0 {name=l221 sig_type=std_logic lab=bh}
 N 2390 370 2390 400 {lab=bh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2370 430 0 0 {name=M55 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2370 430 0 0 {name=M55 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * steers it to the hold pair}
 C {lab_pin.sym} 2350 430 0 0 {name=l222 sig_type=std_logic lab=dqn}
 N 2390 430 2398 430 {lab=vss}
@@ -548,8 +548,8 @@ N 1960 490 2060 490 {lab=th}
 N 2060 490 2390 490 {lab=th}
 C {lab_wire.sym} 2160 490 0 0 {name=l224 sig_type=std_logic lab=th}
 N 2060 490 2060 520 {lab=th}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 550 0 0 {name=M56 l=0.5u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X
-* 300 ua, m=6 of the 50 ua reference}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 550 0 0 {name=M56 l=0.5u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
+* 500 ua, m=10 of the 50 ua reference}
 C {lab_pin.sym} 2020 550 0 0 {name=l225 sig_type=std_logic lab=ib}
 N 2060 550 2060 580 {lab=vss}
 N 2060 580 2060 660 {lab=vss}
@@ -573,17 +573,16 @@ C {sg13g2_pr/cap_cpara.sym} 2700 440 0 0 {name=C23 model=cparasitic C=2f spicepr
 T {latch to
 latch} 2580 560 0 0 0.2 0.2 {}
 T {passes the
-track current, 3 um
-for a light load on q} 950 500 0 0 0.2 0.2 {}
+track current} 950 500 0 0 0.2 0.2 {}
 T {steers it to
 the hold pair} 1505 500 0 0 0.2 0.2 {}
-T {300 ua, m=6 of the
+T {500 ua, m=10 of the
 50 ua reference} 1171 586 0 0 0.2 0.2 {}
 T {passes the
 track current} 1850 500 0 0 0.2 0.2 {}
 T {steers it to
 the hold pair} 2405 500 0 0 0.2 0.2 {}
-T {300 ua, m=6 of the
+T {500 ua, m=10 of the
 50 ua reference} 2071 586 0 0 0.2 0.2 {}
 T {cmos levels
 from naplo_sync} 980 296 0 0 0.2 0.2 {}
@@ -592,7 +591,7 @@ arrives 74 to 307 ps later over the corners,
 so it never decides on a moving input} 40 395 0 0 0.2 0.2 {}
 T {mos hold pairs: npn13g2 pairs resolved faster but stop ngspice at
 band steps at tt and ss_hot (doc/failures)} 1370 -45 0 0 0.2 0.2 {}
-T {the slave's output moves 52 to 79 ps
+T {the slave's output moves 50 to 75 ps
 after kp rises, while the gating latch
 holds, and has settled long before
 the gating latch opens} 2230 530 0 0 0.2 0.2 {}

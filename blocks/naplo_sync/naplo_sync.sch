@@ -486,8 +486,8 @@ T {clears the stage in power-down,
 while the clock is held low} 6720 620 0 0 0.2 0.2 {}
 T {estimated wiring} 7310 360 0 0 0.2 0.2 {}
 T {estimated wiring} 7730 960 0 0 0.2 0.2 {}
-T {drive the gate's cml master (two
-4u gates) over about 50 um of wire} 7160 20 0 0 0.2 0.2 {}
+T {6 um: drive the cml masters of up to
+two gates and 20 ff of wire at ss_hot} 7160 20 0 0 0.2 0.2 {}
 T {as m82} 7580 620 0 0 0.2 0.2 {}
 T {outputs} 7040 -130 0 0 0.3 0.3 {}
 T {weak keeper: holds qt while the clock
@@ -688,15 +688,15 @@ C {lab_pin.sym} 6240 860 0 0 {name=l115 lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6680 800 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6760 800 0 1 {name=l116 lab=vdd}
 C {lab_wire.sym} 6460 860 0 0 {name=l117 lab=pdb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7120 200 0 0 {name=M82 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7120 320 0 0 {name=M83 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7120 200 0 0 {name=M82 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7120 320 0 0 {name=M83 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7200 200 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 7200 320 0 1 {name=l119 lab=vss}
 C {lab_wire.sym} 6800 260 0 0 {name=l120 lab=qt}
 C {sg13g2_pr/cap_cpara.sym} 7300 290 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
 C {opin.sym} 7620 260 0 0 {name=p7 lab=s}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7540 800 0 0 {name=M84 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7540 920 0 0 {name=M85 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7540 800 0 0 {name=M84 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7540 920 0 0 {name=M85 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 800 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 7620 920 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 7720 890 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}

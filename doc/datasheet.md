@@ -451,27 +451,16 @@ it again gives a cold start.
 
 ## Quadrature output
 
-The CML divide-by-2 gives I and Q at 2.56 GHz. The quadrature path passes
-each phase through its own naplo_gate, clocked by that phase and enabled by
-out_en_q, into its own naplo_obuf, loaded as the main output. Q carries a
-running copy of the CML-to-CMOS converter, so both phases see the same load.
-The logic asserts out_en_q one clk80 cycle after out_en while CTRL
-quad_en_req is set. The path is measured on its own bench behind the
-oscillator (`doc/quadrature.md`) and is not yet in naplo_pll, because it
-would add half as many devices again to the whole transistor loop and about
-17 mW, which would leave the power row under 1% of margin. Its figures are
-the project's own rows in the table above (quad_*).
+The CML divide-by-2 gives I and Q at 2.56 GHz. The quadrature path buffers both phases in naplo_qbuf, passes
+each through its own naplo_gate into its own naplo_obuf, loaded as the main output, and enables both gates
+through one naplo_sync, so I and Q start on the same decision with Q a quarter period ahead. The logic
+asserts out_en_q one clk80 cycle after out_en while CTRL quad_en_req is set. The path is measured on its own
+bench behind the oscillator (`doc/quadrature.md`) and is not yet in naplo_pll, because it would add about
+330 devices to the whole transistor loop and about 19 mW, which would leave the power row less than the
+margin aimed at. Its figures are the project's own rows in the table above (quad_*).
 
 ## Known limitations
 
-- The output gate's MOS latches can leave a runt when the enable reaches
-  the first latch just as it decides: 22.42% of a period at worst over the
-  10 mismatch samples at tt (gate bench), and 12% over the same samples at
-  ss_hot in a run outside CI. Without mismatch, the gate bench's edges give
-  41.25% at ss_hot, and netlist copies with one size changed give 13.8 to
-  40.2% there. The output bench's own eight enable edges give 21.7% at
-  ss_hot and 23.1% at ss, 1.14 V and -40 °C. The enable is to be
-  synchronised in a divided clock.
 - At ss, 1.14 V and -40 °C, outside the three corners, the output path
   swings 0.27 V peak to peak differential, because the CML bias follows the
   beta multiplier's 31.7 uA there.
@@ -485,8 +474,12 @@ the project's own rows in the table above (quad_*).
 - At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
   in the PFD's pulses, against an aim of 0.9. The model takes the fitted
   shares into the bandwidth rows.
-- The quadrature path draws 21 to 28 uA with pd high, in its gates' clock
-  bias dividers, and after some enable phases Q starts a cycle away from I.
+- The quadrature path draws 21 to 29 uA with pd high, in its gates' clock
+  bias dividers, which pd does not switch, and it is not yet in naplo_pll.
+- The synchroniser's last flip-flop loads the feedback divider's converter
+  clock, and its state moves the divider's edges by 2 to 3 ps (gate bench,
+  clock_shift figures), so the feedback edge moves by that much when the
+  output is enabled or disabled, and the loop corrects it.
 - The logic has no LVS, because the stock flow's LVS compares nothing on
   this platform.
 
