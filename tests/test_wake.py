@@ -71,7 +71,8 @@ def test_standby_currents_by_block():
     for index, block in enumerate(wake.BLOCKS):
         vectors[f"i(v.xpll.vsupply_{block})"] = np.where(time < 5e-9, (index + 1) * 1e-6, 1e-3)
     found = wake.standby_currents(vectors, 1e-9, 4e-9)
-    assert found["xbias"] == pytest.approx(1e-6) and found["xobuf"] == pytest.approx(9e-6)
+    assert found["xbias"] == pytest.approx(1e-6) and found["xobuf"] == pytest.approx(10e-6)
+    assert found["xsync"] == pytest.approx(8e-6)
     assert found["total"] == pytest.approx(1.5e-3)
     assert wake.standby_currents(vectors, 6e-9, 9e-9)["xcore"] == pytest.approx(1e-3)
 
