@@ -45,8 +45,9 @@ FIRST_FLOP = "xsync.d2"
 SLOW_CLOCK = "d4"
 OBSERVED_EDGE = 2
 CLOCK_RUN = 5.5e-9
-# the dividers start from the operating point, and at ss_hot take about 1.5 ns to run evenly
-CLOCK_START = 2e-9
+# the dividers start from the operating point and take up to 1.5 ns to run evenly; the bisection takes the first
+# even edges after this
+CLOCK_START = 0.5e-9
 # every run must find the synchroniser's clock where the clock run found it, within a tenth of the output
 # period: the last flop's state moves the divider's clock by about 2 ps, but a divider that started in
 # another phase would move it by a period or more
@@ -59,9 +60,10 @@ BISECTIONS = 14
 # starts powered, from the operating point that the others start from, so its dividers run in the same phase
 STANDBY_AT = 0.5e-9
 EXIT_AT = 3e-9
-POWER_UP = 80e-9
-ENABLED = 6
-DISABLED = 6
+# at ss_hot the buffer's current comes within 2% of its settled value about 100 ns after standby exit
+POWER_UP = 120e-9
+ENABLED = 5
+DISABLED = 5
 # the logic powers down 4 clk80 cycles (50 ns) after it closes the gate; the bench powers down sooner, once the
 # output has had its latency to stop, which leaves it the least time and spares 38 ns of idle simulation
 CLOSE = 12e-9
@@ -73,7 +75,7 @@ OFFSETS = 8
 # the first edge waits until the flops have passed on the low enable that the run starts from
 OFFSET_START = 8
 OFFSET_COUNTED = 6
-OFFSET_SPACING = 6
+OFFSET_SPACING = 5
 OUTPUT_PHASES = (0.0, 0.30, 0.55, 0.80, 0.15, 0.45, 0.70, 0.95)
 OUTPUT_SPACING = 24
 
@@ -81,7 +83,8 @@ SETTLE = 6
 # periods from an enable edge until the output follows: two flops on the slow clock, one on the fast, the CML
 # flip-flop and the gating latch
 LATENCY = 16
-CURRENT_CYCLES = 20
+# the supply currents are averaged over whole output periods inside a disabled stretch
+CURRENT_CYCLES = 12
 POWERED = 0.02
 
 
@@ -189,16 +192,20 @@ def tuning_point(points, target):
     return v0 + share * (v1 - v0), s0 + share * (s1 - s0), c0 + share * (c1 - c0)
 
 
-def rising_edges(time, value, level, after):
-    """Rising crossings of level after a time, which must be evenly spaced within a twentieth of their period."""
+def rising_edges(time, value, level, after, count=3):
+    """The first count rising crossings of level after a time from which every later period lies within a
+    fiftieth of the last one, so that a clock still starting up is passed over."""
     found = waveform.crossings(time, value, level, True)
     found = found[found > after]
-    if len(found) < 3:
-        raise BenchError(f"{len(found)} rising clock edges after {after * 1e9:.3f} ns")
     spacing = np.diff(found)
-    if np.ptp(spacing) > spacing.mean() / 20:
-        raise BenchError(f"the clock's periods spread from {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps")
-    return found
+    if len(spacing) < count:
+        raise BenchError(f"{len(found)} rising clock edges after {after * 1e9:.3f} ns")
+    uneven = np.nonzero(np.abs(spacing - spacing[-1]) > spacing[-1] / 50)[0]
+    first = uneven[-1] + 1 if len(uneven) else 0
+    if len(found) - first < count + 1:
+        raise BenchError(f"the clock's periods spread from {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps "
+                         "to the end of the run")
+    return found[first:]
 
 
 def cases(edges, windows, spacing=PERIOD, settle=SETTLE):

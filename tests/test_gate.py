@@ -172,10 +172,19 @@ def test_rising_edges_of_a_clock():
     assert np.diff(found) == pytest.approx(1 / 1.28e9, abs=2e-12)
 
 
-def test_uneven_clock_fails():
+def test_a_clock_starting_up_is_passed_over():
     time = np.arange(0, 6e-9, 1e-12)
     clock = np.where((time % 0.78e-9) < 0.39e-9, 1.2, 0.0)
-    clock[(time > 3.0e-9) & (time < 3.2e-9)] = 0.0
+    clock[(time > 1.5e-9) & (time < 1.7e-9)] = 0.0
+    found = gate.rising_edges(time, clock, 0.6, 0.5e-9)
+    assert found[0] > 1.7e-9
+    assert np.diff(found) == pytest.approx(0.78e-9, abs=2e-12)
+
+
+def test_uneven_or_missing_clock_fails():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = np.where((time % 0.78e-9) < 0.39e-9, 1.2, 0.0)
+    clock[(time > 4.5e-9) & (time < 4.8e-9)] = 0.0
     with pytest.raises(BenchError):
         gate.rising_edges(time, clock, 0.6, 1e-9)
     with pytest.raises(BenchError):
