@@ -60,8 +60,7 @@ BISECTIONS = 14
 # starts powered, from the operating point that the others start from, so its dividers run in the same phase
 STANDBY_AT = 0.5e-9
 EXIT_AT = 3e-9
-# at ss_hot the buffer's current comes within 2% of its settled value about 100 ns after standby exit
-POWER_UP = 120e-9
+POWER_UP = 80e-9
 ENABLED = 5
 DISABLED = 5
 # the logic powers down 4 clk80 cycles (50 ns) after it closes the gate; the bench powers down sooner, once the
@@ -502,8 +501,9 @@ class Frequency:
         def mean_before(current, edge):
             return waveform.mean_between(time, current, edge - (CURRENT_CYCLES + 1) * self.period, edge - self.period)
 
+        # both in the disabled state: before the first enable, and once the output has stopped for standby entry
         for block in ("gate", "buffer"):
-            woken, settled = mean_before(currents[block], wake), mean_before(currents[block], back)
+            woken, settled = mean_before(currents[block], wake), mean_before(currents[block], sleep)
             if abs(woken - settled) > POWERED * settled:
                 raise BenchError(f"the {block} draws {woken * 1e3:.3f} mA {POWER_UP * 1e9:.0f} ns after power-up, "
                                  f"{settled * 1e3:.3f} mA once settled")

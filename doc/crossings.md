@@ -89,7 +89,7 @@ The CML and TSPC dividers stopped dividing at ss_cold. With the first cut, the d
 These are listed, not mended:
 
 - The output path at ss_cold gave a 0.309 V swing and a 35.0% pulse at an enable edge with the two-latch gate. The three-latch gate (RV-4) gives 45.5% on the output bench and 42.1% on the gate bench, whose enable is bisected onto the latches' decision instants (runs of both benches at ss_cold outside CI, schematic with the extracted tank). Its swing is 0.27 V, because the gate and the buffer run from the beta multiplier's 31.7 uA there. The other crossings on the output bench give 48.6% (ff_hot_low), 48.4% (ss_bcs) and 46.2% (ff_wcs) with the three-latch gate. Since the npn13G2 hold pairs were replaced by MOS pairs (they stop ngspice at band steps), the output bench at ss_cold gives 0.286 V and 23.1%, and at tt, ss_hot and ff_cold 43.1, 21.7 and 48.5% (runs outside CI, `signoff sim ... output`, schematic); the other crossings were not rerun on the MOS gate. The rows of this table above it are the three-latch gate with npn13G2 pairs.
-- With the synchroniser (naplo_sync) and the gate's CML flip-flop, the output bench gives 26.95% at ss_cold and 47.9% at ff_hot_low, and 46.8% at tt (runs outside CI, `signoff sim build/crossings/crossings.toml output` and `signoff sim signoff/naplo.toml output`, schematic with the extracted tank). At ss_cold the output swings 0.325 V, because the gate and the buffer run from the beta multiplier's 31.7 uA there. The gate bench did not run at ss_cold: from its operating point, its dividers did not reach an even 1.28 GHz clock within its clock run, so it stopped with "2 rising clock edges after 2.000 ns" (`signoff sim build/crossings/crossings.toml gate --corner ss_cold`). Both stay open (signoff/pending, crossing_output_ss_cold).
+- With the synchroniser (naplo_sync) and the gate's CML flip-flop, the output bench gives 26.95% at ss_cold and 47.9% at ff_hot_low, and 46.8% at tt (runs outside CI, `signoff sim build/crossings/crossings.toml output` and `signoff sim signoff/naplo.toml output`, schematic with the extracted tank). At ss_cold the output swings 0.325 V, because the gate and the buffer run from the beta multiplier's 31.7 uA there. The gate bench did not run at ss_cold: from its operating point, its dividers did not reach an even 1.28 GHz clock within its clock run, so it stopped with "3 rising clock edges after 0.500 ns" (`signoff sim build/crossings/crossings.toml gate --corner ss_cold`). Both stay open (signoff/pending, crossing_output_ss_cold).
 - The beta multiplier's CML current moves from 31.7 uA (ss_cold) to 74.8 uA (ff_hot_low), 2.4 to 1, and every CML stage's swing and speed follow it.
 - The pump's up and down currents differ by up to 13.7% at the window's edges (ss_bcs, 0.84 V) against the 5% that the plan budgets; at the lock voltages they differ by 1 to 3%, and the static phase error stays inside its row at every crossing.
 - The pump leaks up to 3.2 nA on hold at 125 C (ff_hot_low) against the plan's 1 nA, almost all of it the down switch's drain junction; the model's relock row carries the leakage that its own bench measures.
