@@ -77,3 +77,9 @@ spaces the edges by two periods, gave 34.56% at ss_hot, 47.33% at ff_cold
 and 32.83% in sample 5 at tt, each from an edge at a seeded offset, and at
 tt an output that still moved with the enable low (development runs). It
 was not taken further in this session.
+
+The plan that was built in the end takes the decision out of the CML latches altogether: naplo_sync resolves the
+enable in static CMOS flip-flops on the divider's 1.28 GHz clock and retimes it onto the converter's 2.56 GHz
+clock, and naplo_gate takes it through a CML flip-flop on the divide-by-two's Q, so no CML latch decides on a
+moving input (naplo_gate-handover-latch-phase.md). The gate bench then gives 45 to 47% at every corner, at 5.12
+and 5.25 GHz, and in the mismatch samples at tt and ss_hot.
