@@ -52,15 +52,17 @@ CLOCK_START = 0.5e-9
 # period: the last flop's state moves the divider's clock by about 2 ps, but a divider that started in
 # another phase would move it by a period or more
 CLOCK_TOLERANCE = PERIOD / 10
-# 14 halvings of a 1.28 GHz period leave 48 fs, about the spread that the first flop's own thermal noise
-# (1.4 mV on 2 fF) makes of the enable's slope, so a finer instant would not exist in the part
-BISECTIONS = 14
+# the bracket is half a 1.28 GHz period about the clock edge, and 13 halvings of it leave 48 fs, about the spread
+# that the first flop's own thermal noise (1.4 mV on 2 fF) makes of the enable's slope, so a finer instant would
+# not exist in the part
+BISECTIONS = 13
 
 # instant run: times in seconds, enabled and disabled stretches in periods of the synchroniser's clock; the run
 # starts powered, from the operating point that the others start from, so its dividers run in the same phase
 STANDBY_AT = 0.5e-9
 EXIT_AT = 3e-9
-POWER_UP = 80e-9
+# the gate's and the buffer's currents come within 1% of their settled values about 25 ns after standby exit
+POWER_UP = 40e-9
 ENABLED = 5
 DISABLED = 5
 # the logic powers down 4 clk80 cycles (50 ns) after it closes the gate; the bench powers down sooner, once the
@@ -472,7 +474,7 @@ class Frequency:
         name = f"decision_{'rise' if rising else 'fall'}"
         edge = self.edges[OBSERVED_EDGE - 1]
         low, high = bisect(lambda when: self.decision(rising, when, f"{name}_{next(runs)}"),
-                           edge - self.slow / 2, edge + self.slow / 2, BISECTIONS)
+                           edge - self.slow / 4, edge + self.slow / 4, BISECTIONS)
         return (low + high) / 2
 
     def instant_run(self, rise, fall):
