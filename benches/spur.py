@@ -128,7 +128,10 @@ def oscillator(setup, name, steps, vctrl, stop, runs, tank):
         "xwiren outn 0 cparasitic c=40f",
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.mid)={vctrl:.6f} {gates} "
         f"v(xpll.tankp)={tank + KICK:.4f} v(xpll.tankn)={tank - KICK:.4f}",
-        ".options method=trap",
+        # 1 Gohm from every node to ground: the dividers' symmetric DC point, from which Newton does not
+        # converge at some tank levels with the synchroniser behind them, is left; 1.2 nA at most a node, and
+        # over a run the held tuning line moves by microvolts
+        ".options method=trap rshunt=1e9",
         ".save v(xpll.tankp) v(xpll.tankn)",
         f".tran {MAX_STEP / 4:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
         ".end",
