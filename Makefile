@@ -192,3 +192,8 @@ flow:
 .PHONY: wake
 wake: netlists build/python.stamp build/merged/naplo_tank.spice
 	signoff sim signoff/naplo.toml wake --out build/wake
+
+# the gate bench's ten mismatch samples at ss_hot, run outside CI; results recorded in the README
+.PHONY: gate_ss_hot
+gate_ss_hot: netlists build/python.stamp build/merged/naplo_tank.spice
+	signoff sim signoff/naplo.toml gate --corner ss_hot --out build/gate_ss_hot

@@ -56,6 +56,10 @@ CLOCK_TOLERANCE = PERIOD / 10
 # that the first flop's own thermal noise (1.4 mV on 2 fF) makes of the enable's slope, so a finer instant would
 # not exist in the part
 BISECTIONS = 13
+# a mismatch sample bisects to 1.5 ps and places four seeded offsets, because its twenty runs would otherwise take
+# the sign-off past its hour; the corners take the instant to 48 fs
+SAMPLE_BISECTIONS = 8
+SAMPLE_OFFSETS = 4
 
 # instant run: times in seconds, enabled and disabled stretches in periods of the synchroniser's clock; the run
 # starts powered, from the operating point that the others start from, so its dividers run in the same phase
@@ -420,6 +424,7 @@ class Frequency:
         self.clock_offset = None
         self.edges = None
         self.shift = 0.0
+        self.bisections = BISECTIONS
 
     def run(self, name, title, enable, power_down, stop, save, start=(), keep=False):
         """One run; unless it is the operating point or the clock run, its synchroniser's clock must rise where
@@ -470,11 +475,11 @@ class Frequency:
 
     def instant(self, rising):
         """The enable's time at which the first flop's decision turns over, by bisection."""
-        runs = iter(range(1, BISECTIONS + 3))
+        runs = iter(range(1, self.bisections + 3))
         name = f"decision_{'rise' if rising else 'fall'}"
         edge = self.edges[OBSERVED_EDGE - 1]
         low, high = bisect(lambda when: self.decision(rising, when, f"{name}_{next(runs)}"),
-                           edge - self.slow / 4, edge + self.slow / 4, BISECTIONS)
+                           edge - self.slow / 4, edge + self.slow / 4, self.bisections)
         return (low + high) / 2
 
     def instant_run(self, rise, fall):
@@ -553,13 +558,13 @@ class Frequency:
             raise BenchError("an enable edge at an offset made no output pulse")
         return {"pulses": found, "rise": rising, "fall": falling, "phases": phases}
 
-    def measure(self, seed, output_phases=OUTPUT_PHASES):
+    def measure(self, seed, output_phases=OUTPUT_PHASES, count=OFFSETS):
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             self.state(0)
             self.state(1)
             self.clock_edges()
             rise, fall = pool.map(self.instant, (True, False))
-            shifts = [(shift, shift) for shift in offsets(seed, period=self.slow)]
+            shifts = [(shift, shift) for shift in offsets(seed, count, self.slow)]
             instant, offset = pool.map(lambda job: job(), (lambda: self.instant_run(rise, fall),
                                                            lambda: self.offset_run(rise, fall, shifts,
                                                                                    output_phases)))
@@ -606,7 +611,11 @@ def main():
                         f"tank_common_{tag}_v": common})
         run = Frequency(bench, target, swing, common)
         # the output bench's phases are the corners' own; a sample takes the seeded offsets alone
-        found, worst = run.measure(seed, () if sample else OUTPUT_PHASES)
+        if sample:
+            run.bisections = SAMPLE_BISECTIONS
+            found, worst = run.measure(seed, (), SAMPLE_OFFSETS)
+        else:
+            found, worst = run.measure(seed)
         if sample and not abs(run.clock_offset) > 1e-6:
             raise BenchError("the header loads mismatch models, but the clock buffer shows no offset")
         figures.update(found)

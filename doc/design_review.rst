@@ -70,8 +70,8 @@ First review
        flip-flop on the divide-by-two's Q (since RV-9).
      - Gate bench: the enable bisected onto the synchroniser's decision
        instant at every corner, at 5.12 and 5.25 GHz, and in 10 mismatch
-       samples at tt and at ss_hot, rows output_pulse,
-       output_pulse_mismatch and output_pulse_mismatch_ss_hot.
+       samples at tt, rows output_pulse and output_pulse_mismatch; the
+       samples at ss_hot outside CI.
    * - DR-6
      - Without the reference the logic froze in lock, ready stayed high and
        the output reopened unlocked.
@@ -317,9 +317,9 @@ Review of the calibrated loop, its drawn tank and its wake
        band and tuning voltage of each, the enable bisected onto the first
        flip-flop's decision, seeded offsets across its period and the
        output bench's eight phases; rows output_pulse,
-       output_pulse_mismatch (10 samples at tt) and
-       output_pulse_mismatch_ss_hot (10 samples, the project's own). Quad
-       bench figure misaligned_starts.
+       output_pulse_mismatch (10 samples at tt); the same 10 samples at
+       ss_hot by ``make gate_ss_hot`` outside CI (signoff/pending,
+       gate_samples_ss_hot). Quad bench figure misaligned_starts.
    * - RV-10
      - The model settles 10 to 15 ps from where the transistors settle and
        agrees on one sign of step only.
