@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """NAPLO's model bench: the blocks measured at this corner, the loop equations, and the real-number model
-around the logic RTL. `loop` goes on to the transistor closed loop and compares it with the model."""
+around the logic RTL. `loop` goes on to the transistor closed loop and compares it with the model; `pump` measures
+the pump's currents alone."""
 
 import sys
 from pathlib import Path
@@ -340,10 +341,45 @@ def relock_runs(build, files, vdd, prefix="relock"):
     return found
 
 
+# the pump's design current: 90 uA for each code step above -3 (630 uA at code 4) from the bias's 50 uA
+# reference, so 1.8 times the reference for each step; the reference itself follows vdd over an rppd, and with it
+# the pump follows R1 over the process
+PUMP_UNIT = 90e-6
+PUMP_REFERENCE = 50e-6
+PUMP_OFFSET = 3
+
+
+def pump_bench(setup, runner):
+    """The pump's up and down currents by code at vdd/2 against its design ratio to the bias's reference, in
+    seconds: the short bench on which a slip of the pump's mirrors shows, where the bandwidth rows take the model
+    bench at every corner."""
+    vdd = setup["vdd"]
+    runner.run({"pump": blocks.pump_deck(setup)})
+    pump = blocks.pump_figures(setup["folder"], vdd)
+    middle = int(np.argmin(np.abs(pump["grid"] - vdd / 2)))
+    ratio_error, current_error = 0.0, 0.0
+    for code in range(8):
+        design = PUMP_UNIT * (code + PUMP_OFFSET)
+        reference = float(pump["reference"][code][middle])
+        for side in ("up", "dn"):
+            current = float(pump[side][code][middle])
+            print(f"{side}{code}_ua = {current * 1e6:.1f}")
+            ratio_error = max(ratio_error, abs(current / reference / (design / PUMP_REFERENCE) - 1))
+            current_error = max(current_error, abs(current / design - 1))
+    print(f"reference_ua = {float(pump['reference'][4][middle]) * 1e6:.2f}")
+    print(f"at_v = {pump['grid'][middle]:.4f}")
+    print(f"design_error_pct = {current_error * 100:.2f}")
+    print(f"cpu_s = {sum(runner.cpu.values()):.1f}")
+    print(f"ratio_error_pct = {ratio_error * 100:.2f}")
+    return 0
+
+
 def main(mode):
     setup = blocks.corner()
     vdd = setup["vdd"]
     runner = blocks.Runner(setup)
+    if mode == "pump":
+        return pump_bench(setup, runner)
     found = measure(setup, runner)
     parameters = model_parameters(found, vdd)
     # the relock row's model carries the oscillator's own recovery after a wake, at the 160 MHz lock point

@@ -521,7 +521,9 @@ def pump_deck(setup):
         "xdtail ib_tail ib_tail vdd vdd sg13_lv_pmos w=20u l=0.5u",
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
         "vs0 s0 0 0", "vs1 s1 0 0", "vs2 s2 0 0", "vhold hold 0 0", "vpreset preset 0 0",
-        "xcp vdd 0 up upb dn dnb icp_ref s0 s1 s2 hold preset vpreset vctrl naplo_cp",
+        "* ammeter on the pump's reference current",
+        "vmref icp_ref icp_cp 0",
+        "xcp vdd 0 up upb dn dnb icp_cp s0 s1 s2 hold preset vpreset vctrl naplo_cp",
         "* the filter and the tank's tuning input share the node, and their leakage with it",
         "xlpf vctrl 0 naplo_lpf",
         "vtank tankdc 0 0.5",
@@ -534,7 +536,8 @@ def pump_deck(setup):
     set_level = lambda source, on: f"alter {source} dc = {vdd if on else 0:g}"
     for code in range(8):
         lines += [set_level(f"vs{bit}", (code >> bit) & 1) for bit in range(3)]
-        lines += [set_level("vup", 1), set_level("vupb", 0), sweep, f"wrdata pump_up{code}.txt i(vforce)", "destroy all",
+        lines += [set_level("vup", 1), set_level("vupb", 0), sweep, f"wrdata pump_up{code}.txt i(vforce)",
+                  f"wrdata pump_ref{code}.txt i(vmref)", "destroy all",
                   set_level("vup", 0), set_level("vupb", 1), set_level("vdn", 1), set_level("vdnb", 0), sweep,
                   f"wrdata pump_dn{code}.txt i(vforce)", "destroy all", set_level("vdn", 0), set_level("vdnb", 1)]
     # standby: the pfd holds up high without feedback edges while the pump is on hold
@@ -545,7 +548,8 @@ def pump_deck(setup):
 
 
 def pump_figures(folder, vdd):
-    """Pump tables (magnitudes, A), hold leakage into vctrl, preset switch resistance and voltage."""
+    """Pump tables (magnitudes, A), its reference current, hold leakage into vctrl, preset switch resistance and
+    voltage."""
     grid = None
     up, dn = {}, {}
     for code in range(8):
@@ -555,13 +559,16 @@ def pump_figures(folder, vdd):
         grid = v
         v, current = read_sweep(folder / f"pump_dn{code}.txt")
         dn[code] = current
+    # the reference current that the bias feeds the pump, by code, on the same grid
+    reference = {code: np.abs(read_sweep(folder / f"pump_ref{code}.txt")[1]) for code in range(8)}
     v, leak = read_sweep(folder / "hold_leak.txt")
     v, preset = read_sweep(folder / "preset.txt")
     window = (v >= 0.3 - 1e-9) & (v <= vdd - 0.3 + 1e-9)
     slope, offset = np.polyfit(v[window], preset[window], 1)
     if slope >= 0:
         raise BenchError("the preset switch does not pull vctrl towards vpreset")
-    return {"grid": grid, "up": up, "dn": dn, "leak": leak, "preset_r": -1 / slope, "vpreset": -offset / slope}
+    return {"grid": grid, "up": up, "dn": dn, "reference": reference, "leak": leak, "preset_r": -1 / slope,
+            "vpreset": -offset / slope}
 
 
 def subckt_lines(netlist_text, cell):
