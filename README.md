@@ -343,6 +343,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make loop_transistor` | the transistor part of the loop bench at every corner |
 | `make logic` | the logic bench (Icarus and Verilator) |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges, once outside CI (`doc/crossings.md`) |
+| `make gate_ss_hot` | the gate bench's 10 mismatch samples at ss_hot, outside CI (figures below) |
 | `make bringup` | the bring-up sequence of `doc/bringup.md` |
 | `make doc/plots/tuning.png` | the tuning plot from the vco bench |
 
@@ -354,10 +355,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `pump` | PFD, pump and filter locked on the divider's feedback, the reference through 200 ohm with 50 ps edges, searched for the delay that holds vctrl; 20 mismatch samples at tt | static_phase_error, static_phase_error_mismatch |
 | `spur` | the locked pump bench at the tuning voltage where the loaded oscillator gives 5.12 GHz in the band that the search keeps, with that band's pump code | ref_spur |
 | `model` | the blocks measured at the corner, the loop equations over every band that can lock, and the real-number model around the logic's RTL: search at 156, 160 and 164 MHz, 33 references, relock after standby | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, model_assertions, search_margin (the project's own) |
+| `pump_dc` | the pump's up and down currents by code at vdd/2 against 1.8 x (code + 3) times the bias's 50 uA pump reference, seconds a corner; the fault pump_half_mirror is caught here | pump_current (the project's own) |
 | `loop` | the model bench, then the whole transistor loop from a measured preset and a 50 ps phase step, and the model from the same start | lock_typical, lock_corners, power, model_agreement |
 | `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
 | `charge` | one 0.5 pC strike into a varactor junction of the running oscillator, the drawn network against the same varactor with its junction on the tuning line (`doc/tank.md`) | varactor_upset (stretch) |
-| `gate` | the divider's first stages, the synchroniser, the output gate and the buffer on the tank's clock at 5.12 and 5.25 GHz, its swing taken from the loaded oscillator at the band and tuning voltage of each frequency, the buffer loaded as the specification says; standby entry and exit and reference loss with the enable's edges bisected onto the synchroniser's first flip-flop, at seeded offsets across its 1.28 GHz period, and at the output bench's eight phases; 10 mismatch samples at tt and at ss_hot, at 5.12 GHz | output_pulse, output_pulse_mismatch, output_pulse_mismatch_ss_hot (the project's own) |
+| `gate` | the divider's first stages, the synchroniser, the output gate and the buffer on the tank's clock at 5.12 and 5.25 GHz, its swing taken from the loaded oscillator at the band and tuning voltage of each frequency, the buffer loaded as the specification says; standby entry and exit and reference loss with the enable's edges bisected onto the synchroniser's first flip-flop, at seeded offsets across its 1.28 GHz period, and at the output bench's eight phases; 10 mismatch samples at tt at 5.12 GHz, each bisected to 1.5 ps with four seeded offsets; the same 10 samples at ss_hot by `make gate_ss_hot`, outside CI | output_pulse, output_pulse_mismatch |
 | `wake` | the blocks measured at the corner, the whole transistor deck woken from standby with the tuning line held, as the logic wakes it, and the model from the same state | wake_oscillator_start, wake_restart_count, wake_first_correction, wake_first_pulse, wake_model_difference (the project's own) |
 | `quad` | the oscillator, the CML divide-by-two, both converters and the quadrature path (`doc/quadrature.md`), with out_en_q switched at six phases | quad_iq_error, quad_duty_low, quad_duty_high, quad_first_pulse, quad_last_pulse (the project's own) |
 | `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed |
