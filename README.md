@@ -365,6 +365,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed |
 | `tank` (naplo_tank.toml) | AC at 5.12 GHz on the extracted network alone over the tuning window, each slice's coupling capacitor over its gate node's largest capacitance (`doc/tank.md`) | coupling_ratio |
 
+The gate bench's 10 mismatch samples at ss_hot run outside CI (`make
+gate_ss_hot`, signoff/pending). Run on commit d1378e4 (transistors, tank
+extracted, 5.12 GHz, each sample bisected to 1.5 ps with four seeded
+offsets): the shortest pulse is 44.53% (sample 5), the ten samples give 44.53
+to 47.02%, and the ss_hot corner itself 45.23% over both frequencies, against
+the 40% that the specification asks at tt. Each sample took 156 to 224 CPU s
+with three runs side by side.
+
 The model bench at tt also runs the jitter budget (`model/jitter.py`,
 `doc/jitter.md`): the oscillator's impulse sensitivity from 24 charge kicks
 in one transient against an unkicked run, each device's noise from `.noise`
