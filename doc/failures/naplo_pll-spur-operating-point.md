@@ -15,5 +15,6 @@ nodeset of the synchroniser's flops enabled (but not one of them cleared), or 1 
 Fix: the spur bench's oscillator runs add `rshunt=1e9`. That is 1.2 nA at most from any node, three orders
 below every bias current, and over a 5 ns run it moves the held tuning line (C1 about 160 pF) by well under a
 microvolt, so the frequencies that the runs read are unchanged. The spur bench then passed at tt (development
-run, -82.63 dBc). Other top-level decks start with the divider reset or from a state written by an earlier run
-and did not show it; if one does, the same option is the remedy, not a change of the design.
+run, -82.63 dBc). The divider reset does not help, because it clears the divide-by-8 and the PFD, not the two
+divide-by-two stages. No other top-level deck showed it in the runs made; if one does, the same option is the
+remedy, not a change of the design.
