@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {
     "vco": ("transistors, tank extracted", "tank"),
     "pump": ("transistors, tank extracted", "tank"),
+    "pump_dc": ("transistors, tank extracted", "tank"),
     "spur": ("transistors, tank extracted", "tank"),
     "charge": ("transistors, tank extracted", "tank"),
     "gate": ("transistors, tank extracted", "tank"),
