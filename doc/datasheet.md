@@ -421,10 +421,11 @@ oscillator at the band and tuning voltage of each frequency. The enable's
 edges are bisected onto the first flip-flop's decision, placed at seeded
 offsets across its period and at the eight phases of the output bench, on
 standby exit, loss and return of the reference and standby entry. The table
-above gives the shortest pulse at each corner (output_pulse), over 10
-mismatch samples at tt (output_pulse_mismatch) and over 10 samples at ss_hot
-(output_pulse_mismatch_ss_hot, the project's own row). Every case gives
-about the steady-state low pulse, 46 to 47% of a period.
+above gives the shortest pulse at each corner (output_pulse) and over 10
+mismatch samples at tt (output_pulse_mismatch). The same 10 samples at
+ss_hot run outside CI (`make gate_ss_hot`, run on commit d1378e4, transistors,
+tank extracted): 44.53 to 47.02%, the corner itself 45.23%. Every case gives
+about the steady-state low pulse, 44.5 to 47% of a period.
 
 ## Registers
 
