@@ -444,13 +444,14 @@ def closed_loop(setup, code, vctrl, initial_error=INITIAL_ERROR, cycles=SINGLE_R
 # lock at the corners in two runs
 
 def behavioural_top(setup, start, name):
-    """naplo_pll with its oscillator, dividers and output path taken out.
+    """naplo_pll with its oscillator, dividers and output path (synchroniser, gate, buffer) taken out.
 
     The tank stays in with its nodes held at their DC level, because its varactor gate nodes are the loop
     filter's second capacitor. Bias outputs whose blocks are out get resistive loads."""
     text = (ROOT / "blocks" / "naplo_pll.spice").read_text()
-    for instance in ("xcore", "xcoil", "xdiv2", "xdiv4", "xdiv8", "xgate", "xobuf",
-                     "xw_d2ip", "xw_d2in", "xw_d2qp", "xw_d2qn", "xw_d4", "xw_gp", "xw_gn"):
+    for instance in ("xcore", "xcoil", "xdiv2", "xdiv4", "xdiv8", "xsync", "xgate", "xobuf",
+                     "xw_d2ip", "xw_d2in", "xw_d2qp", "xw_d2qn", "xw_d4", "xw_d4clk", "xw_en_s", "xw_en_sb",
+                     "xw_gp", "xw_gn"):
         text, count = re.subn(rf"(?m)^{instance} .*\n", "", text)
         if count != 1:
             raise BenchError(f"naplo_pll has no single instance {instance}")
@@ -503,8 +504,16 @@ def behavioural_loop(setup, code, vctrl, initial_error=INITIAL_ERROR, cycles=BEH
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlpf.mid)", "v(shift)"]
     text = deck(setup, code=code, release=RELEASE, reference_start=reference_start, start=start,
                 saved=saved, top=str(top), extra=model, oscillator=False)
+    # 1 Gohm from every node: without it the operating point failed at ff_cold, and the transient operating
+    # point that ngspice falls back on left the .ic values behind (vctrl 0.21 V, shift 1175 cycles); 0.65 nA
+    # into C1, a few femtoseconds of phase against the pump
+    text = text.replace(".options method=trap klu", ".options method=trap klu rshunt=1e9")
     vectors = simulate(setup, name, text, stop, BEHAVIOURAL_STEP)
     time = vectors["time"]
+    for node, wanted in (("xpll.vctrl", start["vctrl"]), ("shift", 0.0)):
+        found = float(waveform.vector(vectors, node)[0])
+        if abs(found - wanted) > 1e-3:
+            raise BenchError(f"the behavioural run starts with {node} at {found:.4f}, not at {wanted:.4f}")
     half = setup["vdd"] / 2
     reference = waveform.crossings(time, waveform.vector(vectors, "ref"), half)
     feedback = waveform.crossings(time, waveform.vector(vectors, "fb"), half)
