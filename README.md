@@ -47,7 +47,7 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_div2tspc | vdd vss inp inn out clk pd | CML-to-CMOS converter and TSPC divide-by-2; clk is the converter's 2.56 GHz clock, which also clocks the synchroniser |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
 | naplo_sync | vdd vss fast slow en s sb pd | the output enable's synchroniser: two static flip-flops on the divider's 1.28 GHz clock (slow), where a decision has most of 780 ps to settle, then a TSPC flip-flop with a weak keeper on its 2.56 GHz converter clock (fast); every stage cleared by pd |
-| naplo_gate | vdd vss clkp clkn dqp dqn s sb outp outn ib pd | a CML flip-flop on the divide-by-two's Q (dqp, dqn) takes the synchronised enable s/sb, whose arrival after Q's rise is fixed at each corner, and hands it to the gating latch while that latch holds; gating latch on the 5.12 GHz clock, glitch-free CML AND; 2.7 mA at tt |
+| naplo_gate | vdd vss clkp clkn dqp dqn s sb outp outn ib pd | a CML flip-flop on the divide-by-two's Q (dqp, dqn) takes the synchronised enable s/sb, whose arrival after Q's rise is fixed at each corner, and hands it to the gating latch while that latch holds; gating latch on the 5.12 GHz clock, glitch-free CML AND; 3.1 mA at tt (gate bench, CI run on f8938e0) |
 | naplo_obuf | vdd vss inp inn outp outn ib pd | CML output buffer, 3 mA |
 | naplo_qbuf | vdd vss ip in qp qn bip bin bqp bqn fqp fqn ib pd | buffers of the divide-by-two's I and Q for the quadrature output path (quad bench, not yet in naplo_pll): one for each gate's clock, one of Q for the gates' flip-flops and its twin on I, so the feedback divider keeps a light and balanced load; 3 mA |
 
