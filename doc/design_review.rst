@@ -325,7 +325,9 @@ Review of the calibrated loop, its drawn tank and its wake
        agrees on one sign of step only.
      - serious
      - Pending.
-     - Pending: model_agreement over both signs of step.
+     - Pending: model_agreement over both signs of step. The same slower
+       recovery of the model fails wake_model_difference at ss_hot (30.4%
+       in the CI run on f8938e0, signoff/pending).
    * - RV-11
      - Standby draws 1.1 to 2.0 mW.
      - serious
@@ -342,8 +344,14 @@ Review of the calibrated loop, its drawn tank and its wake
    * - RV-13
      - The sign-off run takes 45 minutes, bound by its total work.
      - minor
-     - Pending.
-     - Pending: CI within 35 minutes on 8 cores.
+     - The fault pump_half_mirror is caught on the pump_dc bench (the
+       pump's currents by code against the bias's reference, seconds a
+       corner, row pump_current) instead of through the model bench at
+       every corner; the gate bench's mismatch samples bisect to 1.5 ps,
+       and its samples at ss_hot run outside CI. The block measurements
+       that the loop, model and wake benches each repeat are not shared yet.
+     - The CI run on f8938e0 took 36 minutes on 8 cores; pending
+       signoff_time until 35 is held.
    * - RV-14
      - The loop bench keeps no waveform and fails at 164 MHz.
      - minor
