@@ -464,7 +464,14 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
 
 - At ss, 1.14 V and -40 °C, outside the three corners, the output path
   swings 0.27 V peak to peak differential, because the CML bias follows the
-  beta multiplier's 31.7 uA there.
+  beta multiplier's 31.7 uA there, and the output bench's shortest pulse is
+  26.95% of a period with the synchroniser and the gate's CML flip-flop
+  (`doc/crossings.md`).
+- After a wake the model recovers more slowly than the transistors: the
+  difference is 18.4% of the first error at tt, 30.4% at ss_hot (against
+  the project's bound of 20%) and 6.2% at ff_cold (wake bench, CI run on
+  f8938e0, model against transistors, tank extracted). The relock row is the
+  model's.
 - The pump's hold leakage into the tuning line is 1.4 nA at tt, 2.6 nA at
   ss_hot and 4.7 nA at ff_cold (wake bench) against a budget of 1 nA. The
   relock rows use the measured figure, and the standby rule presets C1
