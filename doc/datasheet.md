@@ -471,7 +471,8 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
   difference is 18.4% of the first error at tt, 30.4% at ss_hot (against
   the project's bound of 20%) and 6.2% at ff_cold (wake bench, CI run on
   f8938e0, model against transistors, tank extracted). The relock row is the
-  model's.
+  model's, which therefore errs long: at ss_hot the model relocks in 0.231 us
+  of the wake run, the transistors in 0.131 us.
 - The pump's hold leakage into the tuning line is 1.4 nA at tt, 2.6 nA at
   ss_hot and 4.7 nA at ff_cold (wake bench) against a budget of 1 nA. The
   relock rows use the measured figure, and the standby rule presets C1
