@@ -96,9 +96,8 @@ crossing, duty, pulse and start-up code is tested in `tests/test_quad.py` on the
 
 ## Results
 
-From `signoff sim signoff/naplo.toml quad` at each corner (development run on the tree that the results of
-the README come from, naplo_qbuf's netlist before it was drawn), every block as its schematic with the tank as
-its merged extraction. Noiseless transients.
+From the quad bench in the CI run on d31eabd, the run that the README's results come from (transistors,
+every block as its schematic with the tank as its merged extraction). Noiseless transients.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
