@@ -351,7 +351,10 @@ def row_lines(row, config, folder, items, notes, values):
             worst = min(numbers, key=row.margin) if row.limited else numbers[0]
             figure = (f"{number(worst)}{' ' + row.unit if row.unit else ''} at worst "
                       f"(samples from {number(min(numbers))} to {number(max(numbers))})")
-        lines.append(Line(row, where, figure, limit_text(row), margin_text(row, numbers), source, status_text))
+        # a row that fails at one corner is met at a corner whose own figures all hold
+        held = row.limited and not row.stretch and all(row.margin(value) >= 0 for value in numbers)
+        line_status = "met" if status == "unmet" and held else status_text
+        lines.append(Line(row, where, figure, limit_text(row), margin_text(row, numbers), source, line_status))
     return lines
 
 
