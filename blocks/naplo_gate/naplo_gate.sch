@@ -42,9 +42,11 @@ N 440 1210 440 1240 {lab=ib}
 N 440 1270 440 1300 {lab=vss}
 N 440 1300 440 1370 {lab=vss}
 N 440 1370 680 1370 {lab=vss}
-N 600 800 600 850 {lab=vdd}
+N 600 800 600 830 {lab=vdd}
+N 600 860 600 910 {lab=vtop}
+N 540 830 560 830 {lab=pd}
 N 600 800 1300 800 {lab=vdd}
-N 600 910 600 1070 {lab=vb}
+N 600 970 600 1070 {lab=vb}
 N 600 1070 680 1070 {lab=vb}
 N 680 1070 680 1200 {lab=vb}
 N 680 1070 790 1070 {lab=vb}
@@ -192,8 +194,12 @@ C {sg13g2_pr/rppd.sym} 300 1030 0 1 {name=R1 w=0.5u l=38.2u model=rppd body=vss 
 C {sg13g2_pr/rppd.sym} 300 1110 2 1 {name=R2 w=0.5u l=38.2u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * 20 kohm, corner 80 mhz with the coupling cap}
 C {lab_wire.sym} 790 1070 0 0 {name=l49 sig_type=std_logic lab=vb}
-C {sg13g2_pr/rppd.sym} 600 880 0 0 {name=R3 w=0.5u l=57.3u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
-* buffer gates at 0.9 v, 10 ua}
+C {sg13g2_pr/rppd.sym} 600 940 0 0 {name=R3 w=0.5u l=56.3u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
+* buffer gates at 0.9 v, 10 ua; 1 um shorter for the switch's 0.6 kohm}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 830 0 0 {name=M68 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* pd opens the bias divider, as in the divide-by-two: 10 ua saved in power-down}
+C {lab_pin.sym} 540 830 0 0 {name=l232 sig_type=std_logic lab=pd}
+C {lab_wire.sym} 600 885 0 0 {name=l233 sig_type=std_logic lab=vtop}
 C {sg13g2_pr/rppd.sym} 680 1230 0 0 {name=R4 w=0.5u l=172u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * buffer gates at 0.9 v, 10 ua}
 C {sg13g2_pr/cap_cmim.sym} 840 1230 0 0 {name=C4 model=cap_cmim w=11u l=11u m=1 spiceprefix=X text_size_5=0
