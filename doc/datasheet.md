@@ -488,8 +488,9 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
 - At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
   in the PFD's pulses, against an aim of 0.9. The model takes the fitted
   shares into the bandwidth rows.
-- The quadrature path draws 21 to 29 uA with pd high, in its gates' clock
-  bias dividers, which pd does not switch, and it is not yet in naplo_pll.
+- The quadrature path is not yet in naplo_pll and has no power-down of its
+  own: only pd stops it, and with pd high it still draws 10.3 uA at ss_hot
+  (0.85 uA at tt; quad bench, development runs on 24d5aaf).
 - The synchroniser's last flip-flop loads the feedback divider's converter
   clock, and its state moves the divider's edges by 2 to 3 ps (gate bench,
   clock_shift figures), so the feedback edge moves by that much when the

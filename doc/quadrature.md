@@ -50,8 +50,7 @@ with only the loads changed (development runs).
 Every output of naplo_bias feeds one block, so the quadrature path has a naplo_bias of its own for each
 phase. Its ib_gate output feeds the phase's gate and its ib_obuf output the phase's buffer, and its other
 outputs are unused. Its pd_bias is pd, so with pd high the biases, gates, buffers and converter copy are off.
-The path then still draws 21 to 26 uA, all of it in the clock bias dividers of the two naplo_gate instances,
-which pd does not switch (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
+The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (development runs on 24d5aaf, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
 their current within 30 to 43 ns, well before out_en_q can rise, because out_en_q follows lock.
 
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
