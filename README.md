@@ -285,11 +285,15 @@ What is not met or not built is listed, each with its reason, in
 `signoff/pending`, which CI prints.
 
 The release check, `signoff run signoff/NAME.toml --release` on each
-configuration, was run once outside CI on commit d81e5e0 (a fresh clone,
-empty HOME). naplo_tank ended SIGNOFF PASS. naplo ended SIGNOFF FAIL: the
-release bars allow nothing open, and its spec check passed 34 of 35 items,
-the one failed being output_pulse_mismatch (22.42% against 40%), with lock
-and faults (3 of 3) passed.
+configuration, was run once outside CI on commit d31eabd, in the fresh clone
+of its CI run (empty HOME for CI; the release runs after it with the
+machine's own HOME). naplo_tank ended SIGNOFF PASS (6 passed). naplo ended
+SIGNOFF FAIL: the release bars allow nothing open, and its spec check passed
+35 of 36 items, the one failed being wake_model_difference at ss_hot (30.4%
+against the project's 20%, signoff/pending), with lock and faults (3 of 3)
+passed. Every row of the specification was met in that run. The commit
+before it, on d81e5e0, had failed output_pulse_mismatch (22.42% against
+40%).
 
 ## CPU time
 
