@@ -291,8 +291,8 @@ machine's own HOME). naplo_tank ended SIGNOFF PASS (6 passed). naplo ended
 SIGNOFF FAIL: the release bars allow nothing open, and its spec check passed
 35 of 36 items, the one failed being wake_model_difference at ss_hot (30.4%
 against the project's 20%, signoff/pending), with lock and faults (3 of 3)
-passed. Every row of the specification was met in that run. The commit
-before it, on d81e5e0, had failed output_pulse_mismatch (22.42% against
+passed. Every row of the specification was met in that run. The earlier
+release check, on d81e5e0, had failed output_pulse_mismatch (22.42% against
 40%).
 
 ## CPU time
