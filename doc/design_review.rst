@@ -337,8 +337,10 @@ Review of the calibrated loop, its drawn tank and its wake
      - The quadrature output is a bench, not part of the IP, and draws
        17.4 mW whether enabled or not.
      - serious
-     - One synchroniser for both quadrature gates (RV-9). The path in
-       naplo_pll, its power-down and its lighter bias are pending.
+     - One synchroniser for both quadrature gates (RV-9). naplo_gate's clock
+       bias divider opens with pd, so with pd high the path draws 0.11 to
+       10.3 uA instead of 21 to 29 uA. The path in naplo_pll, a power-down
+       of its own and its lighter bias are pending.
      - Quad bench rows; pending quadrature_in_top and
        quadrature_power_down.
    * - RV-13
