@@ -326,8 +326,10 @@ Review of the calibrated loop, its drawn tank and its wake
      - serious
      - Pending.
      - Pending: model_agreement over both signs of step. The same slower
-       recovery of the model fails wake_model_difference at ss_hot (30.4%
-       in the CI run on f8938e0, signoff/pending).
+       recovery of the model failed wake_model_difference at ss_hot in the
+       CI runs on f8938e0 and d31eabd (30.4% of a 55 ps first error); in
+       the CI run on 6e61e1e, after the gate's bias divider was switched,
+       the wake landed with a first error of 146 ps and the row gave 10.0%.
    * - RV-11
      - Standby draws 1.1 to 2.0 mW.
      - serious

@@ -472,12 +472,13 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
   beta multiplier's 31.7 uA there, and the output bench's shortest pulse is
   26.95% of a period with the synchroniser and the gate's CML flip-flop
   (`doc/crossings.md`).
-- After a wake the model recovers more slowly than the transistors: the
-  difference is 18.4% of the first error at tt, 30.4% at ss_hot (against
-  the project's bound of 20%) and 6.2% at ff_cold (wake bench, CI run on
-  f8938e0, model against transistors, tank extracted). The relock row is the
-  model's, which therefore errs long: at ss_hot the model relocks in 0.231 us
-  of the wake run, the transistors in 0.131 us.
+- After a wake the model recovers more slowly than the transistors. The
+  project's row wake_model_difference (at most 20% of the first error) gave
+  18.6% at tt, 10.0% at ss_hot and 5.9% at ff_cold in the CI run on 6e61e1e,
+  but 30.4% at ss_hot in the run before the gate's bias divider was switched,
+  where the wake landed with a first error of 55 ps instead of 146 ps and
+  the same 15 to 17 ps of difference weighed three times as much. The relock
+  row is the model's, which therefore errs long.
 - The pump's hold leakage into the tuning line is 1.4 nA at tt, 2.6 nA at
   ss_hot and 4.7 nA at ff_cold (wake bench) against a budget of 1 nA. The
   relock rows use the measured figure, and the standby rule presets C1
