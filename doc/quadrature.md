@@ -50,8 +50,8 @@ with only the loads changed (development runs).
 Every output of naplo_bias feeds one block, so the quadrature path has a naplo_bias of its own for each
 phase. Its ib_gate output feeds the phase's gate and its ib_obuf output the phase's buffer, and its other
 outputs are unused. Its pd_bias is pd, so with pd high the biases, gates, buffers and converter copy are off.
-The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (development runs on 24d5aaf, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
-their current within 30 to 43 ns, well before out_en_q can rise, because out_en_q follows lock.
+The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 6e61e1e, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
+their current within 25 to 45 ns, well before out_en_q can rise, because out_en_q follows lock.
 
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
 with naplo_qbuf's 3 mA, draws 19.2 mW at tt (power_mw below), 19.4 mW with out_en_q low.
@@ -95,7 +95,7 @@ crossing, duty, pulse and start-up code is tested in `tests/test_quad.py` on the
 
 ## Results
 
-From the quad bench in the CI run on d31eabd, the run that the README's results come from (transistors,
+From the quad bench in the CI run on 6e61e1e, the run that the README's results come from (transistors,
 every block as its schematic with the tank as its merged extraction). Noiseless transients.
 
 | figure | tt | ss_hot | ff_cold |
@@ -109,8 +109,8 @@ every block as its schematic with the tank as its merged extraction). Noiseless 
 | misaligned_starts (of 6) | 0 | 0 | 0 |
 | swing_v | 0.881 | 0.667 | 0.843 |
 | power_mw (out_en_q low) | 19.17 (19.42) | 17.23 (17.63) | 20.63 (20.90) |
-| power_down_ua | 21.5 | 29.0 | 24.3 |
-| bias_start_ns | 33.9 | 43.3 | 20.7 |
+| power_down_ua | 0.85 | 10.3 | 0.11 |
+| bias_start_ns | 36.1 | 45.1 | 24.5 |
 
 The rows of the project's own are an I/Q error of at most 2 degrees, a duty cycle within 45 to 55% and a first
 and last pulse of at least 40%.
