@@ -354,8 +354,8 @@ Review of the calibrated loop, its drawn tank and its wake
        every corner; the gate bench's mismatch samples bisect to 1.5 ps,
        and its samples at ss_hot run outside CI. The block measurements
        that the loop, model and wake benches each repeat are not shared yet.
-     - The CI run on f8938e0 took 36 minutes on 8 cores; pending
-       signoff_time until 35 is held.
+     - The CI runs on f8938e0, d31eabd and 2f99226 took 36, 41 and 40
+       minutes on 8 cores; pending signoff_time until 35 is held.
    * - RV-14
      - The loop bench keeps no waveform and fails at 164 MHz.
      - minor
