@@ -88,7 +88,7 @@ def pll_lines(pd):
 
 
 def deck(setup, *, code, release, reference_start=None, tuning=None, start=None, saved=SAVED,
-         top="naplo_pll.spice", extra=(), oscillator=True):
+         top="naplo_pll.spice", extra=(), oscillator=True, options=""):
     """The loop with its bench around it. tuning holds the tuning line with a bench source and the pump on hold
     (preset runs). Otherwise the pump runs and start gives the initial tuning, filter and gate-node voltages."""
     vdd = setup["vdd"]
@@ -135,7 +135,7 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
                          for node, value in {**start["gates"], **start.get("switches", {})}.items()) if oscillator else ""
         lines += ["* preset tuning voltage, gate nodes where the swing will leave them",
                   f".ic v(xpll.vctrl)={start['vctrl']:.6f} v(xpll.xlpf.mid)={start['vctrl']:.6f} {gates} {kick}"]
-    lines += ["", *extra, ".options method=trap klu", f".save {' '.join(saved)}", ".end", ""]
+    lines += ["", *extra, f".options method=trap klu {options}".rstrip(), f".save {' '.join(saved)}", ".end", ""]
     return "\n".join(lines)
 
 
@@ -502,12 +502,11 @@ def behavioural_loop(setup, code, vctrl, initial_error=INITIAL_ERROR, cycles=BEH
     reference_start = first - initial_error - REFERENCE_DELAY
     stop = reference_start + cycles * PERIOD + PERIOD / 2
     saved = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlpf.mid)", "v(shift)"]
-    text = deck(setup, code=code, release=RELEASE, reference_start=reference_start, start=start,
-                saved=saved, top=str(top), extra=model, oscillator=False)
     # 1 Gohm from every node: without it the operating point failed at ff_cold, and the transient operating
     # point that ngspice falls back on left the .ic values behind (vctrl 0.21 V, shift 1175 cycles); 0.65 nA
     # into C1, a few femtoseconds of phase against the pump
-    text = text.replace(".options method=trap klu", ".options method=trap klu rshunt=1e9")
+    text = deck(setup, code=code, release=RELEASE, reference_start=reference_start, start=start,
+                saved=saved, top=str(top), extra=model, oscillator=False, options="rshunt=1e9")
     vectors = simulate(setup, name, text, stop, BEHAVIOURAL_STEP)
     time = vectors["time"]
     for node, wanted in (("xpll.vctrl", start["vctrl"]), ("shift", 0.0)):
