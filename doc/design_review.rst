@@ -348,10 +348,13 @@ Review of the calibrated loop, its drawn tank and its wake
    * - RV-13
      - The sign-off run takes 45 minutes, bound by its total work.
      - minor
-     - The fault pump_half_mirror is caught on the pump_dc bench (the
-       pump's currents by code against the bias's reference, seconds a
-       corner, row pump_current) instead of through the model bench at
-       every corner; the gate bench's mismatch samples bisect to 1.5 ps,
+     - The pump_dc bench (the pump's currents by code against the bias's
+       reference, seconds a corner, row pump_current) catches a slip of the
+       pump's mirrors, but the fault pump_half_mirror stays on bandwidth_low
+       through the model bench at every corner, because the specification
+       asks that one circuit fault move a row of the model (it was moved to
+       pump_current in the CI runs on f8938e0 to 2f99226, and moved back);
+       the gate bench's mismatch samples bisect to 1.5 ps,
        and its samples at ss_hot run outside CI. The block measurements
        that the loop, model and wake benches each repeat are not shared yet.
      - The CI runs on f8938e0, d31eabd and 2f99226 took 36, 41 and 40

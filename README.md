@@ -362,7 +362,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `pump` | PFD, pump and filter locked on the divider's feedback, the reference through 200 ohm with 50 ps edges, searched for the delay that holds vctrl; 20 mismatch samples at tt | static_phase_error, static_phase_error_mismatch |
 | `spur` | the locked pump bench at the tuning voltage where the loaded oscillator gives 5.12 GHz in the band that the search keeps, with that band's pump code | ref_spur |
 | `model` | the blocks measured at the corner, the loop equations over every band that can lock, and the real-number model around the logic's RTL: search at 156, 160 and 164 MHz, 33 references, relock after standby | bandwidth_low, bandwidth_high, phase_margin, cold_start, relock, model_assertions, search_margin (the project's own) |
-| `pump_dc` | the pump's up and down currents by code at vdd/2 against 1.8 x (code + 3) times the bias's 50 uA pump reference, seconds a corner; the fault pump_half_mirror is caught here | pump_current (the project's own) |
+| `pump_dc` | the pump's up and down currents by code at vdd/2 against 1.8 x (code + 3) times the bias's 50 uA pump reference, seconds a corner, which a slip of the pump's mirrors fails (51% for the fault pump_half_mirror, which is judged on bandwidth_low, a row of the model, as the specification asks of one circuit fault) | pump_current (the project's own) |
 | `loop` | the model bench, then the whole transistor loop from a measured preset and a 50 ps phase step, and the model from the same start | lock_typical, lock_corners, power, model_agreement |
 | `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
 | `charge` | one 0.5 pC strike into a varactor junction of the running oscillator, the drawn network against the same varactor with its junction on the tuning line (`doc/tank.md`) | varactor_upset (stretch) |
