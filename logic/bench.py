@@ -14,7 +14,7 @@ TESTBENCH = ROOT / "logic" / "tb" / "tb_naplo_logic.sv"
 PARAMS = ROOT / "tests" / "cases" / "logic_params.txt"
 BAND_TABLE = ROOT / "tests" / "cases" / "logic_band_table.txt"
 TOP = "tb_naplo_logic"
-OUTPUT_BITS = 25
+OUTPUT_BITS = 26
 
 # every case runs in Verilator; the ones marked True also in Icarus, which
 # takes about 0.2 CPU seconds for each microsecond of locked loop
@@ -35,6 +35,7 @@ CASES = [
     ("standby_lor", True),
     ("moved_reference", True),
     ("forced_band", True),
+    ("quad", True),
     ("standby", False),
     ("two_upsets", False),
     ("offsets", False),

@@ -7,7 +7,7 @@ module tb_loop;
   wire [7:0] prdata;
   wire [4:0] band;
   wire [2:0] icp_sel;
-  wire pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready;
+  wire pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready;
   wire fb, fb2, pe, out_active;
   real vctrl, freq;
 
@@ -15,7 +15,7 @@ module tb_loop;
     .rst_n(rst_n), .refclk(refclk), .fb2(fb2), .pe(pe), .standby(standby),
     .pclk(pclk), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'd0), .pwdata(8'd0),
     .prdata(prdata), .band(band), .icp_sel(icp_sel),
-    .pd_bias(pd_bias), .pd(pd), .hold(hold), .preset(preset), .div_rst(div_rst),
+    .pd_bias(pd_bias), .pd(pd), .pd_q(pd_q), .hold(hold), .preset(preset), .div_rst(div_rst),
     .out_en(out_en), .out_en_q(out_en_q), .pe_clr(pe_clr), .ready(ready)
   );
 

@@ -73,7 +73,7 @@ set_output_delay {*}$host -min 0.0 [get_ports {prdata[*]}]
 # so div_rst, preset and hold are released before the next edge reaches the PFD.
 set control_settle 4.0
 set control_delay [expr {$reference_period - $control_settle}]
-set controls [get_ports {band[*] icp_sel[*] pd hold preset div_rst out_en out_en_q pe_clr ready}]
+set controls [get_ports {band[*] icp_sel[*] pd pd_q hold preset div_rst out_en out_en_q pe_clr ready}]
 set_output_delay -clock refclk -max $control_delay $controls
 set_output_delay -clock refclk -min 0.0 $controls
 

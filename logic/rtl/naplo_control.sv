@@ -31,6 +31,7 @@ module naplo_control #(
   output logic [4:0] band,
   output logic       band_valid,
   output logic       pd,
+  output logic       pd_next,
   output logic       hold,
   output logic       preset,
   output logic       div_rst,
@@ -69,7 +70,7 @@ module naplo_control #(
   logic [2:0] step, step_next;
   logic [4:0] band_next, code_before, code_before_next;
   logic [8:0] count_last_next;
-  logic band_valid_next, pd_next, hold_next, preset_next, div_rst_next, out_en_next;
+  logic band_valid_next, hold_next, preset_next, div_rst_next, out_en_next;
   logic window_next, cal_fail_next, loss_toggle_next;
   logic busy_seen, busy_seen_next, recal, recal_next;
   logic guard_armed, guard_armed_next, guard_active, guard_active_next;

@@ -13,6 +13,7 @@ module naplo_logic #(
   parameter int WAKE_LIMIT_CYCLES = 320,    // 4 us from a wake to lock
   parameter int LOR_CYCLES        = 16,     // fb2 cycles, 200 ns
   parameter int STARTUP_CYCLES    = 4,      // 50 ns oscillator start after a wake
+  parameter int QUAD_BIAS_CYCLES  = 4,      // 50 ns quadrature bias start before its gate opens
   parameter int NOREF_PCLK_CYCLES = 16
 ) (
   input  wire       rst_n,
@@ -26,7 +27,7 @@ module naplo_logic #(
   output logic [7:0] prdata,
   output logic [4:0] band,
   output logic [2:0] icp_sel,
-  output logic      pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready
+  output logic      pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready
 );
 
   // Pump current code by band code, code 31 first (90 uA x (code + 3)), set from
@@ -53,6 +54,10 @@ module naplo_logic #(
   // clk80 state and its pclk copy
   logic band_valid, pd_core, hold_core, out_en_core, out_en_q_core, window, lock_enable, cal_fail, loss_toggle;
   logic locked, loss, count_busy, ref_toggle, lor;
+  logic pd_next, pd_q_next;
+  localparam int QUAD_WIDTH = $clog2(QUAD_BIAS_CYCLES + 1);
+  localparam logic [QUAD_WIDTH-1:0] QUAD_BIASED = QUAD_WIDTH'(QUAD_BIAS_CYCLES);
+  logic [QUAD_WIDTH-1:0] quad_biased_cycles;
   logic [1:0] phase;
   logic [8:0] count, count_last;
   logic [7:0] gray;
@@ -127,7 +132,7 @@ module naplo_logic #(
     .forced_code(forced_code),
     .standby(standby), .lor(lor), .locked(locked), .loss(loss),
     .count_busy(count_busy), .count(count),
-    .band(band), .band_valid(band_valid), .pd(pd_core), .hold(hold_core), .preset(preset),
+    .band(band), .band_valid(band_valid), .pd(pd_core), .pd_next(pd_next), .hold(hold_core), .preset(preset),
     .div_rst(div_rst), .out_en(out_en_core), .window(window), .lock_enable(lock_enable),
     .cal_fail(cal_fail), .loss_toggle(loss_toggle), .phase(phase), .count_last(count_last),
     .ref_toggle(ref_toggle), .gray(gray)
@@ -158,12 +163,29 @@ module naplo_logic #(
     else
       icp_sel <= icp_manual;
 
-  // the quadrature output follows out_en while CTRL asks for it
+  // quadrature path: powered with the loop while CTRL asks for it. When CTRL
+  // drops the request, the gate closes first: out_en_q falls on one clk80 edge
+  // and pd_q rises on a later one, once out_en_q is low, as the main path's
+  // CLOSE state closes its gate before pd. Standby and stop close both gates
+  // in CLOSE before pd_next rises.
+  assign pd_q_next = pd_next || (!quad_en_req && !out_en_q_core);
+
+  // Its gate follows out_en only once pd_q has been low for QUAD_BIAS_CYCLES,
+  // so that the path's bias mirrors have settled.
   always_ff @(posedge clk80 or negedge clk80_rst_n)
-    if (!clk80_rst_n)
-      out_en_q_core <= 1'b0;
-    else
-      out_en_q_core <= out_en_core && quad_en_req;
+    if (!clk80_rst_n) begin
+      pd_q               <= 1'b1;
+      quad_biased_cycles <= '0;
+      out_en_q_core      <= 1'b0;
+    end else begin
+      pd_q <= pd_q_next;
+      if (pd_q_next)
+        quad_biased_cycles <= '0;
+      else if (quad_biased_cycles != QUAD_BIASED)
+        quad_biased_cycles <= quad_biased_cycles + 1'b1;
+      out_en_q_core <= out_en_core && quad_en_req && !pd_q_next &&
+                       quad_biased_cycles == QUAD_BIASED;
+    end
 
   // loss of reference acts at once, without waiting for clk80
   assign pd     = pd_core;

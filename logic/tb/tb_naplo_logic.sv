@@ -21,7 +21,7 @@ module tb_naplo_logic;
   wire [7:0] prdata;
   wire [4:0] band;
   wire [2:0] icp_sel;
-  wire pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready;
+  wire pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready;
   wire fb, fb2, pe, out_active;
   real vctrl, freq;
 
@@ -29,7 +29,7 @@ module tb_naplo_logic;
     .rst_n(rst_n), .refclk(refclk), .fb2(fb2_logic), .pe(pe), .standby(standby),
     .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .band(band), .icp_sel(icp_sel),
-    .pd_bias(pd_bias), .pd(pd), .hold(hold), .preset(preset), .div_rst(div_rst),
+    .pd_bias(pd_bias), .pd(pd), .pd_q(pd_q), .hold(hold), .preset(preset), .div_rst(div_rst),
     .out_en(out_en), .out_en_q(out_en_q), .pe_clr(pe_clr), .ready(ready)
   );
 
@@ -89,8 +89,10 @@ module tb_naplo_logic;
   realtime t_div_rst_rise = -1.0, t_div_rst_fall = -1.0, t_preset_rise = -1.0, t_preset_fall = -1.0;
   realtime t_lor_rise = -1.0, t_lor_fall = -1.0, t_clk80_rise = 0.0, t_band_change = 0.0;
   realtime t_search = -1.0, t_cal_fail = -1.0;
+  realtime t_pd_q_rise = -1.0, t_pd_q_fall = -1.0, t_out_en_q_rise = -1.0, t_out_en_q_fall = -1.0;
   realtime div_rst_width = 0.0;
   int n_out_en_rise = 0, n_ready_rise = 0, n_ready_fall = 0, n_lor_rise = 0;
+  int n_pd_q_fall = 0, n_out_en_q_rise = 0, n_quad_errors = 0;
   int n_windows = 0, n_searches = 0, n_search_checks_failed = 0, n_active = 0;
   bit div_rst_on_ref = 1'b0;
 
@@ -169,17 +171,40 @@ module tb_naplo_logic;
 
   // outputs must never be unknown once reset has been applied (four-state simulators)
   bit reset_applied = 1'b0;
-  logic [24:0] unknown_mask = '0;
+  logic [25:0] unknown_mask = '0;
 
 `ifndef VERILATOR
-  wire [24:0] outputs_now = {prdata, band, icp_sel, pd_bias, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready};
+  wire [25:0] outputs_now = {prdata, band, icp_sel, pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready};
 
   always @(negedge pclk or negedge refclk)
     if (reset_applied)
-      for (int index = 0; index < 25; index++)
+      for (int index = 0; index < 26; index++)
         if (outputs_now[index] !== 1'b0 && outputs_now[index] !== 1'b1)
           unknown_mask[index] = 1'b1;
 `endif
+
+  // quadrature path in every case: pd_q high with pd, and out_en_q only after
+  // pd_q has been low for 4 clk80 cycles
+  always @(posedge pd_q) begin
+    t_pd_q_rise = $realtime;
+    #1;
+    if (reset_applied && out_en_q !== 1'b0) n_quad_errors++;
+  end
+  always @(negedge pd_q) begin
+    t_pd_q_fall = $realtime;
+    n_pd_q_fall++;
+    if (reset_applied && pd !== 1'b0) n_quad_errors++;
+  end
+  always @(posedge pd) begin
+    #1;
+    if (reset_applied && pd_q !== 1'b1) n_quad_errors++;
+  end
+  always @(posedge out_en_q) begin
+    t_out_en_q_rise = $realtime;
+    n_out_en_q_rise++;
+    if (reset_applied && (pd_q !== 1'b0 || $realtime - t_pd_q_fall < 4.0 * 2.0 * ref_period - 1.0)) n_quad_errors++;
+  end
+  always @(negedge out_en_q) t_out_en_q_fall = $realtime;
 
   // +trace prints the control's states
   bit trace = 1'b0;
@@ -239,6 +264,8 @@ module tb_naplo_logic;
     n_windows = 0;
     n_searches = 0;
     n_active = 0;
+    n_pd_q_fall = 0;
+    n_out_en_q_rise = 0;
   endtask
 
   // reset with the reference running (or not), released after 100 ns
@@ -350,16 +377,17 @@ module tb_naplo_logic;
     model_baseline = analog.assertion_failures;
     ref_on = 1'b1;
     #(50.0 * NS);
-    check("outputs in reset", pd_bias === 1'b1 && pd === 1'b1 && hold === 1'b1 && preset === 1'b1 &&
-          div_rst === 1'b1 && out_en === 1'b0 && ready === 1'b0 && pe_clr === 1'b1 && band === 5'd16 &&
-          icp_sel === 3'd4 && prdata === 8'd0,
-          $sformatf("pd_bias %b pd %b hold %b preset %b div_rst %b out_en %b ready %b pe_clr %b band %b icp_sel %b prdata %h",
-                    pd_bias, pd, hold, preset, div_rst, out_en, ready, pe_clr, band, icp_sel, prdata));
+    check("outputs in reset", pd_bias === 1'b1 && pd === 1'b1 && pd_q === 1'b1 && hold === 1'b1 && preset === 1'b1 &&
+          div_rst === 1'b1 && out_en === 1'b0 && out_en_q === 1'b0 && ready === 1'b0 && pe_clr === 1'b1 &&
+          band === 5'd16 && icp_sel === 3'd4 && prdata === 8'd0,
+          $sformatf("pd_bias %b pd %b pd_q %b hold %b preset %b div_rst %b out_en %b out_en_q %b ready %b pe_clr %b band %b icp_sel %b prdata %h",
+                    pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, ready, pe_clr, band, icp_sel, prdata));
     #(50.0 * NS);
     rst_n = 1'b1;
     t_release = $realtime;
     #1;
-    check("bias released by reset alone", pd_bias === 1'b0 && pd === 1'b1, $sformatf("pd_bias %b pd %b", pd_bias, pd));
+    check("bias released by reset alone", pd_bias === 1'b0 && pd === 1'b1 && pd_q === 1'b1,
+          $sformatf("pd_bias %b pd %b pd_q %b", pd_bias, pd, pd_q));
     expected = '{8'h17, 8'h10, 8'h44, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00,
                  8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
     for (int address = 0; address < 16; address++) begin
@@ -372,10 +400,11 @@ module tb_naplo_logic;
     #(3.0 * US);
     rst_n = 1'b0;
     #1;
-    all_known = pd === 1'b1 && hold === 1'b1 && preset === 1'b1 && div_rst === 1'b1 && out_en === 1'b0 &&
+    all_known = pd === 1'b1 && pd_q === 1'b1 && hold === 1'b1 && preset === 1'b1 && div_rst === 1'b1 && out_en === 1'b0 &&
                 pd_bias === 1'b1 && band === 5'd16;
     check("reset during the search", all_known,
-          $sformatf("pd %b hold %b preset %b div_rst %b out_en %b pd_bias %b band %b", pd, hold, preset, div_rst, out_en, pd_bias, band));
+          $sformatf("pd %b pd_q %b hold %b preset %b div_rst %b out_en %b pd_bias %b band %b",
+                    pd, pd_q, hold, preset, div_rst, out_en, pd_bias, band));
     #(100.0 * NS);
     rst_n = 1'b1;
     #(2.0 * US);
@@ -411,13 +440,13 @@ module tb_naplo_logic;
     expect_status("STATUS without out_en_req", 8'b10_0_0_0_0_0_1, 8'hff);
     apb_write(CTRL, 8'h17);
     #(1.0 * US);
-    check("out_en_req set", out_en === 1'b1 && ready === 1'b1 && out_en_q === 1'b0,
-          $sformatf("out_en %b ready %b out_en_q %b", out_en, ready, out_en_q));
+    check("out_en_req set", out_en === 1'b1 && ready === 1'b1 && out_en_q === 1'b0 && pd_q === 1'b1,
+          $sformatf("out_en %b ready %b out_en_q %b pd_q %b", out_en, ready, out_en_q, pd_q));
     apb_write(CTRL, 8'h37);
     #(1.0 * US);
     apb_read(CTRL, value);
-    check("quad_en_req set", out_en_q === 1'b1 && out_en === 1'b1 && value === 8'h37,
-          $sformatf("out_en_q %b out_en %b CTRL %h", out_en_q, out_en, value));
+    check("quad_en_req set", out_en_q === 1'b1 && out_en === 1'b1 && pd_q === 1'b0 && value === 8'h37,
+          $sformatf("out_en_q %b out_en %b pd_q %b CTRL %h", out_en_q, out_en, pd_q, value));
     apb_write(CTRL, 8'h33);
     #(1.0 * US);
     check("out_en_req cleared with quad_en_req set", out_en_q === 1'b0 && out_en === 1'b0,
@@ -434,6 +463,80 @@ module tb_naplo_logic;
     check("run set again", ok && n_searches == 2, $sformatf("ready %b after %0d searches", ready, n_searches));
     #(1.0 * US);
     expect_status("STATUS after the restart", 8'b10_0_0_0_0_1_1, 8'hff);
+  endtask
+
+  task automatic case_quad();
+    bit ok;
+    realtime write, sleep, wake, stop;
+    real cycle;
+    cycle = 2.0 * ref_period;
+
+    // asked for before the loop is powered: pd_q waits for pd
+    start(160.0, 1'b1);
+    apb_write(CTRL, 8'h37);
+    #(500.0 * NS);
+    check("quadrature path off before the loop is powered", pd === 1'b1 && pd_q === 1'b1 && out_en_q === 1'b0,
+          $sformatf("pd %b pd_q %b out_en_q %b with quad_en_req set", pd, pd_q, out_en_q));
+    wait_ready(25.0 * US, ok);
+    check("quadrature lock", ok, $sformatf("ready %0.2f us after reset", (t_ready_rise - t_release) / US));
+    if (!ok) return;
+    #(100.0 * NS);
+    check("pd_q falls with pd", n_pd_q_fall == 1 && t_pd_q_fall == t_pd_fall && out_en_q === 1'b1 &&
+          near(t_out_en_q_rise - t_out_en_rise, cycle, 1.0),
+          $sformatf("pd_q fell %0d times, %0.1f ns after pd, out_en_q %b %0.1f ns after out_en",
+                    n_pd_q_fall, (t_pd_q_fall - t_pd_fall) / NS, out_en_q, (t_out_en_q_rise - t_out_en_rise) / NS));
+
+    // cleared: the gate closes first, and pd_q rises a clk80 cycle or more later,
+    // once the synchroniser has passed the enable's fall to the gate
+    apb_write(CTRL, 8'h17);
+    write = $realtime;
+    #(200.0 * NS);
+    check("quad_en_req cleared", pd_q === 1'b1 && out_en_q === 1'b0 && out_en === 1'b1 &&
+          t_pd_q_rise > write - 60.0 * NS && t_out_en_q_fall > write - 60.0 * NS &&
+          t_pd_q_rise - t_out_en_q_fall >= cycle - 1.0,
+          $sformatf("pd_q %b out_en_q %b out_en %b, out_en_q fell %0.1f ns before pd_q rose",
+                    pd_q, out_en_q, out_en, (t_pd_q_rise - t_out_en_q_fall) / NS));
+
+    // set with the loop running: the gate waits for the path's bias
+    apb_write(CTRL, 8'h37);
+    write = $realtime;
+    #(500.0 * NS);
+    check("quad_en_req set with the loop running", pd_q === 1'b0 && out_en_q === 1'b1 && t_pd_q_fall > write - 60.0 * NS &&
+          t_out_en_q_rise - t_pd_q_fall >= 4.0 * cycle - 1.0 && t_out_en_q_rise - t_pd_q_fall <= 5.0 * cycle + 1.0,
+          $sformatf("pd_q %b out_en_q %b, out_en_q rose %0.1f ns (%0.2f clk80 cycles) after pd_q fell",
+                    pd_q, out_en_q, (t_out_en_q_rise - t_pd_q_fall) / NS, (t_out_en_q_rise - t_pd_q_fall) / cycle));
+
+    // standby: pd_q follows pd, the gate closed first
+    standby = 1'b1;
+    sleep = $realtime;
+    #(1.0 * US);
+    check("pd_q follows pd into standby", pd === 1'b1 && pd_q === 1'b1 && out_en_q === 1'b0 &&
+          t_pd_q_rise == t_pd_rise && t_pd_rise > sleep && t_out_en_q_fall > sleep && t_out_en_q_fall < t_pd_q_rise,
+          $sformatf("pd %b pd_q %b out_en_q %b, pd_q rose %0.1f ns after pd, out_en_q fell %0.1f ns before pd_q rose",
+                    pd, pd_q, out_en_q, (t_pd_q_rise - t_pd_rise) / NS, (t_pd_q_rise - t_out_en_q_fall) / NS));
+    standby = 1'b0;
+    wake = $realtime;
+    wait_ready(5.0 * US, ok);
+    #(100.0 * NS);
+    check("pd_q falls with pd at the wake", ok && pd_q === 1'b0 && out_en_q === 1'b1 && t_pd_q_fall == t_pd_fall &&
+          t_pd_fall > wake && t_out_en_q_rise - t_pd_q_fall >= 4.0 * cycle - 1.0,
+          $sformatf("ready %b pd_q %b out_en_q %b, pd_q fell %0.1f ns after pd, out_en_q rose %0.1f ns after pd_q fell",
+                    ready, pd_q, out_en_q, (t_pd_q_fall - t_pd_fall) / NS, (t_out_en_q_rise - t_pd_q_fall) / NS));
+
+    // loss of reference closes the gate at once and leaves the path biased
+    #(1.0 * US);
+    @(negedge refclk);
+    ref_on = 1'b0;
+    stop = ref_last_rise;
+    #(1.0 * US);
+    check("out_en_q closed by loss of reference", n_lor_rise == 1 && t_out_en_q_fall == t_lor_rise && out_en_q === 1'b0 &&
+          pd_q === 1'b0 && t_clk80_rise < stop + 1.0,
+          $sformatf("out_en_q fell %0.3f ns from lor, pd_q %b", (t_out_en_q_fall - t_lor_rise) / NS, pd_q));
+    ref_on = 1'b1;
+    wait_ready(10.0 * US, ok);
+    #(100.0 * NS);
+    check("out_en_q after the return of the reference", ok && out_en_q === 1'b1 && pd_q === 1'b0,
+          $sformatf("ready %b out_en_q %b pd_q %b", ready, out_en_q, pd_q));
   endtask
 
   task automatic case_lost_lock();
@@ -809,9 +912,13 @@ module tb_naplo_logic;
     else if (case_name == "standby_lor") case_standby_lor();
     else if (case_name == "moved_reference") case_moved_reference();
     else if (case_name == "forced_band") case_forced_band();
+    else if (case_name == "quad") case_quad();
     else if (case_name == "offsets") case_offsets();
     else if (case_name == "sweep") case_sweep();
     else $fatal(1, "tb_naplo_logic: unknown case %s", case_name);
+    check("quadrature rules", n_quad_errors == 0,
+          $sformatf("%0d times out_en_q was high with pd_q, rose within 4 clk80 cycles of pd_q's fall, or pd_q was low with pd",
+                    n_quad_errors));
     check("search steps", n_search_checks_failed == 0, $sformatf("%0d search steps failed their checks", n_search_checks_failed));
     check("model assertions after reset", analog.assertion_failures == model_baseline,
           $sformatf("%0d after reset, %0d at reset", analog.assertion_failures - model_baseline, model_baseline));

@@ -36,11 +36,12 @@ is synchronised in its own clock domain.
 | icp_sel[2:0] | out | pump current code |
 | pd_bias | out | bias power-down, the inverse of rst_n and nothing else |
 | pd | out | power-down of oscillator, dividers, gate and buffer |
+| pd_q | out | power-down of the quadrature output path, high while pd is high or quad_en_req is clear |
 | hold | out | pump hold, also raised at once by loss of reference |
 | preset | out | tuning voltage preset to vdd/2 |
 | div_rst | out | divider reset, which also holds the PFD idle |
 | out_en | out | output gate enable, cleared at once by loss of reference |
-| out_en_q | out | quadrature output gate enable, out_en one clk80 cycle later while quad_en_req is set, cleared at once by loss of reference |
+| out_en_q | out | quadrature output gate enable, out_en one clk80 cycle later while quad_en_req is set and once pd_q has been low for QUAD_BIAS_CYCLES, cleared at once by loss of reference |
 | pe_clr | out | clears pe |
 | ready | out | locked and output enabled, cleared at once by loss of reference |
 
@@ -61,6 +62,7 @@ shorter than their time; the limits are exact at 160 MHz.
 | WAKE_LIMIT_CYCLES | 320 | 4 us from a wake to lock |
 | LOR_CYCLES | 16 | fb2 cycles, 200 ns |
 | STARTUP_CYCLES | 4 | 50 ns oscillator start before div_rst is released on a wake |
+| QUAD_BIAS_CYCLES | 4 | 50 ns quadrature bias start before out_en_q can rise |
 | NOREF_PCLK_CYCLES | 16 | pclk cycles without a change of the clk80 count before no_ref |
 
 ## Registers
@@ -79,6 +81,18 @@ With force_band set, each search is replaced by the forced code and the
 hand-over, and a new forced code is applied while the loop acquires or is
 locked. Clearing run closes the gate, powers down and clears band_valid and
 cal_fail, and setting it again gives a cold start.
+
+quad_en_req turns on the quadrature output path. pd_q is a clk80 register
+that falls on the same edge as pd once quad_en_req is set, and it rises on
+the edge that raises pd, or one clk80 cycle after out_en_q has fallen once
+quad_en_req is cleared. The path's bias mirrors need about 50 ns to settle
+after pd_q falls, so out_en_q may rise only once pd_q has been low for
+QUAD_BIAS_CYCLES (4 clk80 cycles). A wake or a cold start with quad_en_req
+already set meets this wait long before lock, and setting quad_en_req while
+locked opens the gate 4 cycles after pd_q falls. Clearing quad_en_req
+clears out_en_q first, so the gate closes on a running path, and pd_q rises
+a clk80 cycle later; out_en_q is never high while the path is powered
+down.
 
 STATUS state reads 0 while off, in the bias wait or failed, 1 during the
 search, 2 while acquiring, locked or waking, and 3 in standby.
@@ -158,6 +172,9 @@ gate nodes of 4.5 pF behind 1.2 kohm, -285 MHz/V, bands 25.45 MHz apart from
 corner's fit. The flag threshold is 150 ps. Each case is one run, chosen by
 `+case=NAME`, and every check prints a PASS or FAIL line. Every Icarus run
 records each output bit that is ever X or Z once reset has been applied.
+Every case also checks the quadrature rules throughout the run: out_en_q is
+never high while pd_q is high, never rises within 4 clk80 cycles of pd_q's
+fall, and pd_q is high whenever pd is.
 
 `logic/bench.py` builds both simulators in `$SIGNOFF_DIR`, runs every case in
 Verilator and the shorter ones in Icarus as well, and prints `failures` (both
@@ -182,6 +199,7 @@ ends early, including the bench's own watchdog on simulated time.
 | standby_search | both | DR-10 | standby in mid-search, wake runs a full search |
 | moved_reference | both | SR-2 | wake at 164 MHz after lock at 156 MHz: search 4 us after the wake, lock |
 | forced_band | both | DR-12 | 40 forced writes between 01111 and 10000 over all clk80 phases, no other code on band |
+| quad | both | quadrature | pd_q held by pd before the loop is powered, falls with pd; quad_en_req cleared and set while locked (out_en_q 4 to 5 clk80 cycles after pd_q falls, out_en_q low no later than pd_q rises); pd_q with pd into standby and out of it; out_en_q cleared by loss of reference |
 | offsets | Verilator | DR-2 | 100 us of lock each with fb2 at 0 (the aperture), 3.125, 6.25 and 9.375 ns after clk80, no flag |
 | sweep | Verilator | DR-3 | 33 references from 156 to 164 MHz, each locked 50 mV or more inside the window |
 

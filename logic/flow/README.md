@@ -53,7 +53,7 @@ is 8. Cell and net delays are derated by 5% early and late.
 |---|---|
 | psel, penable, pwrite, paddr, pwdata | 4.0 ns after pclk (40%), 0 ns minimum, from the mean clock arrival at the registers |
 | prdata | sampled by the host 4.0 ns before the next pclk edge, 0 ns hold |
-| band, icp_sel, pd, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready | settled within 4 ns of the reference edge that launched them (output delay 2.0 ns against refclk), so div_rst, preset and hold are released before the next edge reaches the PFD |
+| band, icp_sel, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready | settled within 4 ns of the reference edge that launched them (output delay 2.0 ns against refclk), so div_rst, preset and hold are released before the next edge reaches the PFD |
 | hold, out_en, out_en_q, ready from the loss-of-reference flag | the same 4 ns from the fb2 edge |
 | rst_n, pe, standby | asynchronous, 3 ns bound on the wire, no hold check |
 | pd_bias | the inverse of rst_n, 3 ns bound |
