@@ -439,10 +439,8 @@ class Bench:
     def simulate(self, name, text):
         _, cpu = spice_run.batch(self.setup["folder"], name, text)
         self.cpu.append(cpu)
-        path = self.setup["folder"] / f"{name}.raw"
-        vectors = waveform.read_raw(path)
-        path.unlink()
-        return vectors
+        # the raw file stays in the run folder for review
+        return waveform.read_raw(self.setup["folder"] / f"{name}.raw")
 
     def band(self):
         """Band code that the search keeps at vdd/2, the frequencies of the swept codes and the tank's mean

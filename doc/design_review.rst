@@ -341,10 +341,16 @@ Review of the calibrated loop, its drawn tank and its wake
      - serious
      - One synchroniser for both quadrature gates (RV-9). naplo_gate's clock
        bias divider opens with pd, so with pd high the path draws 0.11 to
-       10.3 uA instead of 21 to 29 uA. The path in naplo_pll, a power-down
-       of its own and its lighter bias are pending.
-     - Quad bench rows; pending quadrature_in_top and
-       quadrature_power_down.
+       10.3 uA instead of 21 to 29 uA. The logic drives pd_q, a power-down
+       of the path's own. Three attempts to put the path in naplo_pll at
+       about 8 mW (half-current gates and buffers, with and without a
+       lighter naplo_qbuf) stopped the divide-by-two at ss_hot and left
+       4.96 to 6.18 degrees of I/Q error; the path in naplo_pll, its use of
+       pd_q and its lighter bias are pending.
+     - Logic bench, quad case (pd_q); quad bench rows; development runs of
+       the quad bench recorded in
+       doc/failures/naplo_quad-divider-margin-ss-hot.md; pending
+       quadrature_in_top and quadrature_power_down.
    * - RV-13
      - The sign-off run takes 45 minutes, bound by its total work.
      - minor

@@ -99,14 +99,15 @@ differential with a Q of 10 at 5.12 GHz, outside the drawn blocks.
 | preset | out | clk80 | tuning voltage preset |
 | div_rst | out | clk80 | divider and PFD reset |
 | out_en | out | clk80 | output gate enable, cleared at once by loss of reference |
-| out_en_q | out | clk80 | quadrature output gate enable, out_en one clk80 cycle later while quad_en_req is set, cleared at once by loss of reference |
+| pd_q | out | clk80 | power-down of the quadrature output path, high while pd is high or quad_en_req is clear |
+| out_en_q | out | clk80 | quadrature output gate enable, out_en one clk80 cycle later while quad_en_req is set and once pd_q has been low for 4 clk80 cycles, cleared at once by loss of reference |
 | pe_clr | out | clk80 | clears pe |
 | ready | out | clk80 | locked and output enabled, cleared at once by loss of reference |
 
 The logic's outputs connect to the analog top's pins of the same name (band
-to b0 to b4, icp_sel to icp_sel0 to icp_sel2). out_en_q has no analog pin
-in naplo_pll yet, because the quadrature path runs on its own bench and is
-not in the analog top (see Quadrature output).
+to b0 to b4, icp_sel to icp_sel0 to icp_sel2). out_en_q and pd_q have no
+analog pins in naplo_pll yet, because the quadrature path runs on its own
+bench and is not in the analog top (see Quadrature output).
 
 ## Operating conditions
 
@@ -460,7 +461,8 @@ it again gives a cold start.
 The CML divide-by-2 gives I and Q at 2.56 GHz. The quadrature path buffers both phases in naplo_qbuf, passes
 each through its own naplo_gate into its own naplo_obuf, loaded as the main output, and enables both gates
 through one naplo_sync, so I and Q start on the same decision with Q a quarter period ahead. The logic
-asserts out_en_q one clk80 cycle after out_en while CTRL quad_en_req is set. The path is measured on its own
+asserts out_en_q one clk80 cycle after out_en while CTRL quad_en_req is set, and drives pd_q, a power-down
+for the path that the path does not take yet. The path is measured on its own
 bench behind the oscillator (`doc/quadrature.md`) and is not yet in naplo_pll, because it would add about
 330 devices to the whole transistor loop and about 19 mW, which would leave the power row less than the
 margin aimed at. Its figures are the project's own rows in the table above (quad_*).
@@ -489,9 +491,11 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
 - At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
   in the PFD's pulses, against an aim of 0.9. The model takes the fitted
   shares into the bandwidth rows.
-- The quadrature path is not yet in naplo_pll and has no power-down of its
-  own: only pd stops it, and with pd high it still draws 10.3 uA at ss_hot
-  (0.85 uA at tt; quad bench, development runs on 24d5aaf).
+- The quadrature path is not yet in naplo_pll and does not take the
+  logic's pd_q: only pd stops it, and with pd high it still draws 10.3 uA
+  at ss_hot (0.85 uA at tt; quad bench, development runs on 24d5aaf). Three
+  attempts to put it in naplo_pll at about 8 mW stopped the divide-by-two
+  at ss_hot (`doc/quadrature.md`).
 - The synchroniser's last flip-flop loads the feedback divider's converter
   clock, and its state moves the divider's edges by 2 to 3 ps (gate bench,
   clock_shift figures), so the feedback edge moves by that much when the

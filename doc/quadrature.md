@@ -56,6 +56,24 @@ their current within 25 to 45 ns, well before out_en_q can rise, because out_en_
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
 with naplo_qbuf's 3 mA, draws 19.2 mW at tt (power_mw below), 19.4 mW with out_en_q low.
 
+## Toward naplo_pll (RV-12)
+
+The design review asks for the path in naplo_pll with a power-down of its own and about half the current,
+so that the power row at tt keeps 25% of margin with the path enabled. The logic's side is built: it drives
+pd_q, high with pd and whenever quad_en_req is clear, and out_en_q rises only once pd_q has been low for
+4 clk80 cycles and falls a clk80 cycle before pd_q rises (`doc/logic.md`, the logic bench's quad case). The
+path does not take pd_q yet, because naplo_qbuf carries the main gate's flip-flop in the quadrature
+configuration and must run whenever the main path does.
+
+Three attempts to put the path in naplo_pll at about 8 mW failed on the divide-by-two at ss_hot, which stops
+dividing under the path's load, and on the I/Q balance once the main gate's flip-flop is left on the divider
+(`doc/failures/naplo_quad-divider-margin-ss-hot.md`, development runs of the quad bench on uncommitted
+trees). The best figures were 7.72 mW with 5.83 degrees at tt and the divider stopped at ss_hot (gates and
+buffers at half current straight on the divider), and 8.81 mW with 4.96 degrees at tt, 6.18 at ff_cold and
+the divider stopped at ss_hot (naplo_qbuf at 1.4 mA in front of them). The path stays on its bench, as
+landed, until the divide-by-two has drive margin at ss_hot or the main gate's flip-flop is moved onto a
+buffer in naplo_pll (signoff/pending, quadrature_in_top and quadrature_power_down).
+
 ## Bench
 
 `benches/quad.py` (bench `quad` of `signoff/naplo.toml`, a command bench at every corner) runs three
@@ -67,6 +85,7 @@ simulations.
 | quadrature | the same circuit at that band from the tank's measured mean level, div_rst released at 2 ns and out_en enabled. out_en_q rises through 200 ohm with a 50 ps edge at 10 ns, once the tank's swing agrees within 3% over two 2 ns reads, and falls 28.5 periods of 2.56 GHz later. The 16 periods before it falls are measured. Five shorter pulses of out_en_q follow (12.5 periods high, 11.5 low, each longer than the synchroniser's latency), with their rising edges, and their falling edges, stepped by a sixth of a period. Trap, 50 steps a 5.12 GHz cycle |
 | wake | the quadrature path behind the divider, pd high for 20 ns and then released, 400 ns in all. The divider and its converter stay powered down, because with their clock stopped the divider's latches start to run by themselves |
 
+The three runs' raw files (codes.raw, quadrature.raw, wake.raw) stay in the bench's run folder for review.
 The quadrature path sits on supplies of its own so that its current is read. Every logic input comes
 through 200 ohm.
 
