@@ -368,10 +368,16 @@ Review of the calibrated loop, its drawn tank and its wake
    * - RV-14
      - The loop bench keeps no waveform and fails at 164 MHz.
      - minor
-     - Pending.
-     - Pending: a unit test of the loop's decks at 156 and 164 MHz.
+     - The loop bench keeps the raw files of its step, behavioural and
+       locked runs in its run folder, and writes every stop time 1 ps past
+       the end of its last window.
+     - tests/test_loop.py (the bench at 156, 160 and 164 MHz); the loop
+       bench's run at tt.
    * - RV-15
      - The routed logic's LVS mismatch is not traced.
      - minor
-     - Pending.
-     - Pending: logic_lvs in signoff/pending.
+     - Traced: the flow's CDL lacked the platform's cell netlists, and the
+       kit deck's flat mode pairs the identical output buffers of out_en and
+       ready crosswise. The flow bench runs the kit's deck in its
+       hierarchical mode and prints lvs_mismatches.
+     - Flow bench, the project's row logic_lvs; tests/test_flow.py.

@@ -134,3 +134,40 @@ def test_parasitics_without_nets_or_units_fail():
         flow.scale_spef(text[:text.index("*D_NET")], 1.12)
     with pytest.raises(flow.FlowError):
         flow.scale_spef(text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"), 1.12)
+
+
+# LVS of the routed block: the deck's verdict and the database's counts, taken from the kit deck's hierarchical
+# run (clean) and its flat run (the two identical output buffers of out_en and ready paired crosswise)
+
+def test_lvs_verdict_from_the_summary():
+    assert flow.parse_lvs_verdict(read("flow_lvs_pass.log")) is True
+    assert flow.parse_lvs_verdict(read("flow_lvs_fail.log")) is False
+
+
+def test_lvs_log_without_an_outcome_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_lvs_verdict(read("flow_lvs_no_outcome.log"))
+
+
+def test_lvs_counts():
+    clean = flow.parse_lvs_counts(read("flow_lvs_counts_clean.txt"))
+    assert set(clean) == set(flow.LVS_COUNTS) and not any(clean.values())
+    swapped = flow.parse_lvs_counts(read("flow_lvs_counts_swapped.txt"))
+    assert swapped["ambiguous_nets"] == 2 and swapped["renamed_top_pins"] == 2
+
+
+def test_lvs_counts_truncated_fail():
+    with pytest.raises(flow.FlowError):
+        flow.parse_lvs_counts(read("flow_lvs_counts_truncated.txt"))
+
+
+def test_lvs_mismatches_agree_with_the_verdict():
+    clean = flow.parse_lvs_counts(read("flow_lvs_counts_clean.txt"))
+    swapped = flow.parse_lvs_counts(read("flow_lvs_counts_swapped.txt"))
+    assert flow.lvs_mismatches(clean, True) == 0
+    # the ambiguous nets are not mismatches, the renamed top pins are
+    assert flow.lvs_mismatches(swapped, False) == 2
+    with pytest.raises(flow.FlowError):
+        flow.lvs_mismatches(swapped, True)
+    with pytest.raises(flow.FlowError):
+        flow.lvs_mismatches(clean, False)

@@ -26,6 +26,15 @@ LIBERTY = {
 # sign-off applies to the capacitance of these rules.
 RC_SCALE = {"slow": 1.12, "fast": 0.88}
 
+# LVS of the routed block with the kit's KLayout deck, against the instances that OpenROAD writes as CDL
+# after the platform's cell netlists
+LVS_DECK = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.tech" / "klayout" / "tech" / "lvs"
+            / "run_lvs.py")
+MASTERS_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
+LVS_COUNTS = ("circuits", "nets", "devices", "subcircuits", "pins", "ambiguous_nets", "renamed_top_pins")
+# every count but ambiguous_nets is a mismatch; a net matched by ambiguity is reported on its own
+LVS_MISMATCH_COUNTS = ("circuits", "nets", "devices", "subcircuits", "pins", "renamed_top_pins")
+
 CHECK_KEYS = ("die_area_um2", "core_area_um2", "cell_area_um2", "cells", "fill_cells", "unrouted_nets")
 
 
@@ -99,6 +108,25 @@ def worst_over_corners(timing):
             min(result["hold"] for result in timing.values()))
 
 
+def parse_lvs_verdict(log):
+    """True when the kit's LVS deck reports that the netlists match."""
+    return single(r"Comparison mode: (PASS|FAIL) \(", log, "LVS outcome") == "PASS"
+
+
+def parse_lvs_counts(text):
+    """The counts that lvs_count.py prints from the LVS database."""
+    return {name: int(single(rf"^{name} = (\d+)$", text, f"LVS count {name}")) for name in LVS_COUNTS}
+
+
+def lvs_mismatches(counts, passed):
+    """Mismatches in the LVS database; they must agree with the deck's verdict."""
+    mismatches = sum(counts[name] for name in LVS_MISMATCH_COUNTS)
+    if passed != (mismatches == 0):
+        raise FlowError(f"the LVS deck says {'PASS' if passed else 'FAIL'}, and its database counts "
+                        f"{mismatches} mismatches")
+    return mismatches
+
+
 def scale_spef(text, factor):
     """The same parasitics with resistance and capacitance scaled through the units."""
     if "*D_NET" not in text:
@@ -152,6 +180,38 @@ def finish(process, handle, log):
     return text
 
 
+def run_lvs(results, environment):
+    """The kit's KLayout LVS deck in its hierarchical mode on 6_final.gds against the routed instances as CDL
+    after the platform's cell netlists; returns the mismatch count and the database's counts."""
+    folder = WORK / "lvs"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    instances = folder / "naplo_logic_instances.cdl"
+    cdl_environment = dict(environment, NAPLO_ODB=str(results / "6_final.odb"), NAPLO_MASTERS=str(MASTERS_CDL),
+                           NAPLO_CDL=str(instances))
+    finish(*openroad(FLOW / "cdl.tcl", folder / "cdl.log", cdl_environment))
+    netlist = folder / "naplo_logic.cdl"
+    netlist.write_text(read(MASTERS_CDL) + read(instances))
+    command = [sys.executable, str(LVS_DECK), f"--layout={results / '6_final.gds'}", f"--netlist={netlist}",
+               f"--run_dir={folder / 'run'}", f"--topcell={DESIGN}", "--run_mode=deep"]
+    with open(folder / "lvs.log", "w") as handle:
+        code = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment).returncode
+    log = read(folder / "lvs.log")
+    if code != 0:
+        raise FlowError(f"the LVS deck stopped with exit status {code}:\n{log[-2000:]}")
+    passed = parse_lvs_verdict(log)
+    database = folder / "run" / "6_final.lvsdb"
+    if not database.is_file():
+        raise FlowError(f"{database} is missing")
+    count = subprocess.run(["klayout", "-b", "-r", str(FLOW / "lvs_count.py"), "-rd", f"lvsdb={database}"],
+                           capture_output=True, text=True, env=environment)
+    (folder / "count.log").write_text(count.stdout + count.stderr)
+    if count.returncode != 0:
+        raise FlowError(f"lvs_count.py exit status {count.returncode}:\n{(count.stdout + count.stderr)[-2000:]}")
+    counts = parse_lvs_counts(count.stdout)
+    return lvs_mismatches(counts, passed), counts
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"{path} is missing")
@@ -163,7 +223,8 @@ def main():
         if shutil.which(tool) is None:
             print(f"error: {tool} is not installed")
             return 2
-    for path in [FLOW_HOME / "Makefile", FLOW / "config.mk", FLOW / "constraint.sdc"] + list(LIBERTY.values()):
+    for path in [FLOW_HOME / "Makefile", FLOW / "config.mk", FLOW / "constraint.sdc", LVS_DECK,
+                 MASTERS_CDL] + list(LIBERTY.values()):
         if not path.is_file():
             print(f"error: {path} is missing")
             return 2
@@ -206,6 +267,7 @@ def main():
         check = parse_check(check_text)
         timing = {corner: parse_timing(texts[corner], corner) for corner in LIBERTY}
         setup, hold = worst_over_corners(timing)
+        lvs, lvs_counts = run_lvs(results, environment)
     except FlowError as error:
         print(f"error: {error}")
         return 1
@@ -222,6 +284,9 @@ def main():
     print(f"antenna_pins = {check['antenna_pins']}")
     print(f"unrouted_nets = {check['unrouted_nets']}")
     print(f"route_violations = {violations}")
+    print(f"lvs_mismatches = {lvs}")
+    for name in LVS_COUNTS:
+        print(f"lvs_{name} = {lvs_counts[name]}")
     print(f"area_um2 = {check['die_area_um2']:.1f}")
     print(f"core_area_um2 = {check['core_area_um2']:.1f}")
     print(f"cell_area_um2 = {check['cell_area_um2']:.1f}")

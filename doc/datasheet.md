@@ -500,8 +500,6 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
   clock, and its state moves the divider's edges by 2 to 3 ps (gate bench,
   clock_shift figures), so the feedback edge moves by that much when the
   output is enabled or disabled, and the loop corrects it.
-- The logic has no LVS, because the stock flow's LVS compares nothing on
-  this platform.
 
 ## Plots
 

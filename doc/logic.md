@@ -245,6 +245,8 @@ Constraints, settings and checks are described in `logic/flow/README.md`.
 The routed block has no DRC marker, antenna violation or unrouted net. It is
 86 407 um² (66 378 um² core, 32 053 um² of cells) with 1629 cells
 (`signoff sim signoff/naplo.toml flow`, on the RTL with the synchronised
-reset of the reference divider; 379 CPU s). The flow's own LVS compares
-nothing on this platform, so the logic has no LVS yet.
+reset of the reference divider; 379 CPU s). The flow bench also runs the
+kit's KLayout LVS deck on the routed layout against the flow's netlist and
+prints lvs_mismatches, the project's row logic_lvs (`logic/flow/README.md`,
+section LVS).
 

@@ -84,6 +84,10 @@ must agree with its report.
 | route_violations | drc_markers + antenna_nets + unrouted_nets |
 | area_um2, core_area_um2, cell_area_um2 | die, core and cell area (cells without fill) |
 | cells | instances without fill |
+| lvs_mismatches | mismatches of the LVS below: lvs_circuits + lvs_nets + lvs_devices + lvs_subcircuits + lvs_pins + lvs_renamed_top_pins |
+| lvs_circuits, lvs_nets, lvs_devices, lvs_subcircuits, lvs_pins | pairs of the LVS database whose status is neither Match nor MatchWithWarning |
+| lvs_ambiguous_nets | nets matched only by ambiguity (MatchWithWarning), not counted as mismatches |
+| lvs_renamed_top_pins | top-level pins paired with a pin of another name |
 | cpu_flow_s, cpu_s | CPU of the flow, and of the whole bench |
 
 ## Results
@@ -109,14 +113,38 @@ The worst setup path is the register read from paddr to prdata, which has 2 ns
 between the input and output budgets. The worst hold slack is at the pwdata
 inputs at the fast corner.
 
-## Not covered
+## LVS
 
-The flow's `make lvs` does not compare the layout on this platform (it writes
+After timing, `run.py` writes the routed instances of `6_final.odb` as CDL
+with OpenROAD's `write_cdl` (`cdl.tcl`), puts the platform's cell netlists
+(`sg13g2_stdcell.cdl`) before them, and runs the kit's KLayout LVS deck
+(`run_lvs.py` of the kit) in its hierarchical mode on `6_final.gds` against
+that netlist. `lvs_count.py`, run in KLayout, then reads the LVS database and
+counts what does not match (figures above). The count must agree with the
+deck's own verdict, or the bench stops with an error, as it does when the deck
+or the count fails or a line of either is missing. The row logic_lvs of
+`signoff/naplo.toml` (the project's own) asks for no mismatch.
+
+The mismatch seen before (RV-15) had two causes, traced in runs of the kit's
+deck outside the bench on the routed layout of the RTL of 4740dbb:
+
+- The flow's CDL of the block holds only the top cell's instances. Without
+  the platform's cell netlists before it, every cell of the layout stood
+  unmatched (37 cells).
+- With them, in the deck's default flat mode, every circuit, net and device
+  matched, but two nets matched only by ambiguity and the strict port check
+  failed. out_en and ready are the same function in the RTL
+  (out_en_core && !lor), so synthesis drives both from one net through two
+  identical sg13g2_buf_1, and the flat comparison paired the two output pins
+  crosswise. The layout is right either way, since the two buffers are
+  interchangeable. The deck's hierarchical mode compares cell by cell and
+  matched with no warning, so the bench uses it.
+
+The flow's own `make lvs` still compares nothing on this platform (it writes
 "LVS not supported on this platform", because the platform sets no KLayout
-LVS deck). In a run outside the bench, the kit's own KLayout LVS deck ran on
-`6_final.gds` against the flow's CDL in about 28 CPU seconds and reported
-that the netlists do not match. The cause has not been traced, so the logic
-has no LVS.
+LVS deck); the bench does not use it.
+
+## Not covered
 
 The kit's minimal KLayout DRC deck (`make drc` of the flow, also run outside
 the bench) reports 13 errors, all of them minimum density of the metals, of
