@@ -22,6 +22,8 @@ INITIAL_ERROR = 200e-12
 # the bench's own step: with the loop's slow pole a 200 ps step needs about 70 cycles before it meets lock
 PHASE_STEP = 50e-12
 MAX_STEP = 1 / TARGET / 50
+# a run's stop time is written this much past the end of its last window
+STOP_MARGIN = 1e-12
 JUDGED_CYCLES = 20
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -142,8 +144,11 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
 # ngspice in pipe mode, so that a run can be watched cycle by cycle and stopped
 
 class Spice:
-    def __init__(self, setup, name, text):
-        self.folder, self.name, self.count = setup["folder"], name, 0
+    """One ngspice run in pipe mode. keep leaves its raw file in the run folder for review; the many short runs
+    of the band sweep, the preset and the start delete theirs."""
+
+    def __init__(self, setup, name, text, keep=False):
+        self.folder, self.name, self.count, self.keep = setup["folder"], name, 0, keep
         (self.folder / f"{name}.sp").write_text(text)
         self.log = open(self.folder / f"{name}.log", "w", buffering=1)
         self.before = cpu_seconds()
@@ -184,17 +189,19 @@ class Spice:
         cpu = cpu_seconds() - self.before
         setup["cpu"].append((self.name, cpu))
         vectors = waveform.read_raw(self.folder / f"{self.name}.raw")
-        if not setup.get("keep"):
+        if not self.keep:
             (self.folder / f"{self.name}.raw").unlink()
         return vectors
 
 
 def transient(stop, step=MAX_STEP):
-    return f"tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}"
+    """The tran command of a run whose windows end at stop at the latest. The stop time is written STOP_MARGIN
+    late, so that its seven digits never end the run a hair before the last window closes (RV-14)."""
+    return f"tran {step / 4:.4e} {stop + STOP_MARGIN:.6e} 0 {step:.4e}"
 
 
-def simulate(setup, name, text, stop, step=MAX_STEP):
-    spice = Spice(setup, name, text)
+def simulate(setup, name, text, stop, step=MAX_STEP, keep=False):
+    spice = Spice(setup, name, text, keep)
     spice.send(transient(stop, step))
     return spice.finish(setup)
 
@@ -398,12 +405,15 @@ def closed_loop(setup, code, vctrl, initial_error=INITIAL_ERROR, cycles=SINGLE_R
     reference_start = start["feedback"] - initial_error - REFERENCE_DELAY
     stop = reference_start + cycles * PERIOD + PERIOD / 2
     text = deck(setup, code=code, release=RELEASE, reference_start=reference_start, start=start, saved=saved)
-    spice = Spice(setup, name, text)
+    spice = Spice(setup, name, text, keep=True)
     half = setup["vdd"] / 2
     watched, settled_at = [], None
     for cycle in range(cycles):
         check = reference_start + (cycle + 0.5) * PERIOD
-        lines = spice.send("delete all", f"stop when time > {check:.6e}",
+        # delete all also clears the deck's .save list, so the first cycle gives it again before the run
+        # starts; without it ngspice kept every node, some 2500 vectors
+        saving = [f"save {' '.join(saved)}"] if cycle == 0 else []
+        lines = spice.send("delete all", *saving, f"stop when time > {check:.6e}",
                            transient(stop) if cycle == 0 else "resume",
                            f"meas tran tref when v(ref)={half:g} rise=last", f"meas tran tfb when v(fb)={half:g} rise=last")
         watched.append(measured(lines, "tfb") - measured(lines, "tref"))
@@ -507,7 +517,7 @@ def behavioural_loop(setup, code, vctrl, initial_error=INITIAL_ERROR, cycles=BEH
     # into C1, a few femtoseconds of phase against the pump
     text = deck(setup, code=code, release=RELEASE, reference_start=reference_start, start=start,
                 saved=saved, top=str(top), extra=model, oscillator=False, options="rshunt=1e9")
-    vectors = simulate(setup, name, text, stop, BEHAVIOURAL_STEP)
+    vectors = simulate(setup, name, text, stop, BEHAVIOURAL_STEP, keep=True)
     time = vectors["time"]
     for node, wanted in (("xpll.vctrl", start["vctrl"]), ("shift", 0.0)):
         found = float(waveform.vector(vectors, node)[0])

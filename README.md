@@ -397,6 +397,9 @@ one run of 46 reference cycles judges lock: the last 20 cycles within 20 ps
 of their mean and the output within 100 ppm of 5.12 GHz. At ss_hot and
 ff_cold the specification's two runs stand in: a settling run with the
 oscillator and dividers behavioural, fitted at that corner, and ten
-reference cycles on transistors started in lock. Where the CPU time goes is
-in `doc/loop_profile.md`.
+reference cycles on transistors started in lock. The raw files of the
+closed-loop runs (step, behavioural and locked) stay in the bench's run
+folder for review, and every run's stop time is written 1 ps past the end of
+its last window, so the bench also runs at 156 and 164 MHz
+(`tests/test_loop.py`). Where the CPU time goes is in `doc/loop_profile.md`.
 

@@ -68,6 +68,7 @@ side by side).
 | the loop starts with the varactor gate nodes charged where the swing leaves them, released 8 ns after time 0 instead of 25 ns, with no frequency step | the 200 ps step closes about 20 ps a cycle instead of 10 | profile, tt, 120 cycles, netlists of commit 534fa3b |
 | the run is watched cycle by cycle through ngspice's pipe mode and stops once the step has settled (settle_stop) | the comparison runs end after 25 cycles at ss_hot and 41 at ff_cold instead of a fixed count | loop_transistor, ss_hot and ff_cold |
 | the bench steps the phase by 50 ps instead of 200 ps | lock at tt is met within 46 cycles | loop_transistor, tt |
+| the watched run gives its .save list again after the first `delete all`, which also clears the saves | the step run's raw file holds the 11 saved vectors, 8.8 MB instead of 2493 vectors and 1.56 GB; its CPU did not change (653 and 655 s) | loop bench, tt, development runs before and after, 2026-12-22 |
 | lock at ss_hot and ff_cold in the specification's two runs | the behavioural settling run costs about 3 CPU minutes for 120 cycles | loop_transistor, ss_hot and ff_cold |
 
 The largest step stays at 50 steps a cycle. With the trapezoidal method an LC
