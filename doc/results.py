@@ -30,6 +30,7 @@ SOURCES = {
     "model.jitter_rms_ps": ("model, an estimate from .noise and simulated sensitivities, tank extracted", "tank"),
     "logic": ("model, RTL around the real-number model", None),
     "flow": ("extracted, routed logic", None),
+    "flow.lvs_mismatches": ("routed logic's layout against the flow's netlist", None),
     "tank": ("extracted", "layout"),
     "wake": ("transistors, tank extracted", "tank"),
     "wake.model_difference_pct": ("model against transistors, tank extracted", "tank"),

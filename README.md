@@ -369,7 +369,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `gate` | the divider's first stages, the synchroniser, the output gate and the buffer on the tank's clock at 5.12 and 5.25 GHz, its swing taken from the loaded oscillator at the band and tuning voltage of each frequency, the buffer loaded as the specification says; standby entry and exit and reference loss with the enable's edges bisected onto the synchroniser's first flip-flop, at seeded offsets across its 1.28 GHz period, and at the output bench's eight phases; 10 mismatch samples at tt at 5.12 GHz, each bisected to 1.5 ps with four seeded offsets; the same 10 samples at ss_hot by `make gate_ss_hot`, outside CI | output_pulse, output_pulse_mismatch |
 | `wake` | the blocks measured at the corner, the whole transistor deck woken from standby with the tuning line held, as the logic wakes it, and the model from the same state | wake_oscillator_start, wake_restart_count, wake_first_correction, wake_first_pulse, wake_model_difference (the project's own) |
 | `quad` | the oscillator, the CML divide-by-two, both converters and the quadrature path (`doc/quadrature.md`), with out_en_q switched at six phases | quad_iq_error, quad_duty_low, quad_duty_high, quad_first_pulse, quad_last_pulse (the project's own) |
-| `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed |
+| `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners, and the kit's KLayout LVS deck on the routed layout (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed, logic_lvs (the project's own) |
 | `tank` (naplo_tank.toml) | AC at 5.12 GHz on the extracted network alone over the tuning window, each slice's coupling capacitor over its gate node's largest capacitance (`doc/tank.md`) | coupling_ratio |
 
 The gate bench's 10 mismatch samples at ss_hot run outside CI (`make
