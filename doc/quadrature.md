@@ -50,7 +50,7 @@ with only the loads changed (development runs).
 Every output of naplo_bias feeds one block, so the quadrature path has a naplo_bias of its own for each
 phase. Its ib_gate output feeds the phase's gate and its ib_obuf output the phase's buffer, and its other
 outputs are unused. Its pd_bias is pd, so with pd high the biases, gates, buffers and converter copy are off.
-The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 2f99226, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
+The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 5fa2094, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
 their current within 25 to 45 ns, well before out_en_q can rise, because out_en_q follows lock.
 
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
@@ -114,13 +114,13 @@ crossing, duty, pulse and start-up code is tested in `tests/test_quad.py` on the
 
 ## Results
 
-From the quad bench in the CI run on 2f99226, the run that the README's results come from (transistors,
+From the quad bench in the CI run on 5fa2094, the run that the README's results come from (transistors,
 every block as its schematic with the tank as its merged extraction). Noiseless transients.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code, frequency | 11, 5.144 GHz | 6, 5.142 GHz | 16, 5.127 GHz |
-| iq_error_deg (ps) | 1.314 (1.419) | 0.168 (0.182) | 1.093 (1.184) |
+| iq_error_deg (ps) | 1.314 (1.419) | 0.168 (0.182) | 1.093 (1.185) |
 | iq_error_divider_deg | 1.982 | 0.675 | 1.475 |
 | duty_min_pct, duty_max_pct | 51.09, 51.41 | 52.09, 52.10 | 50.88, 51.16 |
 | first_pulse_pct | 48.59 | 47.89 | 48.84 |
