@@ -33,7 +33,7 @@ LVS_DECK = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.tech
 MASTERS_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
 LVS_COUNTS = ("circuits", "nets", "devices", "subcircuits", "pins", "ambiguous_nets", "renamed_top_pins")
 # every count but ambiguous_nets is a mismatch; a net matched by ambiguity is reported on its own
-LVS_MISMATCH_COUNTS = ("circuits", "nets", "devices", "subcircuits", "pins", "renamed_top_pins")
+LVS_MISMATCH_COUNTS = tuple(name for name in LVS_COUNTS if name != "ambiguous_nets")
 
 CHECK_KEYS = ("die_area_um2", "core_area_um2", "cell_area_um2", "cells", "fill_cells", "unrouted_nets")
 
