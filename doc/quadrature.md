@@ -50,7 +50,7 @@ with only the loads changed (development runs).
 Every output of naplo_bias feeds one block, so the quadrature path has a naplo_bias of its own for each
 phase. Its ib_gate output feeds the phase's gate and its ib_obuf output the phase's buffer, and its other
 outputs are unused. Its pd_bias is pd, so with pd high the biases, gates, buffers and converter copy are off.
-The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 5fa2094, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
+The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 84f2acc, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
 their current within 25 to 45 ns, well before out_en_q can rise, because out_en_q follows lock.
 
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
@@ -114,7 +114,7 @@ crossing, duty, pulse and start-up code is tested in `tests/test_quad.py` on the
 
 ## Results
 
-From the quad bench in the CI run on 5fa2094, the run that the README's results come from (transistors,
+From the quad bench in the CI run on 84f2acc, the run that the README's results come from (transistors,
 every block as its schematic with the tank as its merged extraction). Noiseless transients.
 
 | figure | tt | ss_hot | ff_cold |
