@@ -1,5 +1,5 @@
-naplo feedback divider chain, tank to fb
-.param fin=5.12g amp=0.4
+naplo feedback divider chain, tank to fb, loaded as in naplo_pll
+.param fin=5.12g amp=0.4 trst=6.03n
 
 * supplies, one a block
 vcml vdd_cml 0 {vdd}
@@ -8,33 +8,54 @@ vdiv8 vdd_div8 0 {vdd}
 vload vdd_load 0 {vdd}
 vpd pd 0 0
 
-* tank nodes, 0.8 V differential peak on 0.6 V
+* tank nodes, 0.8 V differential peak on 0.6 V; the gate's clock has its own 30 ohm, so that the
+* divider's input current is measured alone
 vtankp srcp 0 sin(0.6 {amp} {fin})
 vtankn srcn 0 sin(0.6 {-amp} {fin})
 rtankp srcp tankp 30
 rtankn srcn tankn 30
+rgatep srcp gclkp 30
+rgaten srcn gclkn 30
 
 * bias from its own block; its other outputs are unused here
 xbias vdd_load 0 0 ib ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias
 
 * divider reset, released off the clock grid
-vrst rst_src 0 pwl(0 {vdd} 6.03n {vdd} 6.08n 0)
+vrst rst_src 0 pwl(0 {vdd} {trst} {vdd} {trst+0.05n} 0)
 rrst rst_src rst 200
 
+* chain and wires as in naplo_pll
 xcml vdd_cml 0 tankp tankn outip outin outqp outqn ib pd naplo_div2cml
+xw_d2ip outip 0 cparasitic c=4f
+xw_d2in outin 0 cparasitic c=4f
+xw_d2qp outqp 0 cparasitic c=12f
+xw_d2qn outqn 0 cparasitic c=12f
 xtspc vdd_tspc 0 outip outin div4 div4clk pd naplo_div2tspc
+xw_d4 div4 0 cparasitic c=12f
+xw_d4clk div4clk 0 cparasitic c=6f
 xdiv8 vdd_div8 0 div4 rst fb fb2 naplo_div8
 
-* Q clocks the output gate's flip-flop (two 6 um gates and 80 um of wire), and the converter's clock
-* the synchroniser's last flop: each as a capacitance
-xcqp outqp 0 cparasitic c=24f
-xcqn outqn 0 cparasitic c=24f
-xcclk div4clk 0 cparasitic c=12f
+* the output path on the divided clocks and Q, enabled as in lock
+ven en_src 0 {vdd}
+ren en_src en 200
+xw_en en 0 cparasitic c=30f
+xsync vdd_load 0 div4clk div4 en en_s en_sb pd naplo_sync
+xw_en_s en_s 0 cparasitic c=10f
+xw_en_sb en_sb 0 cparasitic c=10f
+xgate vdd_load 0 gclkp gclkn outqp outqn en_s en_sb gp gn ib_gate pd naplo_gate
+xw_gp gp 0 cparasitic c=6f
+xw_gn gn 0 cparasitic c=6f
+xobuf vdd_load 0 gp gn clk_outp clk_outn ib_obuf pd naplo_obuf
+* receiver input and 200 um of wire on each side
+xcldp clk_outp 0 cparasitic c=100f
+xcldn clk_outn 0 cparasitic c=100f
+xwirep clk_outp 0 cparasitic c=40f
+xwiren clk_outn 0 cparasitic c=40f
 
 * fb into a pfd flip-flop clock, fb2 into a logic flip-flop d
-xfbwire fb 0 cparasitic c=10f
+xfbwire fb 0 cparasitic c=30f
 xfbload pfd_q pfd_qn fb vdd_load vdd_load vdd_load 0 sg13g2_dfrbp_1
-xfb2wire fb2 0 cparasitic c=10f
+xfb2wire fb2 0 cparasitic c=30f
 xfb2load log_q log_qn 0 fb2 vdd_load vdd_load 0 sg13g2_dfrbp_1
 
 .control
