@@ -100,7 +100,7 @@ build/crossings/crossings.toml:
 .PHONY: crossings
 crossings: netlists build/python.stamp build/merged/naplo_tank.spice build/crossings/crossings.toml
 	status=0; for corner in $(CROSSINGS); do \
-	    signoff sim build/crossings/crossings.toml vco divider output bias pump pump_survey -j 1 --corner $$corner \
+	    signoff sim build/crossings/crossings.toml vco divider divider_band output bias pump pump_survey -j 1 --corner $$corner \
 	        --out build/crossings/$$corner || status=1; done; exit $$status
 
 # whole transistor loop on its own at every corner, two corners at a time,

@@ -98,7 +98,7 @@ meas tran tfb when v(fb)=$&half rise=3
 let tw = tfb - 0.7n
 meas tran tin when v(div4)=$&half rise=1 td=$&tw
 let tw = tin - 0.35n
-meas tran tclk when v(xtspc.clk)=$&half rise=1 td=$&tw
+meas tran tclk when v(div4clk)=$&half rise=1 td=$&tw
 let tw = tclk - 0.35n
 meas tran tcml when dcml=0 fall=1 td=$&tw
 let tw = tcml - 0.19n

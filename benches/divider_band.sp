@@ -64,7 +64,7 @@ set fmax = 0
 foreach f 4.95e9 5.10e9 5.25e9 5.40e9 5.55e9 5.70e9 5.85e9
   alterparam fin = $f
   reset
-  tran 3p 14n 0 3p
+  tran 3p 16n 0 3p
   let half = v(vdd_div8)[0]/2
   let npt = length(time)
   let late = time[1,npt-1] ge 4e-9

@@ -35,6 +35,7 @@ SOURCES = {
     "wake": ("transistors, tank extracted", "tank"),
     "wake.model_difference_pct": ("model against transistors, tank extracted", "tank"),
     "quad": ("transistors, tank extracted", "tank"),
+    "divider_band": ("transistors, the tank's swing from a sine through 30 ohm", None),
 }
 
 # 0/1 figures, whose margin as a share of the limit means nothing

@@ -197,9 +197,10 @@ its symmetric state} 1130 -310 0 0 0.2 0.2 {}
 T {clock switch, no wider
 to keep the tank load low} 1082 -94 0 0 0.2 0.2 {}
 T {as m6} 1318 -94 0 1 0.2 0.2 {}
-T {master tail, 36:1, wide so it keeps its
-current on little headroom at 1.14 V} 1222 386 0 0 0.2 0.2 {}
-T {tail wire} 1295 20 0 0 0.2 0.2 {}
+T {master tail, 96 units, in triode at
+every corner, so its width sets the
+latch current at ss, 1.14 V, -40 C} 1222 386 0 0 0.2 0.2 {}
+T {tail wire, 30 um} 1295 20 0 0 0.2 0.2 {}
 T {as r5} 2140 -555 0 0 0.2 0.2 {}
 T {as r5} 2780 -555 0 1 0.2 0.2 {}
 T {as m8} 2062 -284 0 0 0.2 0.2 {}
@@ -209,7 +210,7 @@ T {as m10} 2370 -310 0 0 0.2 0.2 {}
 T {as m6} 2322 -94 0 0 0.2 0.2 {}
 T {as m6} 2558 -94 0 1 0.2 0.2 {}
 T {slave tail, as m3} 2462 386 0 0 0.2 0.2 {}
-T {tail wire} 2535 20 0 0 0.2 0.2 {}
+T {tail wire, 30 um} 2535 20 0 0 0.2 0.2 {}
 T {routed round the
 latch, so one
 side is longer} 675 -490 0 0 0.2 0.2 {}
@@ -273,10 +274,10 @@ C {lab_pin.sym} 1280 -140 0 0 {name=l6 lab=vss}
 C {lab_wire.sym} 1100 -215 0 0 {name=l7 lab=srcm}
 C {lab_wire.sym} 1200 -240 0 0 {name=l8 lab=holdm}
 C {lab_wire.sym} 1100 -50 0 0 {name=l9 lab=tailm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 340 0 0 {name=M3 l=0.3u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
-* master tail, 36:1, wide so it keeps its current on little headroom at 1.14 V}
-C {sg13g2_pr/cap_cpara.sym} 1280 -20 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X
-* tail wire}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 340 0 0 {name=M3 l=0.3u w=2u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X
+* master tail, 96 units, in triode at every corner, so its width sets the latch current at ss, 1.14 V, -40 C}
+C {sg13g2_pr/cap_cpara.sym} 1280 -20 0 0 {name=C10 model=cparasitic C=6f spiceprefix=X
+* tail wire along the 96 units, about 30 um}
 C {lab_pin.sym} 1280 10 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/rppd.sym} 2040 -530 0 0 {name=R8 w=2u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0
 * as r5}
@@ -303,9 +304,9 @@ C {lab_pin.sym} 2520 -140 0 0 {name=l16 lab=vss}
 C {lab_wire.sym} 2340 -215 0 0 {name=l17 lab=srcs}
 C {lab_wire.sym} 2440 -240 0 0 {name=l18 lab=holds}
 C {lab_wire.sym} 2340 -50 0 0 {name=l19 lab=tails}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 340 0 0 {name=M4 l=0.3u w=2u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 340 0 0 {name=M4 l=0.3u w=2u ng=1 m=96 model=sg13_lv_nmos spiceprefix=X
 * slave tail, as m3}
-C {sg13g2_pr/cap_cpara.sym} 2520 -20 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 2520 -20 0 0 {name=C11 model=cparasitic C=6f spiceprefix=X
 * tail wire}
 C {lab_pin.sym} 2520 10 0 0 {name=l20 lab=vss}
 C {opin.sym} 3200 -690 0 0 {name=p1 lab=outin}
