@@ -32,6 +32,10 @@ ENABLE_CYCLES = 2
 RELEASED_CYCLES = 20
 # the tank's thermal noise as a charge kick, as in the model bench's start-up run
 KICK = "0.6u"
+# the kick's sign sets the oscillator's start phase and with it which of the four phases of the
+# divide-by-4 meets the release, so the first error lands at one of four points a tank cycle apart; a
+# landing nearer lock than this is run again with the kick reversed, because it leaves nothing to correct
+LANDING_LEAST = 50e-12
 
 BLOCKS = ("xbias", "xpfd", "xcp", "xcore", "xdiv2", "xdiv4", "xdiv8", "xsync", "xgate", "xobuf")
 GATES = loop.GATES
@@ -98,7 +102,7 @@ def control(name, node, vdd, edges, start_high):
     return [f"v{name} {node}source 0 pwl({' '.join(points)})", f"r{name} {node}source {node} 200"]
 
 
-def deck(setup, top, code, vctrl, plan, saved=SAVED):
+def deck(setup, top, code, vctrl, plan, saved=SAVED, reversed_kick=False):
     """The whole loop in standby from t = 0 with C1 and the gate nodes at vctrl, woken as the logic wakes it."""
     vdd = setup["vdd"]
     icp = [(pump_code.for_band(code) >> bit) & 1 for bit in range(3)]
@@ -128,7 +132,7 @@ def deck(setup, top, code, vctrl, plan, saved=SAVED):
         "vpeclr peclr 0 0",
         "",
         *loop.pll_lines("pd"),
-        f"ikick xpll.tankn xpll.tankp pulse(0 {KICK} {plan['wake'] + 0.1e-9:.4e} 10p 10p 100p 1)",
+        f"ikick {kick_nodes(reversed_kick)} pulse(0 {KICK} {plan['wake'] + 0.1e-9:.4e} 10p 10p 100p 1)",
         "",
         "* standby: C1 and the gate nodes hold the tuning voltage",
         f".ic {held}",
@@ -316,6 +320,26 @@ def disabled_output(time, difference, start, stop, settle=2e-9):
     edges = np.sort(np.concatenate([waveform.crossings(time[kept], difference[kept], 0.0),
                                     waveform.crossings(time[kept], difference[kept], 0.0, rising=False)]))
     return float(level), float(after), edges
+
+
+def kick_nodes(reversed_kick):
+    return "xpll.tankp xpll.tankn" if reversed_kick else "xpll.tankn xpll.tankp"
+
+
+def landing_error(vectors, vdd):
+    """The first phase error (s) after div_rst's release in a wake run."""
+    time = vectors["time"]
+    pin = lambda name, rising: waveform.crossings(time, waveform.vector(vectors, name), vdd / 2, rising=rising)
+    release = pin("divrst", False)
+    if len(release) != 1:
+        raise BenchError("div_rst must fall once in the wake run")
+    feedback = pin("fb", True)
+    feedback = feedback[feedback > release[0]]
+    reference = pin("ref", True)
+    _, errors = waveform.phase_errors(reference[reference > release[0]], feedback, PERIOD)
+    if len(errors) == 0:
+        raise BenchError("no phase error after the release in the wake run")
+    return float(errors[0])
 
 
 def figures(vectors, tail, plan, vdd, gain):

@@ -6,7 +6,8 @@ requirements and the plan, and who worked concrete cases through it. Each
 fault below was shown by a failing case and fixed in the plan. A second round
 of cases came later from reading the plan and the requirements without
 simulation. A third table holds the review of the first transistor loop, and a fourth
-the review of the calibrated loop, its drawn tank and its wake.
+the review of the calibrated loop, its drawn tank and its wake. A fifth holds
+a fault found in development.
 "Pending" names the part that will carry the test while that part is not
 built.
 
@@ -381,3 +382,22 @@ Review of the calibrated loop, its drawn tank and its wake
        ready crosswise. The flow bench runs the kit's deck in its
        hierarchical mode and prints lvs_mismatches.
      - Flow bench, the project's row logic_lvs; tests/test_flow.py.
+
+Found in development
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DV-1
+     - Under the output path's loads the feedback chain miscounted from
+       4.95 GHz at ss, 1.14 V, -40 C.
+     - serious
+     - Each CML latch's tail widened to 96 units.
+     - Divider band bench, rows divider_fmax and divider_fmax_cold.

@@ -65,7 +65,9 @@ def measure(setup, runner):
 
     # balance at the tuning voltage where the loop locks on 160 MHz
     code, vctrl = search_pick(grid, table, TARGET, vdd, pump["vpreset"])
-    balance_text = blocks.balance_deck(setup, vctrl if vctrl is not None else middle, chain["count"], chain["latency"])
+    count = blocks.feedback_start(runner.run({"feedback_start": blocks.feedback_start_deck(setup)})["feedback_start"],
+                                  vdd)
+    balance_text = blocks.balance_deck(setup, vctrl if vctrl is not None else middle, count, chain["latency"])
     balance = blocks.balance_figures(runner.run({"balance": balance_text})["balance"], vdd)
 
     pulse = pulse_tables(pump, balance, vctrl if vctrl is not None else middle)
@@ -78,6 +80,7 @@ def measure(setup, runner):
         "wake_charge": charge,
         "r1": network["filter_r1"], "c1": network["filter_c1"], "gate_points": curve_points, "rg": rg, "cg": cg,
         "gates": gates, "check": (check, check_table, check_vctrl), "lock_code": code, "lock_vctrl": vctrl,
+        "feedback_count": count,
     }
 
 
@@ -407,6 +410,7 @@ def main(mode):
     print(f"pump_pulse_share_up = {found['pulse']['ratios'][0]:.4f}")
     print(f"pump_pulse_share_dn = {found['pulse']['ratios'][1]:.4f}")
     print(f"chain_count = {found['chain']['count']}")
+    print(f"feedback_count = {found['feedback_count']}")
     print(f"chain_latency_ps = {found['chain']['latency'] * 1e12:.1f}")
     print(f"gate_nodes = {len(found['gates'])}")
     print(f"tank_common_v = {found['common']:.4f}")
@@ -514,7 +518,7 @@ def compare_with_transistors(setup, found):
     code, vctrl, initial = step["code"], step["vctrl"], step["initial_error"]
     start = transistor_setup["starts"][(code, round(vctrl, 6))]
     runner = blocks.Runner(setup)
-    text = blocks.balance_deck(setup, vctrl, found["chain"]["count"], found["chain"]["latency"])
+    text = blocks.balance_deck(setup, vctrl, found["feedback_count"], found["chain"]["latency"])
     balance = blocks.balance_figures(runner.run({"compare_balance": text})["compare_balance"], setup["vdd"])
     there = {**found, "balance": balance, "pulse": pulse_tables(found["pump"], balance, vctrl)}
     files = dict(zip(("naplo_params", "naplo_band"),
@@ -609,7 +613,12 @@ def wake_bench(setup, runner, found, parameters):
     plan = wake.timing(startup)
     top = wake.instrumented_top(folder)
     vectors = runner.run({"wake": wake.deck(setup, top, code, lock_vctrl - entry, plan)})["wake"]
+    reversed_kick = abs(wake.landing_error(vectors, vdd)) < wake.LANDING_LEAST
+    if reversed_kick:
+        vectors = runner.run({"wake_reversed": wake.deck(setup, top, code, lock_vctrl - entry, plan,
+                                                         reversed_kick=True)})["wake_reversed"]
     out, trace = wake.figures(vectors, tail, plan, vdd, gain)
+    out["kick_reversed"] = int(reversed_kick)
 
     # the model from the same state, its restart phase set so that its first feedback edge falls with the
     # transistors', with the oscillator's wake figures and without them

@@ -664,36 +664,20 @@ BALANCE_CYCLES = 8
 BALANCE_MAX_STEP = 10e-12
 
 
-def balance_deck(setup, vctrl, count, latency):
-    """PFD, pump, filter and the tank's tuning input in lock, with the feedback delay swept slowly.
+# div_rst's release and the first d4 edge of the balance and feedback start runs
+FEEDBACK_RELEASE = 1.0e-9
+FEEDBACK_FIRST_D4 = FEEDBACK_RELEASE + 0.2e-9
 
-    fb comes from the real divide-by-8 clocked through 200 ohm; count and latency (d4 edges after the
-    release to the first fb edge, and d4 to fb) come from the chain run and place the reference.
-    """
+
+def feedback_lines(setup):
+    """The divide-by-8 as the balance run clocks it: d4 and div_rst through 200 ohm with 50 ps edges, fb
+    loaded by the PFD."""
     vdd = setup["vdd"]
-    release = 1.0e-9
-    d4_period = PERIOD / 8
-    first_d4 = release + 0.2e-9
-    first_fb = first_d4 + (count - 1) * d4_period + latency
-    reference_period = PERIOD + BALANCE_STEP
-    # the 50 ps source edge and the 200 ohm reach mid-swing about 35 ps after the pulse starts
-    first_reference = first_fb - BALANCE_START - 35e-12
-    stop = first_reference + (BALANCE_CYCLES + 0.6) * reference_period
-    lines = header(setup, "naplo pfd and pump balance against the feedback delay")
-    lines += [
+    release, first_d4, d4_period = FEEDBACK_RELEASE, FEEDBACK_FIRST_D4, PERIOD / 8
+    lines = [
         f'.include "{STANDARD_CELLS}"',
         "vdd vdd 0 {vdd}",
         "vddl vddl 0 {vdd}",
-        "xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
-        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "xdgate ib_gate ib_gate 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "xdobuf ib_obuf ib_obuf 0 0 sg13_lv_nmos w=2u l=0.5u",
-        "xdtail ib_tail ib_tail vddl vddl sg13_lv_pmos w=20u l=0.5u",
-        "* reference, divider clock and divider reset through 200 ohm with 50 ps edges",
-        f"vref refsource 0 pulse(0 {vdd:g} {first_reference:.6e} 50p 50p {reference_period / 2 - 50e-12:.6e} "
-        f"{reference_period:.6e})",
-        "rref refsource ref 200",
-        "xw_ref ref 0 cparasitic c=30f",
         f"vd4 d4source 0 pulse(0 {vdd:g} {first_d4 - 35e-12:.6e} 50p 50p {d4_period / 2 - 50e-12:.6e} {d4_period:.6e})",
         "rd4 d4source d4 200",
         "xw_d4 d4 0 cparasitic c=6f",
@@ -704,7 +688,64 @@ def balance_deck(setup, vctrl, count, latency):
         "xw_fb2 fb2 0 cparasitic c=30f",
         "xfb2load fb2q fb2qn 0 fb2 vddl vddl 0 sg13g2_dfrbp_1",
         "vpeclr peclr 0 0",
-        "xpfd vdd 0 ref fb up upb dn dnb pe peclr divrst naplo_pfd",
+        "xpfd vdd 0 ref fb up upb dn dnb pe peclr divrst naplo_pfd"]
+    return lines
+
+
+def feedback_start_deck(setup):
+    """The balance run's divide-by-8 alone, with the reference held low, to count its d4 edges to the first fb."""
+    lines = header(setup, "naplo divide-by-8 restart as the balance run clocks it")
+    lines += feedback_lines(setup) + [
+        "vref ref 0 0", ".options method=trap", ".save v(fb) v(d4) v(divrst)",
+        f".tran 1p {FEEDBACK_RELEASE + 16 * PERIOD / 8:.6e} 0 {BALANCE_MAX_STEP:.3e}", ".end", ""]
+    return "\n".join(lines)
+
+
+def feedback_start(vectors, vdd):
+    """d4 edges from the first one after the release to the one that launches the first fb edge, in the
+    feedback start run, whose d4 edges reach mid-swing 0.2 ns after the release and every PERIOD / 8."""
+    time_axis = vectors["time"]
+    release = waveform.crossings(time_axis, waveform.vector(vectors, "divrst"), vdd / 2, rising=False)
+    feedback = waveform.crossings(time_axis, waveform.vector(vectors, "fb"), vdd / 2)
+    if len(release) != 1:
+        raise BenchError("div_rst must fall once in the feedback start run")
+    feedback = feedback[feedback > release[0]]
+    if len(feedback) == 0:
+        raise BenchError("the divide-by-8 gives no fb edge after its release")
+    d4 = waveform.crossings(time_axis, waveform.vector(vectors, "d4"), vdd / 2)
+    d4 = d4[(d4 > release[0]) & (d4 < feedback[0])]
+    if len(d4) == 0:
+        raise BenchError("no d4 edge between the release and the first fb edge")
+    return len(d4)
+
+
+def balance_deck(setup, vctrl, count, latency):
+    """PFD, pump, filter and the tank's tuning input in lock, with the feedback delay swept slowly.
+
+    fb comes from the real divide-by-8 clocked through 200 ohm; count, the d4 edges from the first after the
+    release to the one that launches fb in the feedback start run, and latency, d4 to fb in the chain run,
+    place the reference. The count comes from the same divider, clock and reset as here, because the edges
+    that the reset synchroniser takes depend on where the release falls against the clock.
+    """
+    vdd = setup["vdd"]
+    first_fb = FEEDBACK_FIRST_D4 + (count - 1) * PERIOD / 8 + latency
+    reference_period = PERIOD + BALANCE_STEP
+    # the 50 ps source edge and the 200 ohm reach mid-swing about 35 ps after the pulse starts
+    first_reference = first_fb - BALANCE_START - 35e-12
+    stop = first_reference + (BALANCE_CYCLES + 0.6) * reference_period
+    lines = header(setup, "naplo pfd and pump balance against the feedback delay")
+    body = feedback_lines(setup)
+    lines += body[:2] + [
+        "xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
+        "xdcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdgate ib_gate ib_gate 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdobuf ib_obuf ib_obuf 0 0 sg13_lv_nmos w=2u l=0.5u",
+        "xdtail ib_tail ib_tail vddl vddl sg13_lv_pmos w=20u l=0.5u",
+        "* reference, divider clock and divider reset through 200 ohm with 50 ps edges",
+        f"vref refsource 0 pulse(0 {vdd:g} {first_reference:.6e} 50p 50p {reference_period / 2 - 50e-12:.6e} "
+        f"{reference_period:.6e})",
+        "rref refsource ref 200",
+        "xw_ref ref 0 cparasitic c=30f"] + body[2:] + [
         "xw_up up 0 cparasitic c=4f",
         "xw_upb upb 0 cparasitic c=4f",
         "xw_dn dn 0 cparasitic c=4f",

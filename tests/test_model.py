@@ -186,6 +186,40 @@ def test_balance_with_swapped_pump_or_no_zero_fails():
         blocks.balance_zero(delays, -0.6e-3 * (delays + 300e-12))
 
 
+def feedback_vectors(release, edges, vdd=1.2, step=1e-12, stop=12e-9):
+    """div_rst falling at release, d4 rising every 781.25 ps from release + 0.2 ns, fb rising at each of
+    edges, all with 20 ps ramps."""
+    time = np.arange(0.0, stop, step)
+    ramp = lambda start: vdd * np.clip((time - start) / 20e-12 + 0.5, 0, 1)
+    d4 = np.zeros_like(time)
+    for edge in np.arange(release + 0.2e-9, stop, 781.25e-12):
+        d4 = np.where((time >= edge - 10e-12) & (time < edge + 390e-12), ramp(edge), d4)
+    fb = np.zeros_like(time)
+    for edge in edges:
+        fb = np.where((time >= edge - 10e-12) & (time < edge + 1.5e-9), ramp(edge), fb)
+    return {"time": time, "v(divrst)": vdd - ramp(release), "v(d4)": d4, "v(fb)": fb}
+
+
+def test_feedback_start_counts_d4_edges_to_the_first_fb_edge():
+    # d4 edges at 1.2, 1.98, ..., the seventh at 5.8875 ns; fb 500 ps after it
+    assert blocks.feedback_start(feedback_vectors(1.0e-9, [0.5e-9, 6.3875e-9]), 1.2) == 7
+    assert blocks.feedback_start(feedback_vectors(1.0e-9, [5.6e-9]), 1.2) == 6
+
+
+def test_feedback_start_without_an_edge_or_a_release_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.feedback_start(feedback_vectors(1.0e-9, [0.5e-9]), 1.2)
+    with pytest.raises(blocks.BenchError):
+        blocks.feedback_start(feedback_vectors(1.0e-9, [1.1e-9]), 1.2)
+    vectors = feedback_vectors(1.0e-9, [6.0e-9])
+    vectors["v(divrst)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(blocks.BenchError):
+        blocks.feedback_start(vectors, 1.2)
+    del vectors["v(fb)"]
+    with pytest.raises(blocks.waveform.WaveformError):
+        blocks.feedback_start(vectors, 1.2)
+
+
 def test_side_slopes_of_a_bent_charge_curve():
     delays = np.array([210e-12, 150e-12, 90e-12, 30e-12, -30e-12, -90e-12, -150e-12, -210e-12])
     # 400 uA above a balance of -10 ps, 250 uA below it

@@ -309,3 +309,34 @@ def test_model_tail_offset_alone_delays_the_first_feedback_edge_alike(tmp_path):
 def test_model_refuses_a_garbled_wake_offset(tmp_path):
     result, _ = model_wake(tmp_path, CASES / "wake_model_params_garbled.txt", 40000, cycles=4)
     assert result.returncode != 0 and "wake_offset" in result.stdout
+
+
+def wake_edges(offset, release=10e-9, vdd=1.2, step=2e-12, stop=40e-9):
+    """div_rst falling once at release, the reference every period and fb offset from it after the release."""
+    time = np.arange(0.0, stop, step)
+    square = lambda edges: vdd * np.isin(np.floor((time[:, None] - edges[None, :]) / 1e-9), [0, 1]).any(axis=1)
+    reference = np.arange(1e-9, stop, PERIOD)
+    feedback = reference[reference > release] + offset
+    return {"time": time, "v(divrst)": vdd * (time < release), "v(ref)": square(reference),
+            "v(fb)": square(feedback)}
+
+
+def test_landing_error_is_the_first_error_after_the_release_either_sign():
+    assert wake.landing_error(wake_edges(120e-12), 1.2) == pytest.approx(120e-12, abs=3e-12)
+    assert wake.landing_error(wake_edges(-200e-12), 1.2) == pytest.approx(-200e-12, abs=3e-12)
+
+
+def test_landing_error_without_a_release_or_feedback_fails():
+    vectors = wake_edges(120e-12)
+    vectors["v(divrst)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(wake.BenchError):
+        wake.landing_error(vectors, 1.2)
+    vectors = wake_edges(120e-12)
+    vectors["v(fb)"] = np.zeros_like(vectors["time"])
+    with pytest.raises((wake.BenchError, wake.waveform.WaveformError)):
+        wake.landing_error(vectors, 1.2)
+
+
+def test_reversed_kick_swaps_the_tank_nodes():
+    assert wake.kick_nodes(False).split() == ["xpll.tankn", "xpll.tankp"]
+    assert wake.kick_nodes(True).split() == ["xpll.tankp", "xpll.tankn"]

@@ -43,7 +43,7 @@ MOS device are the kit model's own pre-layout estimate from w, l and ng.
 | naplo_coil | tankp tankn ct vss | 1.0 nH differential, Q 10 at 5.12 GHz, SPICE pi model |
 | naplo_vco_core | vdd vss ct tankp tankn ib pd | NMOS cross-coupled pair, 4.5 mA PMOS tail into the centre tap, the tail's gate filtered by 5 kohm and 40 pF against the mirror's noise |
 | naplo_tank | tankp tankn vctrl b0 b1 b2 b3 b4 vss | 5-bit cmim bank, Cf, and four varactor slices (an lv and an hv NMOS on each side, junctions and bulk at vss), each coupled by cmim (23.3 um square on the lv slices, 30.8 um on the hv) of 6.3 to 9.3 times the capacitance on its gate node, and biased through 2.4 kohm rppd; drawn |
-| naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank |
+| naplo_div2cml | vdd vss inp inn outip outin outqp outqn ib pd | CML divide-by-2, AC-coupled to the tank, each latch's tail 96 units wide because it runs in triode at 1.14 V |
 | naplo_div2tspc | vdd vss inp inn out clk pd | CML-to-CMOS converter and TSPC divide-by-2; clk is the converter's 2.56 GHz clock, which also clocks the synchroniser |
 | naplo_div8 | vdd vss in rst fb fb2 | static Johnson divide-by-8 and toggle divide-by-16 of custom flip-flops, synchronous reset release, fb retimed and buffered by two inverters |
 | naplo_sync | vdd vss fast slow en s sb pd | the output enable's synchroniser: two static flip-flops on the divider's 1.28 GHz clock (slow), where a decision has most of 780 ps to settle, then a TSPC flip-flop with a weak keeper on its 2.56 GHz converter clock (fast); every stage cleared by pd |
@@ -371,8 +371,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `logic` | the logic's self-checking testbench around the model, in Icarus and Verilator | logic_bench, logic_reset |
 | `charge` | one 0.5 pC strike into a varactor junction of the running oscillator, the drawn network against the same varactor with its junction on the tuning line (`doc/tank.md`) | varactor_upset (stretch) |
 | `gate` | the divider's first stages, the synchroniser, the output gate and the buffer on the tank's clock at 5.12 and 5.25 GHz, its swing taken from the loaded oscillator at the band and tuning voltage of each frequency, the buffer loaded as the specification says; standby entry and exit and reference loss with the enable's edges bisected onto the synchroniser's first flip-flop, at seeded offsets across its 1.28 GHz period, and at the output bench's eight phases; 10 mismatch samples at tt at 5.12 GHz, each bisected to 1.5 ps with four seeded offsets; the same 10 samples at ss_hot by `make gate_ss_hot`, outside CI | output_pulse, output_pulse_mismatch |
-| `wake` | the blocks measured at the corner, the whole transistor deck woken from standby with the tuning line held, as the logic wakes it, and the model from the same state | wake_oscillator_start, wake_restart_count, wake_first_correction, wake_first_pulse, wake_model_difference (the project's own) |
+| `wake` | the blocks measured at the corner, the whole transistor deck woken from standby with the tuning line held, as the logic wakes it, and the model from the same state; the oscillator starts from a kick of the tank's thermal noise, whose sign picks which phase of the divide-by-4 meets the release, and a wake whose first error lands within 50 ps is run again with the kick reversed | wake_oscillator_start, wake_restart_count, wake_first_correction, wake_first_pulse, wake_model_difference (the project's own) |
 | `quad` | the oscillator, the CML divide-by-two, both converters and the quadrature path (`doc/quadrature.md`), with out_en_q switched at six phases | quad_iq_error, quad_duty_low, quad_duty_high, quad_first_pulse, quad_last_pulse (the project's own) |
+| `divider_band` | the CML and TSPC divide-by-two and the divide-by-8 with the synchroniser, the output gate and its buffer on their clocks as in naplo_pll, stepped from 4.95 to 5.85 GHz by 150 MHz at 0.5 V differential peak through 30 ohm, each step judged on d4 (the tank over 4) and fb (over 32) | divider_fmax, and divider_fmax_cold at ss, 1.14 V, -40 C (the project's own) |
 | `flow` | the kit's stock OpenROAD flow on the logic's RTL, then OpenSTA on the routed block at the slow and fast Liberty corners, and the kit's KLayout LVS deck on the routed layout (`logic/flow/README.md`) | logic_setup_slack, logic_hold_slack, logic_routed, logic_lvs (the project's own) |
 | `tank` (naplo_tank.toml) | AC at 5.12 GHz on the extracted network alone over the tuning window, each slice's coupling capacitor over its gate node's largest capacitance (`doc/tank.md`) | coupling_ratio |
 

@@ -1,6 +1,6 @@
 # Corner crossings of the blocks
 
-The sign-off corners move process, supply, temperature and passives together (tt, ss_hot and ff_cold). Every block was also run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and passives against transistors. Each block ran on its shortest bench, on the schematics with junction areas and estimated wire loads. The configuration is `signoff/naplo.toml` with four more corners. `make crossings` writes it and runs the six benches at each crossing with `signoff sim`.
+The sign-off corners move process, supply, temperature and passives together (tt, ss_hot and ff_cold). Every block was also run once, outside CI, at the crossings that the specification's ranges allow: slow and cold, fast and hot at low supply, and passives against transistors. Each block ran on its shortest bench, on the schematics with junction areas and estimated wire loads. The configuration is `signoff/naplo.toml` with four more corners. `make crossings` writes it and runs the seven benches at each crossing with `signoff sim`.
 
 | crossing | process | vdd (V) | temp (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -12,7 +12,8 @@ The sign-off corners move process, supply, temperature and passives together (tt
 | block | bench | what it shows |
 |---|---|---|
 | naplo_vco_core, naplo_tank, naplo_coil | vco | range, band overlap, gain and smallest tank swing, loaded by the divider and the output path |
-| naplo_div2cml, naplo_div2tspc | divider | division to fb and fb2, delays, and the smallest input swing that still divides at 4.5 and 6 GHz |
+| naplo_div2cml, naplo_div2tspc, naplo_div8 | divider | division to fb and fb2, delays, and the smallest input swing that still divides at 4.5 and 6 GHz, with the synchroniser, the output gate and its buffer on the divided clocks and Q as in naplo_pll |
+| naplo_div2cml, naplo_div2tspc, naplo_div8 | divider_band | the highest input, in 150 MHz steps from 4.95 to 5.85 GHz at 0.5 V differential peak, up to which d4 and fb count right, with the same loads |
 | naplo_gate, naplo_obuf | output | output swing, shortest pulse over eight enable edges, with a 0.8 V differential peak clock at 5.12 GHz |
 | naplo_bias | bias | output currents and start-up from a 100 ns supply ramp |
 | naplo_pfd, naplo_cp, naplo_lpf, naplo_div8 (output stage), naplo_tank (gate nodes) | pump | static phase error, locked on the divider's feedback |
@@ -20,7 +21,7 @@ The sign-off corners move process, supply, temperature and passives together (tt
 
 ## Results
 
-Every figure is from the schematic. Each run is `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING`, which `make crossings` does for every bench and crossing.
+Every figure is from the schematic. Each run is `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING`, which `make crossings` does for every bench and crossing. The divider and divider_band rows, and the gate and output rows at ss_cold, come from runs on commit 5007da8; the other rows come from earlier commits and were not rerun.
 
 | block | crossing | figure | value | run |
 |---|---|---|---|---|
@@ -40,17 +41,22 @@ Every figure is from the schematic. Each run is `signoff sim build/crossings/cro
 | oscillator | ff_wcs | smallest band overlap | 73.4% (bands 15 and 16) | vco, ff_wcs |
 | oscillator | ff_wcs | smallest tank swing | 0.627 V (code 31, 0.96 V) | vco, ff_wcs |
 | oscillator | ff_wcs | gain over quarter windows | -364 to -138 MHz/V | vco, ff_wcs |
-| CML and TSPC dividers | ss_cold | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.935 ns | divider, ss_cold |
-| CML and TSPC dividers | ss_cold | smallest swing that divides at 4.5 and 6 GHz, differential peak | 0.20 and 0.50 V | divider, ss_cold |
-| CML and TSPC dividers | ff_hot_low | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.599 ns | divider, ff_hot_low |
-| CML and TSPC dividers | ff_hot_low | smallest swing that divides at 4.5 and 6 GHz | 0.40 and 0.34 V | divider, ff_hot_low |
-| CML and TSPC dividers | ss_bcs | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.905 ns | divider, ss_bcs |
-| CML and TSPC dividers | ss_bcs | smallest swing that divides at 4.5 and 6 GHz | 0.50 and 0.34 V | divider, ss_bcs |
-| CML and TSPC dividers | ff_wcs | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.498 ns | divider, ff_wcs |
-| CML and TSPC dividers | ff_wcs | smallest swing that divides at 4.5 and 6 GHz | 0.24 and 0.16 V | divider, ff_wcs |
+| dividers | ss_cold | fb and fb2 at 5.12 GHz, tank to fb delay | 160.0 and 80.0 MHz, 1.000 ns | divider, ss_cold |
+| dividers | ss_cold | smallest swing that divides at 4.5 and 6 GHz, differential peak | 0.16 and 0.60 V | divider, ss_cold |
+| dividers | ss_cold | highest input that divides from 4.95 GHz (divider_fmax at least 5.7 GHz) | 5.70 GHz, the divide-by-8 stopping first | divider_band, ss_cold |
+| dividers | ff_hot_low | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.645 ns | divider, ff_hot_low |
+| dividers | ff_hot_low | smallest swing that divides at 4.5 and 6 GHz | 0.34 and 0.16 V | divider, ff_hot_low |
+| dividers | ff_hot_low | highest input that divides from 4.95 GHz | 5.85 GHz | divider_band, ff_hot_low |
+| dividers | ss_bcs | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.968 ns | divider, ss_bcs |
+| dividers | ss_bcs | smallest swing that divides at 4.5 and 6 GHz | 0.34 and 0.28 V | divider, ss_bcs |
+| dividers | ss_bcs | highest input that divides from 4.95 GHz | 5.85 GHz; 5.40 GHz at -40 C | divider_band, ss_bcs, and with `--at temp=-40` |
+| dividers | ff_wcs | fb and fb2, tank to fb delay | 160.0 and 80.0 MHz, 0.537 ns | divider, ff_wcs |
+| dividers | ff_wcs | smallest swing that divides at 4.5 and 6 GHz | 0.16 and 0.20 V | divider, ff_wcs |
+| dividers | ff_wcs | highest input that divides from 4.95 GHz | 5.85 GHz | divider_band, ff_wcs |
 | gate and buffer | ss_cold | output swing, peak to peak differential, and shortest pulse | 0.309 V, 35.0% (two-latch gate); 0.27 V, 45.5% (three latches holding with npn13G2 pairs); 42.1% with the enable bisected onto the decision instants; 0.286 V, 23.1% (three latches holding with MOS pairs) | output, ss_cold; gate, ss_cold |
 | gate and buffer | ff_hot_low | output swing and shortest pulse | 0.740 V, 44.6% | output, ff_hot_low |
-| synchroniser, gate and buffer | ss_cold, ff_hot_low | output swing and shortest pulse over the output bench's eight enable edges, with naplo_sync and the CML flip-flop | 0.325 V, 26.95% (ss_cold); 0.786 V, 47.9% (ff_hot_low) | output, ss_cold and ff_hot_low |
+| synchroniser, gate and buffer | ss_cold, ff_hot_low | output swing and shortest pulse over the output bench's eight enable edges, with naplo_sync and the CML flip-flop | 0.329 V, 45.76% (ss_cold); 0.786 V, 47.9% (ff_hot_low) | output, ss_cold and ff_hot_low |
+| synchroniser, gate and buffer | ss_cold | shortest pulse with the enable bisected onto the synchroniser's decision, at 5.12 and 5.25 GHz (output_pulse at least 40%) | 45.16% | gate, ss_cold |
 | gate and buffer | ss_bcs | output swing and shortest pulse | 0.501 V, 41.5% | output, ss_bcs |
 | gate and buffer | ff_wcs | output swing and shortest pulse | 0.492 V, 44.1% | output, ff_wcs |
 | bias | ss_cold | CML, tail and pump currents, start-up after the ramp begins | 31.7, 86.6 and 43.3 uA, 113 ns | bias, ss_cold |
@@ -70,26 +76,27 @@ The vco bench checks its stepped band codes against code 30 run alone at the top
 
 ## Divider input margin
 
-The tank swings least at code 31 at the top of the window, the lowest frequency of each corner. The divider bench drives the CML divider from a 30 ohm source at 4.5 and 6 GHz and lowers the swing in steps (0.8, 0.6, 0.5, 0.4, 0.34, 0.28, 0.24, 0.2 and 0.16 V differential peak). It reports the smallest step that still gives a full-swing divide-by-4 at the right count, and the next step down failed. Every corner except ff_wcs runs above 4.5 GHz, where the divider needs less swing, so the margins at 4.5 GHz are pessimistic. The rows for tt, ss_hot and ff_cold come from `signoff sim signoff/naplo.toml vco divider --corner CORNER`.
+The tank swings least at code 31 at the top of the window, the lowest frequency of each corner. The divider bench drives the CML divider from a 30 ohm source at 4.5 and 6 GHz and lowers the swing in steps (0.8, 0.6, 0.5, 0.4, 0.34, 0.28, 0.24, 0.2 and 0.16 V differential peak). It reports the smallest step that still gives a full-swing divide-by-4 at the right count, and the next step down failed. Every corner except ff_wcs runs above 4.5 GHz, where the divider needs less swing, so the margins at 4.5 GHz are pessimistic. The swing that divides comes from the divider bench on commit 5007da8, with the output path's loads (`signoff sim signoff/naplo.toml divider --corner CORNER` for tt, ss_hot and ff_cold), and the tank's swing from earlier runs of the vco bench, before the tank was drawn.
 
 | corner | smallest tank swing (vco) | lowest frequency | smallest swing that divides at 4.5 GHz | margin |
 |---|---|---|---|---|
-| tt | 0.657 V | 4.684 GHz | 0.28 V | 2.3 |
-| ss_hot | 0.453 V | 4.531 GHz | 0.24 V | 1.9 |
-| ff_cold | 0.799 V | 4.827 GHz | 0.40 V | 2.0 |
-| ss_cold | 0.549 V | 4.548 GHz | 0.20 V | 2.7 |
-| ff_hot_low | 0.629 V | 4.840 GHz | 0.40 V | 1.6 |
-| ss_bcs | 0.645 V | 4.901 GHz | 0.50 V | 1.3 |
-| ff_wcs | 0.627 V | 4.486 GHz | 0.24 V | 2.6 |
+| tt | 0.657 V | 4.684 GHz | 0.20 V | 3.3 |
+| ss_hot | 0.453 V | 4.531 GHz | 0.16 V | 2.8 |
+| ff_cold | 0.799 V | 4.827 GHz | 0.34 V | 2.4 |
+| ss_cold | 0.549 V | 4.548 GHz | 0.16 V | 3.4 |
+| ff_hot_low | 0.629 V | 4.840 GHz | 0.34 V | 1.9 |
+| ss_bcs | 0.645 V | 4.901 GHz | 0.34 V | 1.9 |
+| ff_wcs | 0.627 V | 4.486 GHz | 0.16 V | 3.9 |
 
 ## What stopped working and what was mended
 
-The CML and TSPC dividers stopped dividing at ss_cold. With the first cut, the divide-by-4 ran at 1.2846 GHz at a 5.12 GHz input and nothing divided at 6 GHz, because the beta multiplier's 31.7 uA left the CML swing too small for the CMOS converter. The CML tails were widened, its loads raised and the converter's bias resistors narrowed (doc/failures/naplo_div2tspc-slow-converter-ss-cold.md and doc/failures/naplo_div2cml-swing-at-cold.md). The figures above are from the mended blocks.
+The CML and TSPC dividers stopped dividing at ss_cold twice, because their latches carry least current there and the CMOS converter then gets too little swing: with the first cut, and again once the synchroniser's flip-flop loaded the converter's clock and the gate's flip-flop loaded Q. The CML loads were raised, the converter's bias resistors narrowed and each latch's tail given 96 units (doc/failures/naplo_div2tspc-slow-converter-ss-cold.md, doc/failures/naplo_div2cml-swing-at-cold.md and doc/failures/naplo_div2cml-headroom-ss-cold.md). The figures above are from the mended blocks, and the project's row divider_fmax_cold holds the chain at ss_cold in CI.
 
 These are listed, not mended:
 
 - The output path at ss_cold gave a 0.309 V swing and a 35.0% pulse at an enable edge with the two-latch gate. The three-latch gate (RV-4) gives 45.5% on the output bench and 42.1% on the gate bench, whose enable is bisected onto the latches' decision instants (runs of both benches at ss_cold outside CI, schematic with the extracted tank). Its swing is 0.27 V, because the gate and the buffer run from the beta multiplier's 31.7 uA there. The other crossings on the output bench give 48.6% (ff_hot_low), 48.4% (ss_bcs) and 46.2% (ff_wcs) with the three-latch gate. Since the npn13G2 hold pairs were replaced by MOS pairs (they stop ngspice at band steps), the output bench at ss_cold gives 0.286 V and 23.1%, and at tt, ss_hot and ff_cold 43.1, 21.7 and 48.5% (runs outside CI, `signoff sim ... output`, schematic); the other crossings were not rerun on the MOS gate. The rows of this table above it are the three-latch gate with npn13G2 pairs.
-- With the synchroniser (naplo_sync) and the gate's CML flip-flop, the output bench gives 26.95% at ss_cold and 47.9% at ff_hot_low, and 46.8% at tt (runs outside CI, `signoff sim build/crossings/crossings.toml output` and `signoff sim signoff/naplo.toml output`, schematic with the extracted tank). At ss_cold the output swings 0.325 V, because the gate and the buffer run from the beta multiplier's 31.7 uA there. The gate bench did not run at ss_cold: from its operating point, its dividers did not reach an even 1.28 GHz clock within its clock run, so it stopped with "3 rising clock edges after 0.500 ns" (`signoff sim build/crossings/crossings.toml gate --corner ss_cold`). Both stay open (signoff/pending, crossing_output_ss_cold).
+- At ss_cold the output swings only 0.329 V peak to peak differential, because the gate and the buffer run from the beta multiplier's 31.7 uA there. Its shortest pulse is 45.76% on the output bench and 45.16% on the gate bench, whose enable is bisected onto the synchroniser's decision.
+- At ss, 1.14 V, -40 C with bcs passives, a combination outside the four crossings, the divider band bench divides only up to 5.40 GHz (`signoff sim build/crossings/crossings.toml divider_band --corner ss_bcs --at temp=-40`, commit 5007da8), and in a development copy of the chain d4 ran at the tank over 6.2 at 5.55 GHz, a count that a band search reads as slow. The output band is covered, but not the oscillator's whole range there (signoff/pending, divider_ss_bcs_cold).
 - The beta multiplier's CML current moves from 31.7 uA (ss_cold) to 74.8 uA (ff_hot_low), 2.4 to 1, and every CML stage's swing and speed follow it.
 - The pump's up and down currents differ by up to 13.7% at the window's edges (ss_bcs, 0.84 V) against the 5% that the plan budgets; at the lock voltages they differ by 1 to 3%, and the static phase error stays inside its row at every crossing.
 - The pump leaks up to 3.2 nA on hold at 125 C (ff_hot_low) against the plan's 1 nA, almost all of it the down switch's drain junction; the model's relock row carries the leakage that its own bench measures.

@@ -471,10 +471,13 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
 ## Known limitations
 
 - At ss, 1.14 V and -40 °C, outside the three corners, the output path
-  swings 0.27 V peak to peak differential, because the CML bias follows the
-  beta multiplier's 31.7 uA there, and the output bench's shortest pulse is
-  26.95% of a period with the synchroniser and the gate's CML flip-flop
-  (`doc/crossings.md`).
+  swings 0.33 V peak to peak differential, because the gate's and the
+  buffer's bias follows the beta multiplier's 31.7 uA there. Its shortest
+  pulse is 45.2% of a period on the gate bench, and the feedback chain
+  divides from 4.95 up to 5.7 GHz (`doc/crossings.md`).
+- At ss, 1.14 V and -40 °C with best-case passives, the feedback chain
+  divides only up to 5.4 GHz, which covers the output band but not the
+  oscillator's whole range (`doc/crossings.md`).
 - After a wake the model recovers more slowly than the transistors. The
   project's row wake_model_difference (at most 20% of the first error) gave
   18.6% at tt, 10.0% at ss_hot and 5.9% at ff_cold in the CI run on 84f2acc,

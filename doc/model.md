@@ -132,6 +132,7 @@ and the output gate on the tank, and the wire loads of `naplo_pll`.
 | chain | oscillator with the divide-by-8, the output gate and buffer, div_rst and out_en released | div_delay, div2_delay, div_restart, gate_delay |
 | pump | bias and pump, vctrl forced from 0 to vdd for every code, up, dn, hold and preset | pump tables, hold_leak, preset_r, vpreset |
 | network | small-signal impedance of naplo_lpf at 100 kHz, and of the tank's tuning input at 5 MHz with the tank nodes at AC ground | r1, c1, rg(v), cg(v) |
+| feedback_start | the balance run's divide-by-8, clock and reset alone | the first fb edge after the release, which places the balance run's reference |
 | balance | PFD, pump, filter and tank, fb from the real divide-by-8, the feedback delay swept from 210 to -210 ps in steps of 70 ps a cycle | balance delay, the pump's charge a cycle against the delay, PFD timing |
 | bias | bias released from pd_bias into the input diodes of its loads | bias_start |
 
