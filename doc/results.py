@@ -21,7 +21,8 @@ SOURCES = {
     "vco": ("transistors, tank extracted", "tank"),
     "pump": ("transistors, tank extracted", "tank"),
     "pump_dc": ("transistors, tank extracted", "tank"),
-    "spur": ("transistors, tank extracted", "tank"),
+    "spur": ("pump bench estimate (PFD, pump and filter locked alone, ripple times the oscillator's gain), not the "
+             "locked loop's output sideband; transistors, tank extracted", "tank"),
     "charge": ("transistors, tank extracted", "tank"),
     "gate": ("transistors, tank extracted", "tank"),
     "loop": ("transistors, tank extracted", "tank"),

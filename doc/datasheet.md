@@ -494,7 +494,11 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
   against an aim of 5%. At the locked voltages they differ by 1 to 3%.
 - At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
   in the PFD's pulses, against an aim of 0.9. The model takes the fitted
-  shares into the bandwidth rows.
+  shares into the bandwidth rows. Near lock, though, the pump delivers more
+  than its DC current (0.88 fC a cycle per ps of phase error at tt on the
+  locked pump bench, `doc/failures/naplo_cp-pulse-share.md`), so the locked
+  loop's bandwidth is higher than the bandwidth_low and bandwidth_high
+  figures state.
 - The quadrature path is not yet in naplo_pll and does not take the
   logic's pd_q: only pd stops it, and with pd high it still draws 10.3 uA
   at ss_hot (0.85 uA at tt; quad bench, development runs on 24d5aaf). Three
