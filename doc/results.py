@@ -342,7 +342,9 @@ def row_lines(row, config, folder, items, notes, values):
             lines.append(Line(row, corner, "no figure", limit_text(row), "", source, status_text))
             continue
         numbers = [value for value, _ in found]
-        where = "no corner" if no_corner else corner
+        # a row held at a setting of its own (at = {temp = -40}) names it beside the corner
+        settings = {text for _, text in found}
+        where = "no corner" if no_corner else (settings.pop() if len(settings) == 1 else corner)
         figure = figure_text(row, numbers)
         if row.samples and row.statistic != "worst":
             spread = sample_values(folder, row, corner)

@@ -46,6 +46,13 @@ def test_margins_in_the_unit_and_as_a_share_of_the_limit(run):
     assert margin[0][0] == "| `search_margin` (the project's own)"
 
 
+def test_a_row_at_a_setting_of_its_own_names_it(run):
+    values = run / "naplo" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("power,tt,", "power,tt temp=-40,"))
+    power = lines_of(table(run), "power")
+    assert len(power) == 1 and power[0][1:3] == ["tt temp=-40", "18 mW"]
+
+
 def test_a_row_between_two_limits_takes_the_nearer_one(run):
     ratio = lines_of(table(run), "coupling_ratio")
     assert [line[2] for line in ratio] == ["7.4, 7.6", "8.6, 9.3", "6.3, 6.33"]

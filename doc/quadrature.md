@@ -50,11 +50,11 @@ with only the loads changed (development runs).
 Every output of naplo_bias feeds one block, so the quadrature path has a naplo_bias of its own for each
 phase. Its ib_gate output feeds the phase's gate and its ib_obuf output the phase's buffer, and its other
 outputs are unused. Its pd_bias is pd, so with pd high the biases, gates, buffers and converter copy are off.
-The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 84f2acc, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
+The path then draws 0.85 uA at tt, 10.3 uA at ss_hot and 0.11 uA at ff_cold (quad bench, CI run on 663e558, not itemized by block). It drew 21 to 29 uA until naplo_gate's clock bias divider got a switch on pd (`doc/failures/naplo_quad-power-down-current.md`). After pd falls the biases reach
 their current within 25 to 45 ns, well before out_en_q can rise, because out_en_q follows lock.
 
 With out_en_q low the gates and buffers stay biased and draw what they draw when enabled. The whole path,
-with naplo_qbuf's 3 mA, draws 19.2 mW at tt (power_mw below), 19.4 mW with out_en_q low.
+with naplo_qbuf's 3 mA, draws 19.1 mW at tt (power_mw below), 19.3 mW with out_en_q low.
 
 ## Toward naplo_pll (RV-12)
 
@@ -114,20 +114,20 @@ crossing, duty, pulse and start-up code is tested in `tests/test_quad.py` on the
 
 ## Results
 
-From the quad bench in the CI run on 84f2acc, the run that the README's results come from (transistors,
+From the quad bench in the CI run on 663e558, the run that the README's results come from (transistors,
 every block as its schematic with the tank as its merged extraction). Noiseless transients.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band code, frequency | 11, 5.144 GHz | 6, 5.142 GHz | 16, 5.127 GHz |
-| iq_error_deg (ps) | 1.314 (1.419) | 0.168 (0.182) | 1.093 (1.185) |
-| iq_error_divider_deg | 1.982 | 0.675 | 1.475 |
-| duty_min_pct, duty_max_pct | 51.09, 51.41 | 52.09, 52.10 | 50.88, 51.16 |
-| first_pulse_pct | 48.59 | 47.89 | 48.84 |
-| last_pulse_pct | 48.59 | 47.82 | 48.82 |
+| iq_error_deg (ps) | 1.359 (1.468) | 0.343 (0.370) | 0.843 (0.914) |
+| iq_error_divider_deg | 2.133 | 1.023 | 1.330 |
+| duty_min_pct, duty_max_pct | 51.01, 51.35 | 51.88, 51.95 | 50.83, 51.08 |
+| first_pulse_pct | 48.65 | 48.05 | 48.92 |
+| last_pulse_pct | 48.65 | 48.07 | 48.90 |
 | misaligned_starts (of 6) | 0 | 0 | 0 |
-| swing_v | 0.881 | 0.667 | 0.843 |
-| power_mw (out_en_q low) | 19.17 (19.42) | 17.23 (17.63) | 20.63 (20.90) |
+| swing_v | 0.883 | 0.741 | 0.841 |
+| power_mw (out_en_q low) | 19.06 (19.30) | 17.17 (17.53) | 20.50 (20.77) |
 | power_down_ua | 0.85 | 10.3 | 0.11 |
 | bias_start_ns | 36.1 | 45.1 | 24.5 |
 
