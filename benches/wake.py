@@ -326,17 +326,21 @@ def kick_nodes(reversed_kick):
     return "xpll.tankp xpll.tankn" if reversed_kick else "xpll.tankn xpll.tankp"
 
 
-def landing_error(vectors, vdd):
-    """The first phase error (s) after div_rst's release in a wake run."""
+def released_phase_errors(vectors, vdd):
+    """Reference edges after div_rst's release in a wake run and the phase error (s) at each."""
     time = vectors["time"]
     pin = lambda name, rising: waveform.crossings(time, waveform.vector(vectors, name), vdd / 2, rising=rising)
     release = pin("divrst", False)
     if len(release) != 1:
         raise BenchError("div_rst must fall once in the wake run")
     feedback = pin("fb", True)
-    feedback = feedback[feedback > release[0]]
     reference = pin("ref", True)
-    _, errors = waveform.phase_errors(reference[reference > release[0]], feedback, PERIOD)
+    return waveform.phase_errors(reference[reference > release[0]], feedback[feedback > release[0]], PERIOD)
+
+
+def landing_error(vectors, vdd):
+    """The first phase error (s) after div_rst's release in a wake run."""
+    _, errors = released_phase_errors(vectors, vdd)
     if len(errors) == 0:
         raise BenchError("no phase error after the release in the wake run")
     return float(errors[0])
@@ -380,7 +384,7 @@ def figures(vectors, tail, plan, vdd, gain):
     out["counted_periods"] = len(counts)
 
     reference = pin("ref", True)
-    times, errors = waveform.phase_errors(reference[reference > release], feedback, PERIOD)
+    times, errors = released_phase_errors(vectors, vdd)
     if len(errors) < CORRECTION_CYCLES + 2:
         raise BenchError(f"{len(errors)} phase errors after the release")
     charges = dict(cycle_charges(time, get("i(v.xpll.vpump_out)"), times))

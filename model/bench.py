@@ -409,7 +409,6 @@ def main(mode):
     print(f"balance_dn_slope_ua = {found['balance']['slopes'][1] * 1e6:.1f}")
     print(f"pump_pulse_share_up = {found['pulse']['ratios'][0]:.4f}")
     print(f"pump_pulse_share_dn = {found['pulse']['ratios'][1]:.4f}")
-    print(f"chain_count = {found['chain']['count']}")
     print(f"feedback_count = {found['feedback_count']}")
     print(f"chain_latency_ps = {found['chain']['latency'] * 1e12:.1f}")
     print(f"gate_nodes = {len(found['gates'])}")

@@ -281,7 +281,6 @@ def chain_figures(vectors, vdd, release, enable):
         "gate_delay": outputs[0] - t_enable,
         "frequency": frequency,
         "stages": (t_cml - t_tank, t_clock - t_cml, t_in - t_clock, fb[0] - t_in),
-        "count": int(round((t_in - first_d4) * frequency / 4)) + 1,
         "latency": fb[0] - t_in,
     }
 
