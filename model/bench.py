@@ -69,14 +69,15 @@ def measure(setup, runner):
                                   vdd)
     balance_text = blocks.balance_deck(setup, vctrl if vctrl is not None else middle, count, chain["latency"])
     balance = blocks.balance_figures(runner.run({"balance": balance_text})["balance"], vdd)
+    near = blocks.near_lock(runner, vctrl if vctrl is not None else middle, count, chain["latency"], balance)
 
-    pulse = pulse_tables(pump, balance, vctrl if vctrl is not None else middle)
+    pulse = pulse_tables(pump, balance, near, vctrl if vctrl is not None else middle)
 
     rg = [network[f"gate_rg_{index}"] for index in range(len(curve_points))]
     cg = [network[f"gate_cg_{index}"] for index in range(len(curve_points))]
     return {
         "grid": grid, "table": table, "measured": measured, "pump": pump, "chain": chain, "balance": balance,
-        "pulse": pulse, "osc_start": osc_start, "amplitude": amplitude, "common": common, "bias": bias,
+        "near": near, "pulse": pulse, "osc_start": osc_start, "amplitude": amplitude, "common": common, "bias": bias,
         "wake_charge": charge,
         "r1": network["filter_r1"], "c1": network["filter_c1"], "gate_points": curve_points, "rg": rg, "cg": cg,
         "gates": gates, "check": (check, check_table, check_vctrl), "lock_code": code, "lock_vctrl": vctrl,
@@ -84,14 +85,16 @@ def measure(setup, runner):
     }
 
 
-def pulse_tables(pump, balance, vctrl):
-    """The pump delivers less than its DC current in the PFD's short pulses. The balance run's slopes on
-    either side of the balance, over the DC currents of its code at its tuning voltage, give the shares
-    that scale the tables the model and the equations use."""
-    ratios = (balance["slopes"][0] / float(np.interp(vctrl, pump["grid"], pump["up"][BALANCE_CODE])),
-              balance["slopes"][1] / float(np.interp(vctrl, pump["grid"], pump["dn"][BALANCE_CODE])))
+def pulse_tables(pump, balance, near, vctrl):
+    """The pump's charge in the PFD's pulses against its DC currents. The balance run's slopes on either side
+    of the balance, over the DC currents of its code at its tuning voltage, give the shares that scale the
+    model's tables; the gain near lock over the mean of the two DC currents gives the share that the loop
+    equations take."""
+    up, dn = (float(np.interp(vctrl, pump["grid"], pump[side][BALANCE_CODE])) for side in ("up", "dn"))
+    ratios = (balance["slopes"][0] / up, balance["slopes"][1] / dn)
     return {"grid": pump["grid"], "up": {code: pump["up"][code] * ratios[0] for code in range(8)},
-            "dn": {code: pump["dn"][code] * ratios[1] for code in range(8)}, "ratios": ratios}
+            "dn": {code: pump["dn"][code] * ratios[1] for code in range(8)}, "ratios": ratios,
+            "near_share": near["gain"] / (0.5 * (up + dn))}
 
 
 def run_band(runner, curve_points, middle, check_vctrl, common, extra):
@@ -155,10 +158,13 @@ def write_files(folder, parameters, found, name="naplo", symmetric=False):
     lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
     pulse = found["pulse"]
     if symmetric:
-        mean = {code: 0.5 * (pulse["up"][code] + pulse["dn"][code]) for code in range(8)}
+        pump, share = found["pump"], pulse["near_share"]
+        mean = {code: 0.5 * (pump["up"][code] + pump["dn"][code]) * share for code in range(8)}
         pulse = {**pulse, "up": mean, "dn": mean}
-    lines.append(f"# pump tables: DC currents times {pulse['ratios'][0]:.4f} (up) and {pulse['ratios'][1]:.4f} (dn), "
-                 "their share in the PFD's pulses")
+        lines.append(f"# pump tables: the mean DC current times {share:.4f}, the pump's gain near lock over it")
+    else:
+        lines.append(f"# pump tables: DC currents times {pulse['ratios'][0]:.4f} (up) and {pulse['ratios'][1]:.4f} "
+                     "(dn), their share in the PFD's pulses")
     lines.append("pump_vctrl " + " ".join(f"{v:.4f}" for v in pulse["grid"]))
     for code in range(8):
         lines.append(f"pump_up{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse["up"][code]))
@@ -172,10 +178,12 @@ def write_files(folder, parameters, found, name="naplo", symmetric=False):
 
 
 def loop_at(found, parameters, code, vctrl, icp_code):
-    pump = found["pulse"]
+    """The loop equations' parameters at a band and tuning voltage: the pump's gain is its gain near lock, the
+    mean DC current of the code there times the near-lock share."""
+    pump = found["pump"]
     up = float(np.interp(vctrl, pump["grid"], pump["up"][icp_code]))
     dn = float(np.interp(vctrl, pump["grid"], pump["dn"][icp_code]))
-    return {"icp": 0.5 * (up + dn), "kvco": loopcalc.gain(found["grid"], found["table"][code], vctrl),
+    return {"icp": 0.5 * (up + dn) * found["pulse"]["near_share"], "kvco": loopcalc.gain(found["grid"], found["table"][code], vctrl),
             "divide": blocks.DIVIDE, "r1": parameters["r1"], "c1": parameters["c1"],
             "rg": float(np.interp(vctrl, found["gate_points"], found["rg"])),
             "cg": float(np.interp(vctrl, found["gate_points"], found["cg"])),
@@ -409,6 +417,12 @@ def main(mode):
     print(f"balance_dn_slope_ua = {found['balance']['slopes'][1] * 1e6:.1f}")
     print(f"pump_pulse_share_up = {found['pulse']['ratios'][0]:.4f}")
     print(f"pump_pulse_share_dn = {found['pulse']['ratios'][1]:.4f}")
+    for delay, charge in found["near"]["points"]:
+        label = f"{'m' if delay < 0 else 'p'}{abs(delay) * 1e12:.1f}".replace(".", "p")
+        print(f"held_{label}ps_charge_fc = {charge * 1e15:.3f}")
+    print(f"near_lock_zero_ps = {found['near']['zero'] * 1e12:.1f}")
+    print(f"pump_near_gain_ua = {found['near']['gain'] * 1e6:.1f}")
+    print(f"pump_near_share = {found['pulse']['near_share']:.4f}")
     print(f"feedback_count = {found['feedback_count']}")
     print(f"chain_latency_ps = {found['chain']['latency'] * 1e12:.1f}")
     print(f"gate_nodes = {len(found['gates'])}")
@@ -519,7 +533,9 @@ def compare_with_transistors(setup, found):
     runner = blocks.Runner(setup)
     text = blocks.balance_deck(setup, vctrl, found["feedback_count"], found["chain"]["latency"])
     balance = blocks.balance_figures(runner.run({"compare_balance": text})["compare_balance"], setup["vdd"])
-    there = {**found, "balance": balance, "pulse": pulse_tables(found["pump"], balance, vctrl)}
+    near = blocks.near_lock(runner, vctrl, found["feedback_count"], found["chain"]["latency"], balance,
+                            name="compare_near")
+    there = {**found, "balance": balance, "near": near, "pulse": pulse_tables(found["pump"], balance, near, vctrl)}
     files = dict(zip(("naplo_params", "naplo_band"),
                      write_files(setup["folder"], model_parameters(there, setup["vdd"]), there, name="compare")))
     # the model starts at the preset code and where its band table gives the frequency that the transistor

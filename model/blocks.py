@@ -718,8 +718,10 @@ def feedback_start(vectors, vdd):
     return len(d4)
 
 
-def balance_deck(setup, vctrl, count, latency):
-    """PFD, pump, filter and the tank's tuning input in lock, with the feedback delay swept slowly.
+def balance_deck(setup, vctrl, count, latency, start=BALANCE_START, step=BALANCE_STEP, cycles=BALANCE_CYCLES,
+                 title="naplo pfd and pump balance against the feedback delay"):
+    """PFD, pump, filter and the tank's tuning input in lock, the feedback delay start at the first reference
+    edge and falling by step a cycle (held with step 0).
 
     fb comes from the real divide-by-8 clocked through 200 ohm; count, the d4 edges from the first after the
     release to the one that launches fb in the feedback start run, and latency, d4 to fb in the chain run,
@@ -728,11 +730,11 @@ def balance_deck(setup, vctrl, count, latency):
     """
     vdd = setup["vdd"]
     first_fb = FEEDBACK_FIRST_D4 + (count - 1) * PERIOD / 8 + latency
-    reference_period = PERIOD + BALANCE_STEP
+    reference_period = PERIOD + step
     # the 50 ps source edge and the 200 ohm reach mid-swing about 35 ps after the pulse starts
-    first_reference = first_fb - BALANCE_START - 35e-12
-    stop = first_reference + (BALANCE_CYCLES + 0.6) * reference_period
-    lines = header(setup, "naplo pfd and pump balance against the feedback delay")
+    first_reference = first_fb - start - 35e-12
+    stop = first_reference + (cycles + 0.6) * reference_period
+    lines = header(setup, title)
     body = feedback_lines(setup)
     lines += body[:2] + [
         "xbias vddl 0 0 ib_cml ib_gate ib_obuf ib_tail icp_ref vpreset naplo_bias",
@@ -764,24 +766,37 @@ def balance_deck(setup, vctrl, count, latency):
     return "\n".join(lines)
 
 
-def balance_figures(vectors, vdd, first_cycle=1):
-    """Net charge a cycle against the feedback delay, its zero, and the PFD's pulse timing there."""
+def cycle_charges(vectors, vdd, first_cycle=1, least=4):
+    """(reference edges, feedback delays, net charges into the filter) of each reference cycle from
+    first_cycle on, the charge integrated from 2.5 ns before the reference edge to 3.75 ns after it."""
     time_axis = vectors["time"]
     half = vdd / 2
     reference = waveform.crossings(time_axis, waveform.vector(vectors, "ref"), half)
     feedback = waveform.crossings(time_axis, waveform.vector(vectors, "fb"), half)
-    if len(reference) < first_cycle + 4:
-        raise BenchError(f"{len(reference)} reference edges in the balance run")
+    if len(reference) < first_cycle + least:
+        raise BenchError(f"{len(reference)} reference edges in a run of the pump in lock")
     current = waveform.vector(vectors, "i(vq)")
-    delays, charges = [], []
+    edges, delays, charges = [], [], []
     for edge in reference[first_cycle:]:
         if edge + 3.75e-9 > time_axis[-1]:
             break
         nearest = feedback[np.argmin(np.abs(feedback - edge))]
         window = (time_axis >= edge - 2.5e-9) & (time_axis <= edge + 3.75e-9)
+        edges.append(edge)
         delays.append(nearest - edge)
         charges.append(np.trapezoid(current[window], time_axis[window]))
-    delays, charges = np.array(delays), np.array(charges)
+    return np.array(edges), np.array(delays), np.array(charges)
+
+
+def balance_figures(vectors, vdd, first_cycle=1):
+    """Net charge a cycle against the feedback delay, its zero, the PFD's pulse timing there, and the
+    placement: how much later the feedback edge comes against the reference than the deck placed it."""
+    time_axis = vectors["time"]
+    half = vdd / 2
+    reference = waveform.crossings(time_axis, waveform.vector(vectors, "ref"), half)
+    feedback = waveform.crossings(time_axis, waveform.vector(vectors, "fb"), half)
+    _, delays, charges = cycle_charges(vectors, vdd, first_cycle)
+    placed = BALANCE_START - (first_cycle + np.arange(len(delays))) * BALANCE_STEP
     zero = balance_zero(delays, charges)
     # pulse timing at the cycle nearest the balance
     edge = reference[first_cycle:][np.argmin(np.abs(delays - zero))]
@@ -801,7 +816,7 @@ def balance_figures(vectors, vdd, first_cycle=1):
         "delay_dn": float(dn_rise[0] - fb_edge),
         "pe_delay": float(sample[0] - min(edge, fb_edge)),
         "slopes": side_slopes(delays, charges, zero),
-        "delays": delays, "charges": charges,
+        "delays": delays, "charges": charges, "placement": float(np.mean(delays - placed)),
     }
 
 
@@ -843,3 +858,53 @@ def side_slopes(delays, charges, zero):
     if min(slopes) <= 0:
         raise BenchError("the net charge does not fall with the feedback delay on both sides of the balance")
     return tuple(slopes)
+
+
+# The pump's gain near lock, from runs at a held feedback delay of NEAR_CYCLES reference cycles, of which the
+# last is read (the first ones settle the PFD and the divider's restart): a pair NEAR_FIND either side of the
+# balance run's zero finds the zero near lock, and a pair NEAR_SPAN either side of that zero gives the gain as
+# the secant between them. The balance run's 70 ps steps reach the near region only at its edge.
+NEAR_FIND = 25e-12
+NEAR_SPAN = 20e-12
+NEAR_CYCLES = 3
+
+
+def held_deck(setup, vctrl, count, latency, delay, placement):
+    """The balance run's circuit with the feedback delay held at delay (fb minus ref at the PFD's pins)."""
+    return balance_deck(setup, vctrl, count, latency, start=delay - placement, step=0.0, cycles=NEAR_CYCLES,
+                        title="naplo pfd and pump in lock at a held feedback delay")
+
+
+def held_charge(vectors, vdd):
+    """(feedback delay, net charge) of the last reference cycle of a held run."""
+    _, delays, charges = cycle_charges(vectors, vdd, first_cycle=NEAR_CYCLES - 1, least=1)
+    return float(delays[0]), float(charges[0])
+
+
+def straddled_zero(low, high, what):
+    """Delay of zero charge between two (delay, charge) points, the earlier one's charge positive."""
+    (d0, q0), (d1, q1) = sorted([low, high])
+    if not q0 > 0 > q1:
+        raise BenchError(f"the held runs at {d0 * 1e12:.1f} and {d1 * 1e12:.1f} ps ({q0 * 1e15:.2f} and "
+                         f"{q1 * 1e15:.2f} fC) do not straddle the zero {what}")
+    return float(d0 + q0 * (d1 - d0) / (q0 - q1))
+
+
+def near_lock(runner, vctrl, count, latency, balance, name="near"):
+    """Zero and gain (net charge a cycle per second of feedback delay, A) of the PFD and pump near lock."""
+    setup, vdd = runner.setup, runner.setup["vdd"]
+    points = []
+
+    def held_pair(centre, span, pass_name):
+        decks = {f"{name}_{pass_name}_{side}": held_deck(setup, vctrl, count, latency, centre + sign * span,
+                                                          balance["placement"])
+                 for side, sign in (("early", -1), ("late", 1))}
+        pair = [held_charge(vectors, vdd) for vectors in runner.run(decks).values()]
+        points.extend(pair)
+        return pair
+
+    found = straddled_zero(*held_pair(balance["balance"], NEAR_FIND, "find"), "near the balance run's zero")
+    pair = held_pair(found, NEAR_SPAN, "gain")
+    zero = straddled_zero(*pair, "near lock")
+    (d0, q0), (d1, q1) = sorted(pair)
+    return {"zero": zero, "gain": float((q0 - q1) / (d1 - d0)), "points": sorted(points)}

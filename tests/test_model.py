@@ -240,6 +240,21 @@ def test_side_slopes_need_two_cycles_a_side_and_the_right_sign():
         blocks.side_slopes(delays, 400e-6 * delays, 0.0)
 
 
+def test_straddled_zero_between_two_held_runs():
+    late, early = (15e-12, -12e-12), (-25e-12, 28e-12)
+    # 1 fC per ps on both sides of a zero at +3 ps
+    assert blocks.straddled_zero(early, late, "here") == pytest.approx(3e-12, abs=1e-18)
+    assert blocks.straddled_zero(late, early, "here") == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_held_runs_on_one_side_of_the_zero_fail():
+    with pytest.raises(blocks.BenchError, match="do not straddle"):
+        blocks.straddled_zero((-25e-12, 28e-12), (-5e-12, 8e-12), "here")
+    # a pump of swapped polarity gives the charge rising with the delay
+    with pytest.raises(blocks.BenchError, match="do not straddle"):
+        blocks.straddled_zero((-25e-12, -28e-12), (15e-12, 12e-12), "here")
+
+
 # files that the bench reads
 
 def test_sweep_file_known_and_garbled():
