@@ -137,7 +137,11 @@ def deck(setup, *, code, release, reference_start=None, tuning=None, start=None,
                          for node, value in {**start["gates"], **start.get("switches", {})}.items()) if oscillator else ""
         lines += ["* preset tuning voltage, gate nodes where the swing will leave them",
                   f".ic v(xpll.vctrl)={start['vctrl']:.6f} v(xpll.xlpf.mid)={start['vctrl']:.6f} {gates} {kick}"]
-    lines += ["", *extra, f".options method=trap klu {options}".rstrip(), f".save {' '.join(saved)}", ".end", ""]
+    # with the line held and the pump on hold, the operating point finds the dividers' and the gate's latches at
+    # their balance, where the matrix is near singular: at tt with the pump at code 2 KLU's default relative pivot
+    # threshold (1e-3) left the band sweep without a solution, and 1e-2 finds it
+    solver = "pivrel=1e-2" if tuning is not None else ""
+    lines += ["", *extra, f".options method=trap klu {solver} {options}".rstrip(), f".save {' '.join(saved)}", ".end", ""]
     return "\n".join(lines)
 
 

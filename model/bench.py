@@ -86,15 +86,25 @@ def measure(setup, runner):
 
 
 def pulse_tables(pump, balance, near, vctrl):
-    """The pump's charge in the PFD's pulses against its DC currents. The balance run's slopes on either side
-    of the balance, over the DC currents of its code at its tuning voltage, give the shares that scale the
-    model's tables; the gain near lock over the mean of the two DC currents gives the share that the loop
-    equations take."""
-    up, dn = (float(np.interp(vctrl, pump["grid"], pump[side][BALANCE_CODE])) for side in ("up", "dn"))
-    ratios = (balance["slopes"][0] / up, balance["slopes"][1] / dn)
-    return {"grid": pump["grid"], "up": {code: pump["up"][code] * ratios[0] for code in range(8)},
-            "dn": {code: pump["dn"][code] * ratios[1] for code in range(8)}, "ratios": ratios,
-            "near_share": near["gain"] / (0.5 * (up + dn))}
+    """The pump in the PFD's pulses against its DC currents I (the mean of up's and dn's at this tuning voltage).
+    Near lock it gives the held runs' gain, which at the two measured codes lies on a line a I + b, so code c's
+    near-lock tables are its DC tables times (a I_c + b) / I_c. For large errors it follows the balance run's
+    line on each side, whose slope over code 4's DC current is the share that gives every code's far tables;
+    a lone pulse runs on the near-lock tables up to that side's knee."""
+    mean = {code: 0.5 * sum(float(np.interp(vctrl, pump["grid"], pump[side][code])) for side in ("up", "dn"))
+            for code in range(8)}
+    (low, low_gain), (high, high_gain) = sorted((mean[code], gain) for code, gain in near["gains"].items())
+    slope = (high_gain - low_gain) / (high - low)
+    shares = {code: (low_gain + slope * (mean[code] - low)) / mean[code] for code in range(8)}
+    lines = blocks.far_lines(balance["delays"], balance["charges"], near["zero"], near["gains"][BALANCE_CODE])
+    large = tuple(line / float(np.interp(vctrl, pump["grid"], pump[side][BALANCE_CODE]))
+                  for (line, _), side in zip(lines, ("up", "dn")))
+    return {"grid": pump["grid"],
+            "up": {code: pump["up"][code] * shares[code] for code in range(8)},
+            "dn": {code: pump["dn"][code] * shares[code] for code in range(8)},
+            "far_up": {code: pump["up"][code] * large[0] for code in range(8)},
+            "far_dn": {code: pump["dn"][code] * large[1] for code in range(8)},
+            "near_shares": shares, "large_share": large, "knee": tuple(knee for _, knee in lines)}
 
 
 def run_band(runner, curve_points, middle, check_vctrl, common, extra):
@@ -136,8 +146,8 @@ def model_parameters(found, vdd):
     reset = balance["reset_pulse"]
     delay_up = balance["delay_up"]
     # the pump's currents build up too slowly to deliver net charge within the reset pulse, so they start a
-    # reset pulse behind the PFD; up and dn then balance where their edges meet, the measured balance
-    delay_dn = delay_up - balance["balance"]
+    # reset pulse behind the PFD; up and dn then balance where their edges meet, the zero near lock
+    delay_dn = delay_up - found["near"]["zero"]
     if delay_dn < 0:
         delay_up, delay_dn = delay_up - delay_dn, 0.0
     chain = found["chain"]
@@ -149,26 +159,30 @@ def model_parameters(found, vdd):
         "div_delay": chain["div_delay"], "div2_delay": chain["div2_delay"], "div_restart": chain["div_restart"],
         "osc_start": found["osc_start"], "bias_start": found["bias"]["bias_start"], "gate_delay": chain["gate_delay"],
         "lock_error": balance["pe_delay"], "pump_delay": reset, "wake_charge": found["wake_charge"],
+        "pump_knee_up": found["pulse"]["knee"][0], "pump_knee_dn": found["pulse"]["knee"][1],
     }
 
 
 def write_files(folder, parameters, found, name="naplo", symmetric=False):
-    """The model's two files; symmetric gives up and dn each the mean of both, for the equations' check."""
-    lines = ["# naplo_analog parameters measured by the model bench at this corner"]
-    lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
+    """The model's two files; symmetric gives up and dn each the mean of both at the near-lock gain for every
+    error, as the loop equations take the pump, for the equations' check."""
     pulse = found["pulse"]
     if symmetric:
-        pump, share = found["pump"], pulse["near_share"]
-        mean = {code: 0.5 * (pump["up"][code] + pump["dn"][code]) * share for code in range(8)}
-        pulse = {**pulse, "up": mean, "dn": mean}
-        lines.append(f"# pump tables: the mean DC current times {share:.4f}, the pump's gain near lock over it")
+        mean = {code: 0.5 * (pulse["up"][code] + pulse["dn"][code]) for code in range(8)}
+        pulse = {**pulse, "up": mean, "dn": mean, "far_up": mean, "far_dn": mean}
+    lines = ["# naplo_analog parameters measured by the model bench at this corner"]
+    lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
+    shares = " ".join(f"{pulse['near_shares'][code]:.4f}" for code in range(8))
+    if symmetric:
+        lines.append(f"# pump tables: DC currents times the near-lock shares {shares} (codes 0 to 7), up and dn each "
+                     "the mean of both, and the same for large errors")
     else:
-        lines.append(f"# pump tables: DC currents times {pulse['ratios'][0]:.4f} (up) and {pulse['ratios'][1]:.4f} "
-                     "(dn), their share in the PFD's pulses")
+        lines.append(f"# pump tables: DC currents times the near-lock shares {shares} (codes 0 to 7), and for large "
+                     f"errors times {pulse['large_share'][0]:.4f} (up) and {pulse['large_share'][1]:.4f} (dn)")
     lines.append("pump_vctrl " + " ".join(f"{v:.4f}" for v in pulse["grid"]))
-    for code in range(8):
-        lines.append(f"pump_up{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse["up"][code]))
-        lines.append(f"pump_dn{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse["dn"][code]))
+    for table in ("up", "dn", "far_up", "far_dn"):
+        for code in range(8):
+            lines.append(f"pump_{table}{code} " + " ".join(f"{max(i, 0.0):.6e}" for i in pulse[table][code]))
     lines.append("hold_leak " + " ".join(f"{i:.6e}" for i in found["pump"]["leak"]))
     lines.append("band_vctrl " + " ".join(f"{v:.4f}" for v in found["grid"]))
     (folder / f"{name}_params.txt").write_text("\n".join(lines) + "\n")
@@ -178,12 +192,12 @@ def write_files(folder, parameters, found, name="naplo", symmetric=False):
 
 
 def loop_at(found, parameters, code, vctrl, icp_code):
-    """The loop equations' parameters at a band and tuning voltage: the pump's gain is its gain near lock, the
-    mean DC current of the code there times the near-lock share."""
-    pump = found["pump"]
+    """The loop equations' parameters at a band and tuning voltage, the pump's gain the mean of its up and dn
+    near-lock tables."""
+    pump = found["pulse"]
     up = float(np.interp(vctrl, pump["grid"], pump["up"][icp_code]))
     dn = float(np.interp(vctrl, pump["grid"], pump["dn"][icp_code]))
-    return {"icp": 0.5 * (up + dn) * found["pulse"]["near_share"], "kvco": loopcalc.gain(found["grid"], found["table"][code], vctrl),
+    return {"icp": 0.5 * (up + dn), "kvco": loopcalc.gain(found["grid"], found["table"][code], vctrl),
             "divide": blocks.DIVIDE, "r1": parameters["r1"], "c1": parameters["c1"],
             "rg": float(np.interp(vctrl, found["gate_points"], found["rg"])),
             "cg": float(np.interp(vctrl, found["gate_points"], found["cg"])),
@@ -286,7 +300,7 @@ def equation_check(setup, found, parameters, icp_by_band):
     code, vctrl = found["lock_code"], found["lock_vctrl"]
     if vctrl is None:
         raise blocks.BenchError("160 MHz cannot lock inside the window at this corner")
-    initial = found["balance"]["balance"] + SMALL_STEP
+    initial = found["near"]["zero"] + SMALL_STEP
     # the equations take the mean of up's and dn's currents, so the model is checked on the same pump
     params, band = write_files(setup["folder"], parameters, found, name="equations", symmetric=True)
     times, errors, build = step_run(setup, {"naplo_params": params, "naplo_band": band}, code, icp_by_band[code],
@@ -413,16 +427,19 @@ def main(mode):
         if name in parameters:
             print(f"param_{name} = {parameters[name]:.6g}")
     print(f"balance_ps = {found['balance']['balance'] * 1e12:.1f}")
-    print(f"balance_up_slope_ua = {found['balance']['slopes'][0] * 1e6:.1f}")
-    print(f"balance_dn_slope_ua = {found['balance']['slopes'][1] * 1e6:.1f}")
-    print(f"pump_pulse_share_up = {found['pulse']['ratios'][0]:.4f}")
-    print(f"pump_pulse_share_dn = {found['pulse']['ratios'][1]:.4f}")
-    for delay, charge in found["near"]["points"]:
-        label = f"{'m' if delay < 0 else 'p'}{abs(delay) * 1e12:.1f}".replace(".", "p")
-        print(f"held_{label}ps_charge_fc = {charge * 1e15:.3f}")
+    print(f"pump_large_share_up = {found['pulse']['large_share'][0]:.4f}")
+    print(f"pump_large_share_dn = {found['pulse']['large_share'][1]:.4f}")
+    for code, points in found["near"]["points"].items():
+        for delay, charge in points:
+            label = f"{'m' if delay < 0 else 'p'}{abs(delay) * 1e12:.1f}".replace(".", "p")
+            print(f"held_code{code}_{label}ps_charge_fc = {charge * 1e15:.3f}")
     print(f"near_lock_zero_ps = {found['near']['zero'] * 1e12:.1f}")
-    print(f"pump_near_gain_ua = {found['near']['gain'] * 1e6:.1f}")
-    print(f"pump_near_share = {found['pulse']['near_share']:.4f}")
+    for code, gain in found["near"]["gains"].items():
+        print(f"pump_near_gain_code{code}_ua = {gain * 1e6:.1f}")
+    for code, share in found["pulse"]["near_shares"].items():
+        print(f"pump_near_share_code{code} = {share:.4f}")
+    print(f"pump_knee_up_ps = {found['pulse']['knee'][0] * 1e12:.1f}")
+    print(f"pump_knee_dn_ps = {found['pulse']['knee'][1] * 1e12:.1f}")
     print(f"feedback_count = {found['feedback_count']}")
     print(f"chain_latency_ps = {found['chain']['latency'] * 1e12:.1f}")
     print(f"gate_nodes = {len(found['gates'])}")
@@ -564,8 +581,13 @@ def compare_with_transistors(setup, found):
         print(f"loop_{name} = {value:.6g}")
     print(f"cpu_compare_balance_s = {runner.cpu['compare_balance']:.1f}")
     print(f"compare_balance_ps = {balance['balance'] * 1e12:.1f}")
-    print(f"compare_pump_share_up = {there['pulse']['ratios'][0]:.4f}")
-    print(f"compare_pump_share_dn = {there['pulse']['ratios'][1]:.4f}")
+    print(f"compare_near_lock_zero_ps = {near['zero'] * 1e12:.1f}")
+    for measured, gain in near["gains"].items():
+        print(f"compare_pump_near_gain_code{measured}_ua = {gain * 1e6:.1f}")
+    print(f"compare_pump_large_share_up = {there['pulse']['large_share'][0]:.4f}")
+    print(f"compare_pump_large_share_dn = {there['pulse']['large_share'][1]:.4f}")
+    print(f"compare_pump_knee_up_ps = {there['pulse']['knee'][0] * 1e12:.1f}")
+    print(f"compare_pump_knee_dn_ps = {there['pulse']['knee'][1] * 1e12:.1f}")
     print(f"compare_code = {code}")
     print(f"compare_vctrl_v = {vctrl:.4f}")
     print(f"compare_table_error_mhz = {(table_frequency - start['frequency']) / 1e6:.2f}")

@@ -655,8 +655,8 @@ def read_echoes(log_path, names):
     return found
 
 
-# the first cycle, at 280 ps, settles the PFD; the judged ones run from 210 to -210 ps, so that the
-# charge's slope is found on both sides of any balance within 140 ps
+# the first cycle, placed at 280 ps, settles the PFD; the judged ones are placed from 210 to -280 ps, so that the
+# charge for large errors is found on both sides of any zero near lock within 100 ps (two cycles beyond 40 ps)
 BALANCE_START = 280e-12
 BALANCE_STEP = 70e-12
 BALANCE_CYCLES = 8
@@ -719,9 +719,9 @@ def feedback_start(vectors, vdd):
 
 
 def balance_deck(setup, vctrl, count, latency, start=BALANCE_START, step=BALANCE_STEP, cycles=BALANCE_CYCLES,
-                 title="naplo pfd and pump balance against the feedback delay"):
-    """PFD, pump, filter and the tank's tuning input in lock, the feedback delay start at the first reference
-    edge and falling by step a cycle (held with step 0).
+                 code=4, title="naplo pfd and pump balance against the feedback delay"):
+    """PFD, pump at code, filter and the tank's tuning input in lock, the feedback delay start at the first
+    reference edge and falling by step a cycle (held with step 0).
 
     fb comes from the real divide-by-8 clocked through 200 ohm; count, the d4 edges from the first after the
     release to the one that launches fb in the feedback start run, and latency, d4 to fb in the chain run,
@@ -751,7 +751,7 @@ def balance_deck(setup, vctrl, count, latency, start=BALANCE_START, step=BALANCE
         "xw_upb upb 0 cparasitic c=4f",
         "xw_dn dn 0 cparasitic c=4f",
         "xw_dnb dnb 0 cparasitic c=4f",
-        "vs0 s0 0 0", "vs1 s1 0 0", f"vs2 s2 0 {vdd:g}", "vhold hold 0 0", "vpre preset 0 0",
+        *(f"vs{bit} s{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(3)), "vhold hold 0 0", "vpre preset 0 0",
         "xcp vdd 0 up upb dn dnb icp_ref s0 s1 s2 hold preset vpreset pumpout naplo_cp",
         "* ammeter for the charge into the filter",
         "vq pumpout vctrl 0",
@@ -815,7 +815,6 @@ def balance_figures(vectors, vdd, first_cycle=1):
         "delay_up": float(up_rise[0] - edge),
         "delay_dn": float(dn_rise[0] - fb_edge),
         "pe_delay": float(sample[0] - min(edge, fb_edge)),
-        "slopes": side_slopes(delays, charges, zero),
         "delays": delays, "charges": charges, "placement": float(np.mean(delays - placed)),
     }
 
@@ -845,34 +844,51 @@ def balance_zero(delays, charges):
     return float(0.5 * (below + above))
 
 
-def side_slopes(delays, charges, zero):
-    """Charge a cycle lost per second of feedback delay above the balance (up's current in the pulses) and
-    gained per second below it (dn's), each a straight-line fit through the balance."""
+def far_lines(delays, charges, zero, gain, least=None):
+    """The pump's charge for large errors, on each side of the zero near lock: a straight line through the
+    balance run's cycles more than least (twice NEAR_SPAN) from the zero, |charge| = slope |error| + offset,
+    for up (feedback late, charge into the filter) and for dn. The model's pump gives the near-lock gain for the
+    first knee of a lone pulse and the line's slope after it, which meets the line where
+    knee = offset / (gain - slope). Returns ((slope, knee) of up, (slope, knee) of dn)."""
+    least = 2 * NEAR_SPAN if least is None else least
     delays, charges = np.asarray(delays, float), np.asarray(charges, float)
-    slopes = []
-    for side in (delays > zero, delays < zero):
-        if np.count_nonzero(side) < 2:
-            raise BenchError("fewer than two cycles on one side of the balance")
-        offset = delays[side] - zero
-        slopes.append(float(-np.sum(offset * charges[side]) / np.sum(offset ** 2)))
-    if min(slopes) <= 0:
-        raise BenchError("the net charge does not fall with the feedback delay on both sides of the balance")
-    return tuple(slopes)
+    lines = []
+    for name, side in (("up", delays < zero - least), ("dn", delays > zero + least)):
+        error, charge = np.abs(delays[side] - zero), np.abs(charges[side])
+        if len(error) < 2:
+            raise BenchError(f"fewer than two cycles of the balance run lie {least * 1e12:.0f} ps or more on {name}'s "
+                             "side of the zero near lock")
+        if np.any(np.sign(charges[side]) != (1 if name == "up" else -1)):
+            raise BenchError(f"the net charge has the wrong sign on {name}'s side of the zero near lock")
+        slope, offset = np.polyfit(error, charge, 1)
+        if slope <= 0:
+            raise BenchError(f"the net charge does not grow with the error on {name}'s side of the balance")
+        knee = offset / (gain - slope) if gain != slope else float("inf")
+        if not 0 < knee <= error.min():
+            raise BenchError(f"{name}'s line for large errors ({slope * 1e6:.0f} uA, {offset * 1e15:.2f} fC at zero "
+                             f"error) meets the near-lock gain ({gain * 1e6:.0f} uA) at {knee * 1e12:.1f} ps, outside "
+                             f"0 to {error.min() * 1e12:.1f} ps")
+        lines.append((float(slope), float(knee)))
+    return tuple(lines)
 
 
 # The pump's gain near lock, from runs at a held feedback delay of NEAR_CYCLES reference cycles, of which the
 # last is read (the first ones settle the PFD and the divider's restart): a pair NEAR_FIND either side of the
-# balance run's zero finds the zero near lock, and a pair NEAR_SPAN either side of that zero gives the gain as
-# the secant between them. The balance run's 70 ps steps reach the near region only at its edge.
+# balance run's zero finds the zero near lock at the balance run's code, and a pair NEAR_SPAN either side of
+# that zero at each of NEAR_CODES gives the code's gain as the secant between them. The balance run's 70 ps
+# steps reach the near region only at its edge. The gain is not proportional to the code's DC current (about
+# 1.59 times it at code 1 and 1.45 at code 4 at tt), so two codes are measured.
 NEAR_FIND = 25e-12
 NEAR_SPAN = 20e-12
 NEAR_CYCLES = 3
+NEAR_CODES = (4, 1)
 
 
-def held_deck(setup, vctrl, count, latency, delay, placement):
-    """The balance run's circuit with the feedback delay held at delay (fb minus ref at the PFD's pins)."""
+def held_deck(setup, vctrl, count, latency, delay, placement, code):
+    """The balance run's circuit at pump code with the feedback delay held at delay (fb minus ref at the PFD's
+    pins)."""
     return balance_deck(setup, vctrl, count, latency, start=delay - placement, step=0.0, cycles=NEAR_CYCLES,
-                        title="naplo pfd and pump in lock at a held feedback delay")
+                        code=code, title="naplo pfd and pump in lock at a held feedback delay")
 
 
 def held_charge(vectors, vdd):
@@ -891,20 +907,30 @@ def straddled_zero(low, high, what):
 
 
 def near_lock(runner, vctrl, count, latency, balance, name="near"):
-    """Zero and gain (net charge a cycle per second of feedback delay, A) of the PFD and pump near lock."""
+    """Zero near lock and, for each of NEAR_CODES, the gain there (net charge a cycle per second of feedback
+    delay, A)."""
     setup, vdd = runner.setup, runner.setup["vdd"]
-    points = []
+    points = {}
 
-    def held_pair(centre, span, pass_name):
-        decks = {f"{name}_{pass_name}_{side}": held_deck(setup, vctrl, count, latency, centre + sign * span,
-                                                          balance["placement"])
-                 for side, sign in (("early", -1), ("late", 1))}
-        pair = [held_charge(vectors, vdd) for vectors in runner.run(decks).values()]
-        points.extend(pair)
-        return pair
+    def held_pairs(centre, span, pass_name, codes):
+        decks = {f"{name}_{pass_name}_code{code}_{side}": held_deck(setup, vctrl, count, latency, centre + sign * span,
+                                                                     balance["placement"], code)
+                 for code in codes for side, sign in (("early", -1), ("late", 1))}
+        results = runner.run(decks)
+        pairs = {}
+        for code in codes:
+            pair = sorted(held_charge(results[f"{name}_{pass_name}_code{code}_{side}"], vdd) for side in ("early", "late"))
+            points.setdefault(code, []).extend(pair)
+            pairs[code] = pair
+        return pairs
 
-    found = straddled_zero(*held_pair(balance["balance"], NEAR_FIND, "find"), "near the balance run's zero")
-    pair = held_pair(found, NEAR_SPAN, "gain")
-    zero = straddled_zero(*pair, "near lock")
-    (d0, q0), (d1, q1) = sorted(pair)
-    return {"zero": zero, "gain": float((q0 - q1) / (d1 - d0)), "points": sorted(points)}
+    first = NEAR_CODES[0]
+    found = straddled_zero(*held_pairs(balance["balance"], NEAR_FIND, "find", [first])[first],
+                           "near the balance run's zero")
+    pairs = held_pairs(found, NEAR_SPAN, "gain", NEAR_CODES)
+    gains = {}
+    for code, ((d0, q0), (d1, q1)) in pairs.items():
+        straddled_zero((d0, q0), (d1, q1), f"near lock at pump code {code}")
+        gains[code] = float((q0 - q1) / (d1 - d0))
+    return {"zero": straddled_zero(*pairs[first], "near lock"), "gains": gains,
+            "points": {code: sorted(values) for code, values in points.items()}}

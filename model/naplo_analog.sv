@@ -26,6 +26,9 @@ module naplo_analog (
   real div_delay, div2_delay, div_restart;
   real osc_start, bias_start, gate_delay, lock_error;
   real pump_delay;          // optional, 0 unless given
+  // a lone pump current follows its near-lock table (pump_up, pump_dn) for the first pump_knee_up or
+  // pump_knee_dn seconds and its table for large errors (pump_far_up, pump_far_dn) after that
+  real pump_knee_up, pump_knee_dn;
   // optional, 0 unless given: charge that the core's power-up pushes into the gate nodes, and the
   // oscillator's frequency offsets after it, a fast one and the tail filter's slow one, with their time constants
   real wake_charge, wake_offset, wake_tau, tail_offset, tail_tau;
@@ -33,15 +36,17 @@ module naplo_analog (
   real pump_grid[0:GRID-1];
   real pump_up[0:PUMP_CODES*GRID-1];
   real pump_dn[0:PUMP_CODES*GRID-1];
+  real pump_far_up[0:PUMP_CODES*GRID-1];
+  real pump_far_dn[0:PUMP_CODES*GRID-1];
   real hold_leak[0:GRID-1];
   real band_grid[0:GRID-1];
   real band_inverse[0:CODES*GRID-1];  // 1/f^2 on the band grid
   int  pump_points, band_points;
-  localparam int SCALARS = 21;
+  localparam int SCALARS = 23;
   string scalar_names[0:SCALARS-1] = '{
     "vdd", "vpreset", "window_low", "window_high", "r1", "c1", "rg", "cg", "preset_r", "pfd_reset",
     "pfd_delay_up", "pfd_delay_dn", "pe_delay", "div_delay", "div2_delay", "div_restart", "osc_start",
-    "bias_start", "gate_delay", "lock_error", "divide"};
+    "bias_start", "gate_delay", "lock_error", "divide", "pump_knee_up", "pump_knee_dn"};
   real scalars[0:SCALARS-1];
   real restart_phase;
   bit  loaded;
@@ -65,6 +70,7 @@ module naplo_analog (
   // phase detector
   bit  up_state, dn_state, in_reset;
   bit  up_on, dn_on;        // pump currents, pump_delay behind the PFD's states
+  bit  lone_on, past_knee;  // one pump current alone, and past its knee
   real t_up_edge, t_dn_edge;
   real phase_error;        // s, fb edge minus ref edge of the last pair
   int  pairs;
@@ -74,7 +80,7 @@ module naplo_analog (
                  FB_FALL = 6, FB2_TOGGLE = 7, BIAS_ON = 8, OSC_ON = 9, GATE = 10;
   // inputs are posted as slots too, so that only the scheduler changes the state
   localparam int REFERENCE = 11, CLEAR = 12, CONTROLS = 13, DIVIDER_RESET = 14, BIAS = 15, POWER = 16,
-                 ENABLE = 17, UP_ON = 18, DN_ON = 19, SLOTS = 20;
+                 ENABLE = 17, UP_ON = 18, DN_ON = 19, KNEE = 20, SLOTS = 21;
   real due[0:SLOTS-1];
   int  reschedules;
   bit  gate_target;
@@ -130,11 +136,11 @@ module naplo_analog (
     string line, name;
     real value;
     bit [31:0] seen;
-    bit [7:0] seen_up, seen_dn;
+    bit [7:0] seen_up, seen_dn, seen_far_up, seen_far_dn;
     bit seen_grid, seen_leak, seen_band_grid;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "naplo_analog: cannot open parameters %s", path);
-    seen = 0; seen_up = 0; seen_dn = 0;
+    seen = 0; seen_up = 0; seen_dn = 0; seen_far_up = 0; seen_far_dn = 0;
     pump_delay = 0.0;
     wake_charge = 0.0;
     wake_offset = 0.0;
@@ -170,6 +176,19 @@ module naplo_analog (
           if (name[5] == "u") pump_up[code*GRID + k-1] = value; else pump_dn[code*GRID + k-1] = value;
         end
         if (name[5] == "u") seen_up[code] = 1; else seen_dn[code] = 1;
+        continue;
+      end
+      if (name.len() == 12 && (name.substr(0, 10) == "pump_far_up" || name.substr(0, 10) == "pump_far_dn")) begin
+        code = {24'd0, name[11]} - 48;
+        if (code < 0 || code >= PUMP_CODES) $fatal(1, "naplo_analog: unknown parameter %s", name);
+        if (!seen_grid) $fatal(1, "naplo_analog: %s comes before pump_vctrl", name);
+        if (token_count - 1 != pump_points) $fatal(1, "naplo_analog: %s has %0d points, pump_vctrl %0d",
+                                                   name, token_count - 1, pump_points);
+        for (k = 1; k < token_count; k++) begin
+          number(tokens[k], name, value);
+          if (name[9] == "u") pump_far_up[code*GRID + k-1] = value; else pump_far_dn[code*GRID + k-1] = value;
+        end
+        if (name[9] == "u") seen_far_up[code] = 1; else seen_far_dn[code] = 1;
         continue;
       end
       if (name == "hold_leak") begin
@@ -234,8 +253,11 @@ module naplo_analog (
     gate_delay = scalars[18];
     lock_error = scalars[19];
     divide = scalars[20];
-    if (seen != 32'h001f_ffff) $fatal(1, "naplo_analog: %s lacks parameters (mask %h)", path, seen);
-    if (!seen_grid || !seen_leak || !seen_band_grid || seen_up != 8'hff || seen_dn != 8'hff)
+    pump_knee_up = scalars[21];
+    pump_knee_dn = scalars[22];
+    if (seen != 32'h007f_ffff) $fatal(1, "naplo_analog: %s lacks parameters (mask %h)", path, seen);
+    if (!seen_grid || !seen_leak || !seen_band_grid || seen_up != 8'hff || seen_dn != 8'hff || seen_far_up != 8'hff ||
+        seen_far_dn != 8'hff)
       $fatal(1, "naplo_analog: %s lacks pump_vctrl, band_vctrl, hold_leak or a pump code", path);
     if (r1 <= 0 || c1 <= 0 || rg <= 0 || cg <= 0 || preset_r <= 0 || divide < 2 || vdd <= 0)
       $fatal(1, "naplo_analog: filter, divider or supply values must be positive");
@@ -244,6 +266,7 @@ module naplo_analog (
     if (pfd_reset <= 0 || pfd_delay_up < 0 || pfd_delay_dn < 0 || pe_delay <= 0 || div_delay < 0 ||
         div2_delay < -3e-9 || div_restart < 0 || osc_start < 0 || bias_start < 0 || gate_delay < 0 || lock_error <= 0)
       $fatal(1, "naplo_analog: a delay is negative");
+    if (pump_knee_up < 0 || pump_knee_dn < 0) $fatal(1, "naplo_analog: a pump knee is negative");
   endtask
 
   task automatic read_band(input string path);
@@ -300,15 +323,20 @@ module naplo_analog (
     return 1.0 / $sqrt(inverse);
   endfunction
 
-  function automatic real pump_table(input int code, input real v, input bit up);
+  function automatic real pump_table(input int code, input real v, input bit up, input bit far);
     int k;
     real x, y0, y1;
     if (v < pump_grid[0]) v = pump_grid[0];
     if (v > pump_grid[pump_points-1]) v = pump_grid[pump_points-1];
     k = segment(v, pump_points, 0);
     x = (v - pump_grid[k]) / (pump_grid[k+1] - pump_grid[k]);
-    y0 = up ? pump_up[code*GRID + k] : pump_dn[code*GRID + k];
-    y1 = up ? pump_up[code*GRID + k+1] : pump_dn[code*GRID + k+1];
+    if (far) begin
+      y0 = up ? pump_far_up[code*GRID + k] : pump_far_dn[code*GRID + k];
+      y1 = up ? pump_far_up[code*GRID + k+1] : pump_far_dn[code*GRID + k+1];
+    end else begin
+      y0 = up ? pump_up[code*GRID + k] : pump_dn[code*GRID + k];
+      y1 = up ? pump_up[code*GRID + k+1] : pump_dn[code*GRID + k+1];
+    end
     return y0 + x * (y1 - y0);
   endfunction
 
@@ -421,8 +449,8 @@ module naplo_analog (
     current = 0.0;
     if (!bias_on || hold_now) current = leak_at(v);
     else begin
-      if (up_on) current = current - pump_table(icp_now, v, 1);
-      if (dn_on) current = current + pump_table(icp_now, v, 0);
+      if (up_on) current = current - pump_table(icp_now, v, 1, past_knee);
+      if (dn_on) current = current + pump_table(icp_now, v, 0, past_knee);
     end
     return current;
   endfunction
@@ -643,6 +671,21 @@ module naplo_analog (
     end
   endfunction
 
+  // a pump current that starts alone runs to its knee; the other one starting, or both stopping, ends it
+  function automatic void pump_knee();
+    if (up_on != dn_on) begin
+      if (!lone_on) begin
+        lone_on = 1;
+        past_knee = 0;
+        schedule(KNEE, up_on ? pump_knee_up : pump_knee_dn);
+      end
+    end else begin
+      lone_on = 0;
+      past_knee = 0;
+      cancel(KNEE);
+    end
+  endfunction
+
   function automatic void pump_off();
     up_state = 0;
     dn_state = 0;
@@ -664,6 +707,7 @@ module naplo_analog (
       PFD_CLEAR: pump_off();
       UP_ON: up_on = up_state;
       DN_ON: dn_on = dn_state;
+      KNEE: past_knee = lone_on;
       PE_SAMPLE: begin
         if ((up_state || dn_state) && pe_clr !== 1'b1) pe = 1;
         moves = 0;
@@ -745,6 +789,7 @@ module naplo_analog (
       default: moves = 0;
     endcase
     if (moves) begin
+      pump_knee();
       set_source();
       check_polarity();
       predict();
@@ -780,6 +825,8 @@ module naplo_analog (
     v_c1 = start_voltage;
     v_gate = start_voltage;
     i_source = 0.0;
+    lone_on = 0;
+    past_knee = 0;
     t_state = now_s();
     phase = 0.0;
     div_held = 1;

@@ -220,24 +220,39 @@ def test_feedback_start_without_an_edge_or_a_release_fails():
         blocks.feedback_start(vectors, 1.2)
 
 
-def test_side_slopes_of_a_bent_charge_curve():
-    delays = np.array([210e-12, 150e-12, 90e-12, 30e-12, -30e-12, -90e-12, -150e-12, -210e-12])
-    # 400 uA above a balance of -10 ps, 250 uA below it
-    charges = np.where(delays > -10e-12, -400e-6, -250e-6) * (delays + 10e-12)
-    zero = blocks.balance_zero(delays, charges)
-    assert zero == pytest.approx(-10e-12, abs=1e-15)
-    up, dn = blocks.side_slopes(delays, charges, zero)
-    assert up == pytest.approx(400e-6, rel=1e-9)
-    assert dn == pytest.approx(250e-6, rel=1e-9)
-    assert blocks.side_slopes(delays[::-1], charges[::-1], zero) == pytest.approx((up, dn))
+def knee_charges(delays, zero, gain, lines):
+    """Charge a cycle of a pump with gain near lock up to each side's knee and that side's slope after it."""
+    error = delays - zero
+    charges = []
+    for e in error:
+        slope, knee = lines[0] if e < 0 else lines[1]
+        size = gain * min(abs(e), knee) + slope * max(abs(e) - knee, 0.0)
+        charges.append(size if e < 0 else -size)
+    return np.array(charges)
 
 
-def test_side_slopes_need_two_cycles_a_side_and_the_right_sign():
-    delays = np.array([150e-12, 90e-12, 30e-12, -30e-12])
-    with pytest.raises(blocks.BenchError):
-        blocks.side_slopes(delays, -400e-6 * (delays + 0.0), -60e-12)
-    with pytest.raises(blocks.BenchError):
-        blocks.side_slopes(delays, 400e-6 * delays, 0.0)
+def test_far_lines_of_a_pump_with_a_knee():
+    delays = np.array([185e-12, 115e-12, 45e-12, -25e-12, -95e-12, -165e-12, -235e-12, -305e-12])
+    lines = ((500e-6, 55e-12), (580e-6, 35e-12))
+    charges = knee_charges(delays, 3e-12, 900e-6, lines)
+    found = blocks.far_lines(delays, charges, 3e-12, 900e-6)
+    for (slope, knee), (true_slope, true_knee) in zip(found, lines):
+        assert slope == pytest.approx(true_slope, rel=1e-9)
+        assert knee == pytest.approx(true_knee, rel=1e-9)
+    reversed_order = blocks.far_lines(delays[::-1], charges[::-1], 3e-12, 900e-6)
+    assert np.ravel(reversed_order) == pytest.approx(np.ravel(found))
+
+
+def test_far_lines_need_two_cycles_a_side_a_knee_inside_and_the_right_sign():
+    delays = np.array([185e-12, 115e-12, 45e-12, -25e-12, -95e-12, -165e-12])
+    charges = knee_charges(delays, 3e-12, 900e-6, ((500e-6, 55e-12), (580e-6, 35e-12)))
+    with pytest.raises(blocks.BenchError, match="fewer than two"):
+        blocks.far_lines(delays[:4], charges[:4], 3e-12, 900e-6)
+    # a line above the near-lock gain's reach puts the knee beyond the cycles it was fitted on
+    with pytest.raises(blocks.BenchError, match="meets the near-lock gain"):
+        blocks.far_lines(delays, charges * 1.5, 3e-12, 900e-6)
+    with pytest.raises(blocks.BenchError, match="wrong sign"):
+        blocks.far_lines(delays, -charges, 3e-12, 900e-6)
 
 
 def test_straddled_zero_between_two_held_runs():
@@ -372,3 +387,48 @@ def test_model_stops_on_garbled_or_missing_parameters(tmp_path):
     assert result.returncode != 0 and "not a number" in result.stdout
     result, _ = icarus_model(tmp_path, f"+naplo_params={CASES / 'model_params.txt'}")
     assert result.returncode != 0 and "naplo_band" in result.stdout
+    lacking = tmp_path / "lacking.txt"
+    lacking.write_text("".join(line for line in (CASES / "model_params.txt").read_text().splitlines(keepends=True)
+                               if not line.startswith(("pump_far_dn3 ", "pump_knee_up "))))
+    result, _ = icarus_model(tmp_path, f"+naplo_params={lacking}", f"+naplo_band={CASES / 'model_band.txt'}")
+    assert result.returncode != 0 and "lacks parameters" in result.stdout
+    lacking.write_text("".join(line for line in (CASES / "model_params.txt").read_text().splitlines(keepends=True)
+                               if not line.startswith("pump_far_dn3 ")))
+    result, _ = icarus_model(tmp_path, f"+naplo_params={lacking}", f"+naplo_band={CASES / 'model_band.txt'}")
+    assert result.returncode != 0 and "or a pump code" in result.stdout
+
+
+def test_a_lone_pump_pulse_drops_to_its_far_share_after_the_knee(tmp_path):
+    """The first reference edge comes about 1.8 ns before the first feedback edge, so up runs alone for that
+    long; past its 40 ps knee the pump gives 0.6 of its table, so the first cycle moves C1 by
+    (40 ps + 0.6 (T - 40 ps)) / T of what a pump without a knee moves it by. Code 0 from 0.8 V keeps vctrl
+    where the table is flat through the pulse."""
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    build = tmp_path / "step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model" / "naplo_analog.sv"),
+                    str(ROOT / "model" / "tb_step.sv")], check=True)
+    text = (CASES / "model_params.txt").read_text()
+    assert "pump_knee_up 40e-12" in text and "pump_knee_dn 40e-12" in text
+    tables = dict(line.split(" ", 1) for line in text.splitlines() if line.startswith("pump_"))
+    # the example's far tables are 0.6 of its near-lock ones; the linear file takes the near-lock ones for both
+    assert float(tables["pump_far_up0"].split()[-1]) == pytest.approx(0.6 * float(tables["pump_up0"].split()[-1]), rel=1e-3)
+    linear = "\n".join(f"{line.split()[0]} {tables[line.split()[0].replace('far_', '')]}"
+                       if line.startswith("pump_far_") else line for line in text.splitlines()) + "\n"
+    moves = {}
+    for name, content in (("knee", text), ("linear", linear)):
+        params = tmp_path / f"{name}.txt"
+        params.write_text(content)
+        trace = tmp_path / f"{name}_trace.txt"
+        result = subprocess.run(["vvp", "-n", str(build), f"+naplo_params={params}",
+                                 f"+naplo_band={CASES / 'model_band.txt'}", "+naplo_powered", "+naplo_vctrl0=0.8",
+                                 "+band=14", "+icp=0", "+release=25000", "+ref_start=25300", "+period=6250",
+                                 "+cycles=3", f"+trace={trace}"], capture_output=True, text=True)
+        assert result.returncode == 0 and "assertion_failures = 0" in result.stdout
+        edges = runs.read_trace(trace)
+        lone = edges["fb"][0] - edges["ref"][0]
+        assert 0.5e-9 < lone < 2e-9
+        moves[name] = (edges["c1"][1] - edges["c1"][0], lone)
+    # the pulse tunes the oscillator while it lasts, so each run's own lone time counts
+    (knee, lone), (linear, linear_lone) = moves["knee"], moves["linear"]
+    assert knee / linear == pytest.approx((40e-12 + 0.6 * (lone - 40e-12)) / linear_lone, rel=0.02)

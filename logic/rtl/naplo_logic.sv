@@ -30,14 +30,18 @@ module naplo_logic #(
   output logic      pd_bias, pd, pd_q, hold, preset, div_rst, out_en, out_en_q, pe_clr, ready
 );
 
-  // Pump current code by band code, code 31 first (90 uA x (code + 3)), set from
-  // the model bench's bandwidths at the bands each corner locks in. Bands that no
-  // corner locks in repeat their neighbours' codes.
+  // Pump current code by band code, code 31 first (90 uA x (code + 3)), set so
+  // that the loop equations, with the pump's gain near lock, give 1.5 to 3 MHz
+  // and at least 55 degrees at every band and locked tuning voltage that the
+  // search picks for 4.99 to 5.25 GHz at tt, ss_hot and ff_cold (model bench),
+  // each band's code the one whose bandwidths there lie best about 2.12 MHz.
+  // Bands that no corner picks take the code that centres the bands reaching
+  // part of that range, and bands that none reaches repeat their neighbours'.
   localparam logic [3*32-1:0] ICP_BY_BAND = {
-    3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd5, 3'd4,   // 31 .. 24
-    3'd5, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,   // 23 .. 16
-    3'd4, 3'd3, 3'd4, 3'd3, 3'd4, 3'd2, 3'd3, 3'd3,   // 15 .. 8
-    3'd3, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2    // 7 .. 0
+    3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd1, 3'd1,   // 31 .. 24
+    3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2,   // 23 .. 16
+    3'd2, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1,   // 15 .. 8
+    3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1    // 7 .. 0
   };
 
   logic ref_half, clk80;

@@ -50,7 +50,11 @@ the variable `restart_phase` adds in seconds of oscillator cycles.
 
 The PFD sets up `pfd_delay_up` after a reference edge and dn `pfd_delay_dn` after an fb edge, and clears
 both `pfd_reset` after both are set. Edges that arrive during the reset are lost. The pump's up and dn
-currents start `pump_delay` after the PFD sets up or dn and stop when it clears them. The flag samples up or dn
+currents start `pump_delay` after the PFD sets up or dn and stop when it clears them. A current that runs
+alone takes its near-lock table (`pump_up`, `pump_dn`) for its first `pump_knee_up` or `pump_knee_dn`
+seconds and its table for large errors (`pump_far_up`, `pump_far_dn`) after that, so that the charge of a
+cycle grows with the phase error by the pump's gain near lock up to the knee and by its gain for large errors
+beyond it. The flag samples up or dn
 `pe_delay` after the first edge of a pair, as the circuit's window follows the first up or dn pulse, and
 is set unless pe_clr is high; a lag past half a period is therefore flagged.
 
@@ -74,7 +78,7 @@ measurements.
 | preset_r | ohm | preset switch with the divider's source resistance | pump |
 | pfd_reset | s | width of up for aligned edges | balance |
 | pfd_delay_up | s | reference edge to up | balance |
-| pfd_delay_dn | s | fb edge to dn, pfd_delay_up less the measured balance, so that the model balances where the transistors do | balance |
+| pfd_delay_dn | s | fb edge to dn, pfd_delay_up less the zero near lock, so that the model balances where the transistors do | balance, near |
 | pump_delay | s | the pump's currents start this long after up or dn is set (optional, default 0); the bench gives pfd_reset | balance |
 | pe_delay | s | first edge to the flag's sampling window | balance |
 | div_delay, div2_delay | s | from the tank crossing that launches an fb edge to fb and to fb2 (negative when fb2 toggles first) | chain |
@@ -84,7 +88,9 @@ measurements.
 | gate_delay | s | out_en to the first output edge | chain |
 | lock_error | s | phase error that, held for 64 cycles with out_en high, fails the lock assertion (pe_delay) | balance |
 | pump_vctrl | V | grid of the pump tables, 0 to vdd in steps of about 50 mV | pump |
-| pump_up0 .. pump_up7, pump_dn0 .. pump_dn7 | A | pump current magnitude by code; up sinks from vctrl, dn sources | pump, balance |
+| pump_up0 .. pump_up7, pump_dn0 .. pump_dn7 | A | pump current near lock by code; up sinks from vctrl, dn sources | pump, near |
+| pump_far_up0 .. pump_far_up7, pump_far_dn0 .. pump_far_dn7 | A | pump current for large errors by code | pump, balance |
+| pump_knee_up, pump_knee_dn | s | how long a lone up or dn current keeps its near-lock table | balance, near |
 | hold_leak | A | current into vctrl on hold with up set, as in standby, pump, filter and tank together | pump |
 | band_vctrl | V | grid of the band table, 0 to vdd in 25 mV | band |
 
@@ -133,16 +139,24 @@ and the output gate on the tank, and the wire loads of `naplo_pll`.
 | pump | bias and pump, vctrl forced from 0 to vdd for every code, up, dn, hold and preset | pump tables, hold_leak, preset_r, vpreset |
 | network | small-signal impedance of naplo_lpf at 100 kHz, and of the tank's tuning input at 5 MHz with the tank nodes at AC ground | r1, c1, rg(v), cg(v) |
 | feedback_start | the balance run's divide-by-8, clock and reset alone | the first fb edge after the release, which places the balance run's reference |
-| balance | PFD, pump, filter and tank, fb from the real divide-by-8, the feedback delay swept from 210 to -210 ps in steps of 70 ps a cycle | balance delay, the pump's charge a cycle against the delay, PFD timing |
+| balance | PFD, pump at code 4, filter and tank, fb from the real divide-by-8, the feedback delay placed from 210 to -280 ps in steps of 70 ps a cycle | the pump's charge a cycle for large errors, a first balance delay, PFD timing |
+| near_find_code4_early, near_find_code4_late | the balance run's circuit with the feedback delay held 25 ps either side of the balance run's zero for three reference cycles, the last one read | the zero near lock |
+| near_gain_code4_early .. near_gain_code1_late | the same held 20 ps either side of the zero near lock, at pump codes 4 and 1 | the pump's gain near lock at the two codes |
 | bias | bias released from pd_bias into the input diodes of its loads | bias_start |
 
-The pump tables are the DC currents of the pump run scaled by the pump's share of them in the PFD's
-pulses. The balance run gives the net charge a cycle against the feedback delay; its slope above the
-balance is up's current in the pulses and its slope below is dn's, and each divided by the DC current of
-code 4 at that tuning voltage is the share applied to every code and voltage. The shares are 0.89 (up)
-and 1.05 (dn) at tt, 1.10 and 1.07 at ss_hot, and 0.82 and 0.85 at ff_cold. The equal currents of the
-reset pulse deliver no net charge, so the bench sets pump_delay to the
-reset pulse's width, which puts the model's balance where up's and dn's edges meet.
+The pump tables are the DC currents of the pump run scaled by what the pump delivers in the PFD's pulses,
+which differs for small and large errors. Near lock (the held runs) the net charge a cycle grows by the
+secant of the two runs 20 ps either side of the zero: 916 uA at code 4 and 584 uA at code 1 at tt, 1.44 and
+1.53 times the codes' DC currents (model bench, CI run on CIRUN). The gain is not proportional to
+the DC current, so it is taken as the straight line in the DC current through the two codes, and each code's
+near-lock tables are its DC tables times its share on that line. For large errors the balance run's cycles
+more than 40 ps from the zero lie on a straight line on each side, |charge| = slope |error| + offset, whose
+slope over code 4's DC current (0.79 for up and 0.91 for dn at tt) scales every code's far tables. The line
+meets the near-lock gain at the knee, offset / (gain - slope): 57.5 ps for up and 37.0 ps for dn at tt. The
+zero near lock (-0.7 ps at tt) sets the model's balance. The balance run's own zero (-13.6 ps at tt),
+extrapolated from its cycles 70 ps either side, lies 13 ps from it, because the charge bends at the knees.
+The equal currents of the reset pulse deliver no net charge, so the bench sets pump_delay to the reset
+pulse's width, which puts the model's balance where up's and dn's edges meet.
 
 The runs start the tank at its oscillating common level with 20 mV across the coil, so that the coupling
 capacitors hold the charge that the swing leaves on them and the gate nodes need not settle through their
@@ -159,7 +173,7 @@ over the tank's swing.
 
 | run | simulator | what |
 |---|---|---|
-| equations | Icarus, model alone | a 50 ps step about the settled error at the 160 MHz lock point, 600 cycles, with up's and dn's tables both at their mean as the equations take them, held against the loop equations' step response; the bench fails beyond 10% of the step |
+| equations | Icarus, model alone | a 50 ps step about the settled error at the 160 MHz lock point, 600 cycles, with up's and dn's tables both at the mean of their near-lock tables for every error, as the equations take them, held against the loop equations' step response; the bench fails beyond 10% of the step |
 | cold_156p00mhz and two more | Verilator, model and logic | rst_n released at 100 ns, 25 us |
 | sweep_156p00mhz .. sweep_164p00mhz | Verilator, model and logic | 33 cold starts from 156 to 164 MHz |
 | relock_1us .. relock_100000us | Verilator, model and logic | a cold start at 160 MHz, then standby episodes |
@@ -175,7 +189,7 @@ It prints these figures:
 | assertion_failures | assertions fired in all of the corner's runs |
 
 The loop equations are G(s) = Icp·Kvco/N · (1 + sR1C1) / (s²(C1 + cg + s·C1·cg·(R1 + rg))) · exp(-sTd), where
-Icp is the mean of up's and dn's currents in the pulses at the locked tuning voltage, Kvco the band table's slope there, rg and cg the
+Icp is the mean of up's and dn's near-lock currents at the locked tuning voltage (the pump's gain near lock), Kvco the band table's slope there, rg and cg the
 gate-node branch at that voltage, and Td half a reference period plus div_delay. The event-driven model
 needs no such delay, so its response leads the equations' by about one reference cycle.
 
@@ -186,9 +200,9 @@ count has ended by then.
 
 `model/bench.py loop` does the same, then runs the loop bench's transistor loop (`benches/loop.py`) at
 the corner from its preset band code and tuning voltage with its phase step (50 ps in the loop bench as
-it stands), and the model from the same code and step. The balance run is repeated at the preset's
-tuning voltage first, because the pump's share of its DC current moves with vctrl (0.89 for up at 0.63 V
-and 0.96 at 0.70 V at tt), and the model of the comparison takes its pump tables and balance from there.
+it stands), and the model from the same code and step. The balance and held runs are repeated at the
+preset's tuning voltage first, because what the pump delivers against its DC current moves with vctrl, and
+the model of the comparison takes its pump tables, knees and balance from there.
 The model starts where its band table gives the frequency that the transistor start run measured at the
 preset, because the table's error of a few MHz would otherwise add a frequency step to the phase step;
 the run from the preset's own voltage is printed beside it (model_error_preset_voltage_pct). The bench
