@@ -401,3 +401,9 @@ Found in development
      - serious
      - Each CML latch's tail widened to 96 units.
      - Divider band bench, rows divider_fmax and divider_fmax_cold.
+   * - DV-2
+     - The bandwidth rows took the pump's large-error gain; near lock it is
+       1.26 to 1.57 times its DC current, and bandwidth_high read 3.99 MHz.
+     - minor
+     - Model pump with near-lock gain and knee; pump codes reset.
+     - Model bench: bandwidth_high, model_agreement.

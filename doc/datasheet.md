@@ -498,13 +498,12 @@ margin aimed at. Its figures are the project's own rows in the table above (quad
 - The pump's up and down currents differ by up to 9.1% at the edge of the
   tuning window at ss_hot, and by 13.7% at ss with best-case passives,
   against an aim of 5%. At the locked voltages they differ by 1 to 3%.
-- At ff_cold the pump delivers 0.80 (up) and 0.89 (down) of its DC current
-  in the PFD's pulses, against an aim of 0.9. The model takes the fitted
-  shares into the bandwidth rows. Near lock, though, the pump delivers more
-  than its DC current (0.88 fC a cycle per ps of phase error at tt on the
-  locked pump bench, `doc/failures/naplo_cp-pulse-share.md`), so the locked
-  loop's bandwidth is higher than the bandwidth_low and bandwidth_high
-  figures state.
+- For large phase errors the pump delivers less than its DC current: 0.72
+  (up) and 0.77 (down) of it at ff_cold, against an aim of 0.9, because the
+  tuning line swings in the long pulses. Near lock it delivers more, 1.26 to
+  1.31 times its DC current at ff_cold and 1.44 to 1.53 at tt, and the
+  bandwidth rows and the pump codes by band take that gain (model bench,
+  development runs on 4eb1dc0, `doc/failures/naplo_model-near-lock-pump-gain.md`).
 - The quadrature path is not yet in naplo_pll and does not take the
   logic's pd_q: only pd stops it, and with pd high it still draws 10.3 uA
   at ss_hot (0.85 uA at tt; quad bench, development runs on 24d5aaf). Three
