@@ -863,11 +863,13 @@ def far_lines(delays, charges, zero, gain, least=None):
         slope, offset = np.polyfit(error, charge, 1)
         if slope <= 0:
             raise BenchError(f"the net charge does not grow with the error on {name}'s side of the balance")
+        # the knee may lie past the nearest cycle of the fit, which the model then gives the near-lock gain, but
+        # a line that the near-lock gain meets only beyond the fitted cycles, or not at all, is no knee
         knee = offset / (gain - slope) if gain != slope else float("inf")
-        if not 0 < knee <= error.min():
+        if not 0 < knee < error.max():
             raise BenchError(f"{name}'s line for large errors ({slope * 1e6:.0f} uA, {offset * 1e15:.2f} fC at zero "
                              f"error) meets the near-lock gain ({gain * 1e6:.0f} uA) at {knee * 1e12:.1f} ps, outside "
-                             f"0 to {error.min() * 1e12:.1f} ps")
+                             f"0 to {error.max() * 1e12:.1f} ps")
         lines.append((float(slope), float(knee)))
     return tuple(lines)
 

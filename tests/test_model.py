@@ -243,6 +243,14 @@ def test_far_lines_of_a_pump_with_a_knee():
     assert np.ravel(reversed_order) == pytest.approx(np.ravel(found))
 
 
+def test_a_knee_past_the_nearest_fitted_cycle_is_kept():
+    # up's knee at 110 ps lies past its nearest cycle beyond 40 ps (98 ps), which then sits on the near-lock line
+    delays = np.array([185e-12, 115e-12, 45e-12, -25e-12, -95e-12, -165e-12, -235e-12, -305e-12])
+    charges = knee_charges(delays, 3e-12, 900e-6, ((500e-6, 110e-12), (580e-6, 35e-12)))
+    (slope, knee), _ = blocks.far_lines(delays, charges, 3e-12, 900e-6)
+    assert 98e-12 < knee < 308e-12 and 400e-6 < slope < 600e-6
+
+
 def test_far_lines_need_two_cycles_a_side_a_knee_inside_and_the_right_sign():
     delays = np.array([185e-12, 115e-12, 45e-12, -25e-12, -95e-12, -165e-12])
     charges = knee_charges(delays, 3e-12, 900e-6, ((500e-6, 55e-12), (580e-6, 35e-12)))

@@ -347,14 +347,13 @@ the cold_start rows above.
 
 With auto_icp set (the reset value), the pump current code is taken from the
 band code, because the oscillator's gain spreads over the bands. The pump
-gives 90 uA times (code + 3).
+gives 90 uA times (code + 3) of DC current, and near lock 1.3 to 1.6 times
+that, the gain for which the table is set.
 
-| band codes | icp_sel | pump current |
+| band codes | icp_sel | pump current (DC) |
 |---|---|---|
-| 0 to 6, 10 | 2 | 450 uA |
-| 7 to 9, 12, 14 | 3 | 540 uA |
-| 11, 13, 15 to 22, 24 | 4 | 630 uA |
-| 23, 25 to 31 | 5 | 720 uA |
+| 0 to 14, 22 to 25 | 1 | 360 uA |
+| 15 to 21, 26 to 31 | 2 | 450 uA |
 
 With auto_icp cleared the code written to ICP is used.
 

@@ -102,10 +102,14 @@ search, 2 while acquiring, locked or waking, and 3 in standby.
 With auto_icp set, icp_sel is looked up from the band code in
 `ICP_BY_BAND`, a localparam in `naplo_logic.sv`, because the oscillator's
 gain spreads from about -206 to -345 MHz/V over bands and corners (RV-5). The
-pump current is 90 uA times (code + 3). The codes were set from the model
-bench's bandwidths at the bands that each corner locks in. They run from 2 at
-the fastest bands (low band codes) to 5 at the slowest. Bands that no corner
-locks in repeat their neighbours' codes.
+pump current is 90 uA times (code + 3) of DC current; near lock the pump
+delivers 1.3 to 1.6 times that. The codes were set from the loop equations
+with that near-lock gain (model bench) at every band and locked tuning voltage
+that the search picks over 156 to 164 MHz at tt, ss_hot and ff_cold, each the
+code whose bandwidths there lie best about 2.12 MHz: 1 for band codes 0 to 14
+and 22 to 25, 2 for 15 to 21 and 26 to 31. Bands that no corner picks take the
+code that centres the bands reaching part of the output range, and bands that
+none reaches repeat their neighbours' codes.
 
 ## Sequence
 
