@@ -107,13 +107,14 @@ rms jitter alone in fs, 10 kHz to 80 MHz, closed loop.
 | jitter_with_reference_ps | 0.2307 ps | 0.1410 ps |
 
 On the drawn tank (extracted, with its fingers merged and the varactors in the kit's pre-layout form, the
-netlist that the configuration simulates), the model bench at tt of the CI run that the README cites
-(commit 47112dc) gives the following shares in fs: tail mirror 69.8, pump 60.1, core pair 52.5, loop
-filter R1 48.1, dividers 44.2, coil 35.2, varactor bias resistors 28.4, tail 24.8, bias 24.7, varactors
-17.9, bank switches 11.8, and 0.0 for the extraction's 1e15 ohm ties of floating wiring. jitter_rms_ps is
-0.1387 ps and jitter_with_reference_ps 0.1411 ps (the assumed reference alone 25.7 fs). The band that
-locks at tt moved with the extraction (band 11 against 14 on the schematic). `doc/plots/phase_noise.png`
-is drawn from that run.
+netlist that the configuration simulates), the model bench at tt of the CI run on 8637ca1, with the pump's
+near-lock gain in the loop equations and the pump codes by band set for it (band 11 at code 1, 2.2 MHz
+there), gives the following shares in fs: tail mirror 76.0, pump 54.9, core pair 53.6, dividers 51.3, loop
+filter R1 49.7, coil 36.0, varactor bias resistors 29.2, tail 25.9, varactors 18.3, bias 15.3, bank switches
+12.0, and 0.0 for the extraction's 1e15 ohm ties of floating wiring. jitter_rms_ps is 0.1425 ps and
+jitter_with_reference_ps 0.1447 ps (the assumed reference alone 25.1 fs). The band that locks at tt moved
+with the extraction (band 11 against 14 on the schematic). `doc/plots/phase_noise.png` is drawn from that
+run.
 
 Figures of the same runs (with the filter):
 

@@ -147,7 +147,7 @@ and the output gate on the tank, and the wire loads of `naplo_pll`.
 The pump tables are the DC currents of the pump run scaled by what the pump delivers in the PFD's pulses,
 which differs for small and large errors. Near lock (the held runs) the net charge a cycle grows by the
 secant of the two runs 20 ps either side of the zero: 916 uA at code 4 and 584 uA at code 1 at tt, 1.44 and
-1.53 times the codes' DC currents (model bench, CI run on CIRUN). The gain is not proportional to
+1.53 times the codes' DC currents (model bench, CI run on 8637ca1). The gain is not proportional to
 the DC current, so it is taken as the straight line in the DC current through the two codes, and each code's
 near-lock tables are its DC tables times its share on that line. For large errors the balance run's cycles
 more than 40 ps from the zero lie on a straight line on each side, |charge| = slope |error| + offset, whose
