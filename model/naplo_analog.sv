@@ -137,6 +137,7 @@ module naplo_analog (
     real value;
     bit [31:0] seen;
     bit [7:0] seen_up, seen_dn, seen_far_up, seen_far_dn;
+    bit far, up;
     bit seen_grid, seen_leak, seen_band_grid;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "naplo_analog: cannot open parameters %s", path);
@@ -165,30 +166,31 @@ module naplo_analog (
         else begin band_points = token_count - 1; seen_band_grid = 1; end
         continue;
       end
-      if (name.len() == 8 && (name.substr(0, 6) == "pump_up" || name.substr(0, 6) == "pump_dn")) begin
-        code = {24'd0, name[7]} - 48;
+      // pump_up0 .. pump_dn7 (near lock) and pump_far_up0 .. pump_far_dn7 (large errors)
+      if ((name.len() == 8 && (name.substr(0, 6) == "pump_up" || name.substr(0, 6) == "pump_dn")) ||
+          (name.len() == 12 && (name.substr(0, 10) == "pump_far_up" || name.substr(0, 10) == "pump_far_dn"))) begin
+        far = (name.len() == 12);
+        up = (name[name.len() - 3] == "u");
+        code = {24'd0, name[name.len() - 1]} - 48;
         if (code < 0 || code >= PUMP_CODES) $fatal(1, "naplo_analog: unknown parameter %s", name);
         if (!seen_grid) $fatal(1, "naplo_analog: %s comes before pump_vctrl", name);
         if (token_count - 1 != pump_points) $fatal(1, "naplo_analog: %s has %0d points, pump_vctrl %0d",
                                                    name, token_count - 1, pump_points);
         for (k = 1; k < token_count; k++) begin
           number(tokens[k], name, value);
-          if (name[5] == "u") pump_up[code*GRID + k-1] = value; else pump_dn[code*GRID + k-1] = value;
+          case ({far, up})
+            2'b01: pump_up[code*GRID + k-1] = value;
+            2'b00: pump_dn[code*GRID + k-1] = value;
+            2'b11: pump_far_up[code*GRID + k-1] = value;
+            default: pump_far_dn[code*GRID + k-1] = value;
+          endcase
         end
-        if (name[5] == "u") seen_up[code] = 1; else seen_dn[code] = 1;
-        continue;
-      end
-      if (name.len() == 12 && (name.substr(0, 10) == "pump_far_up" || name.substr(0, 10) == "pump_far_dn")) begin
-        code = {24'd0, name[11]} - 48;
-        if (code < 0 || code >= PUMP_CODES) $fatal(1, "naplo_analog: unknown parameter %s", name);
-        if (!seen_grid) $fatal(1, "naplo_analog: %s comes before pump_vctrl", name);
-        if (token_count - 1 != pump_points) $fatal(1, "naplo_analog: %s has %0d points, pump_vctrl %0d",
-                                                   name, token_count - 1, pump_points);
-        for (k = 1; k < token_count; k++) begin
-          number(tokens[k], name, value);
-          if (name[9] == "u") pump_far_up[code*GRID + k-1] = value; else pump_far_dn[code*GRID + k-1] = value;
-        end
-        if (name[9] == "u") seen_far_up[code] = 1; else seen_far_dn[code] = 1;
+        case ({far, up})
+          2'b01: seen_up[code] = 1;
+          2'b00: seen_dn[code] = 1;
+          2'b11: seen_far_up[code] = 1;
+          default: seen_far_dn[code] = 1;
+        endcase
         continue;
       end
       if (name == "hold_leak") begin
